@@ -1,0 +1,1 @@
+# Adiabatic line driver

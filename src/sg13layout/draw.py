@@ -1,0 +1,93 @@
+# Drawing helpers: rectangles, cut arrays and via stacks
+
+import math
+
+import gdstk
+
+from . import layers
+from .layers import RULES
+
+# Cut size, space and the metal enclosure used on every side
+CUTS = {
+    "Cont": (layers.CONT, RULES["Cnt.a"], 0.2, RULES["M1.c1"]),
+    "Via1": (layers.VIA1, RULES["V1.a"], 0.29, RULES["V1.c1"]),
+    "Via2": (layers.VIA2, RULES["Vn.a"], 0.29, RULES["Vn.c1"]),
+    "Via3": (layers.VIA3, RULES["Vn.a"], 0.29, RULES["Vn.c1"]),
+    "Via4": (layers.VIA4, RULES["Vn.a"], 0.29, RULES["Vn.c1"]),
+    "TopVia1": (layers.TOPVIA1, RULES["TV1.a"], RULES["TV1.b"], RULES["TV1.d"]),
+}
+CUT_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
+
+
+def snap(value):
+    return round(round(value / layers.GRID) * layers.GRID, 4)
+
+
+def box(x0, y0, x1, y1):
+    """A box with ordered, grid-snapped corners."""
+    return ((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))))
+
+
+def grow(area, dx, dy=None):
+    (x0, y0), (x1, y1) = area
+    dy = dx if dy is None else dy
+    return box(x0 - dx, y0 - dy, x1 + dx, y1 + dy)
+
+
+def rect(cell, layer, area):
+    (x0, y0), (x1, y1) = area
+    if x1 - x0 <= 0 or y1 - y0 <= 0:
+        raise ValueError(f"{cell.name}: empty rectangle on {layer}")
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+    return box(x0, y0, x1, y1)
+
+
+def ring(cell, layer, outer, width):
+    """A closed rectangular ring, drawn as four rectangles."""
+    (x0, y0), (x1, y1) = outer
+    rect(cell, layer, box(x0, y0, x1, y0 + width))
+    rect(cell, layer, box(x0, y1 - width, x1, y1))
+    rect(cell, layer, box(x0, y0 + width, x0 + width, y1 - width))
+    rect(cell, layer, box(x1 - width, y0 + width, x1, y1 - width))
+
+
+def cut_array(cell, kind, area, enclosure=None):
+    """Fill an area with as many cuts as fit inside the given enclosure; return the count."""
+    layer, size, space, default = CUTS[kind]
+    enclosure = default if enclosure is None else enclosure
+    (x0, y0), (x1, y1) = area
+    counts = []
+    for length in (x1 - x0, y1 - y0):
+        room = length - 2 * enclosure
+        count = math.floor((room + space) / (size + space) + 1e-9)
+        if count < 1:
+            raise ValueError(f"{cell.name}: {kind} does not fit in {area}")
+        counts.append(count)
+    spans = [count * size + (count - 1) * space for count in counts]
+    # Keep both ends on the grid, so the array is centred to within one grid step
+    start_x = snap(x0 + ((x1 - x0) - spans[0]) / 2)
+    start_y = snap(y0 + ((y1 - y0) - spans[1]) / 2)
+    for i in range(counts[0]):
+        for j in range(counts[1]):
+            cx = start_x + i * (size + space)
+            cy = start_y + j * (size + space)
+            rect(cell, layer, box(cx, cy, cx + size, cy + size))
+    return counts[0] * counts[1]
+
+
+def via_stack(cell, bottom, top, area):
+    """Draw every metal from bottom to top over the area and the cuts between them."""
+    names = layers.METALS
+    low, high = names.index(bottom), names.index(top)
+    if low > high:
+        raise ValueError(f"via stack from {bottom} down to {top}")
+    for index in range(low, high + 1):
+        rect(cell, layers.METAL_LAYER[names[index]], area)
+    for index in range(low, high):
+        cut_array(cell, CUT_ABOVE[names[index]], area)
+    return area
+
+
+def label(cell, text, metal, point):
+    layer = layers.METAL_LAYER[metal]
+    cell.add(gdstk.Label(text, point, layer=layer[0], texttype=layers.LABEL_DATATYPE))
