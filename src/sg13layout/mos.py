@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import gdstk
 
 from . import draw, layers
+from .pcells import variant_name
 from .draw import box, rect
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -47,9 +48,12 @@ class Mos:
     def finger(self):
         return self.w / self.ng
 
+    @property
+    def variant(self):
+        return variant_name(self.kind, {"w": microns(self.w), "l": microns(self.l), "ng": str(self.ng)})
+
     def request(self, library):
-        self.variant = library.request(self.kind, w=microns(self.w), l=microns(self.l), ng=self.ng)
-        return self.variant
+        return library.request(self.kind, w=microns(self.w), l=microns(self.l), ng=self.ng)
 
     def params(self):
         return {"w": microns(self.w), "l": microns(self.l), "ng": self.ng}

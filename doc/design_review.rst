@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan of the driver, the primitive library and the power clock was reviewed before any design work, against the statement of
+work and the locked specification. Each finding below gives the case that failed, its fix and the test or run that covers it. The
+last column says whether that test or run exists in the project yet. Severity is that of the review: serious findings would have
+failed a binding row or left a fault uncaught.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 24 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R1
+     - Swapping the gate nets of a stage's charge and discharge nMOS gives the same circuit, because both run from the phase to the
+       rail. With unequal widths at stage 3 the energy ratio only moved from 0.034 to 0.021, so the fault could not fail the energy row.
+     - serious
+     - The fault swap_phase_wiring puts the discharge nMOS of stage 1 on PHI3 and those of stage 3 on PHI1 instead.
+     - The swap_phase_wiring fault (fails the energy row); a unit test showing the clean and gate-swapped schematics isomorphic.
+     - no
+   * - R2
+     - Sizing for energy alone drives the stage-3 clamp wide (optimum near 100 um), and its gate couples about 1 mV per um onto the
+       floating logic-0 rail, 99 mV at 100 um.
+     - serious
+     - The clamp is bounded by a coupling run at ff with the bcs load that keeps the bump under 30 mV, about 40 um or less.
+     - The clamp sweep of the sizing run; a unit test that the chosen clamp meets the bound; the logic-0 rows after extraction.
+     - in part: the stage-3 bench prints zero_mv at three corners
+   * - R3
+     - Stage 3 has no holders. At ff, 1.32 V and 125 C the floating logic-0 rail leaked up to 65 mV after 8 periods at 10 MHz and kept
+       rising. A longer channel leaks more.
+     - serious
+     - Both stage-3 rails are reset once per period through their own discharge nMOS, with R and RB high together at each PHI3
+       minimum. The energy bench runs 40 equal bits.
+     - The energy bench at ff (logic0_level rows); a stage-3 case at ff, 125 C, 10 MHz and 1 MHz; the crossings.
+     - in part: the stage-3 bench applies the reset at each PHI3 minimum
+   * - R4
+     - After power-up the stage-3 rails sit at 0.25 to 0.45 V until the first reset, which read as a 440 mV logic 0 and a PRBS margin
+       of 0.13.
+     - serious
+     - Every bench starts with a warm-up of one 0 and one 1 and measures after it. The datasheet states that the outputs are valid
+       from the second CLK period.
+     - A unit test of the warm-up; the logic0_level and prbs_errors rows.
+     - in part: the stage-3 bench starts with the warm-up
+   * - R5
+     - PHI4 drives no device, so its charge is zero in every pattern and its spread is 0/0.
+     - serious
+     - The spread is taken over PHI1 to PHI3, each against its own mean. PHI4's charge is printed without a row. A zero-mean phase
+       gives a failing figure.
+     - The charge bench; a unit test of the spread with a zero-mean phase.
+     - no
+   * - R6
+     - A floating inductor between PHI1 (about 30 fF) and PHI3 (about 2.05 pF) would need PHI1 to swing about 80 V for PHI3 to swing
+       1.2 V.
+     - serious (stretch rows)
+     - One tank per phase against an AC ground, each sized for its own extracted load.
+     - A unit test of the inductor sizing (254 uH for 2.05 pF on each end of a floating inductor); the clock bench.
+     - no
+   * - R7
+     - The npn13G2 needs 0.84 V of VBE at 0.5 mA (0.91 V at -40 C), which leaves no headroom at 1.08 V for a mirror and a collector on
+       a phase.
+     - serious (stretch rows)
+     - The npn is coupled to its tank through the Colpitts divider, and its bias is set at ss, -40 C and 1.08 V.
+     - An operating-point run at ss, -40 C and 1.08 V; the clock rows at every corner.
+     - no
+   * - m1
+     - The minimum_clamp fault with ng left at 10 gives 15 nm fingers, which the kit PCell draws without contacts and without an
+       error, so DRC or LVS would fail before the peak row.
+     - minor
+     - The patch sets ng = 1 as well as w = 0.15u.
+     - The minimum_clamp fault, caught by the logic-1 peak row.
+     - no
+   * - m2
+     - The first load table left out the gates of the other rail's clamp and holder, 50 to 200 fF on a stage-3 rail.
+     - minor
+     - The energy model includes them.
+     - The model against the transient of the drawn stage 3.
+     - no
+   * - m3
+     - Planting one driver fault rebuilt every layout, about 25 minutes of faults against 6 budgeted.
+     - minor
+     - Each configuration has its own layout target (make driver, make primitives).
+     - The step times of a two-core CI run.
+     - yes: the Makefile targets

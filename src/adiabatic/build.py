@@ -1,0 +1,56 @@
+# Driver layout build
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+from sg13layout.pcells import PCellLibrary
+
+from . import spice_reader, stage_layout
+
+ROOT = Path(__file__).resolve().parents[2]
+CELLS = ["stage3"]
+
+
+def write_gds(made, path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(made.cell, *made.cell.dependencies(True))
+    library.write_gds(str(path))
+
+
+def build(folder, cells=CELLS, schematics=ROOT / "cells"):
+    folder = Path(folder)
+    (folder / "gds").mkdir(parents=True, exist_ok=True)
+
+    # Read the golden schematics
+    netlists = {}
+    for name in cells:
+        print(f"reading {schematics / name}.spice")
+        netlists.update(spice_reader.read(schematics / f"{name}.spice"))
+
+    # Make every device variant in one KLayout run
+    pcells = PCellLibrary(folder / "pcells")
+    for name in cells:
+        for mos, _ in stage_layout.devices_of(netlists[name]).values():
+            mos.request(pcells)
+    print(f"making {len(pcells.requests)} PCell variants")
+    pcells.build()
+
+    # Draw and write each cell
+    for name in cells:
+        made = stage_layout.draw_stage(netlists[name], pcells)
+        write_gds(made, folder / "gds" / f"{name}.gds")
+        print(f"wrote {folder / 'gds' / name}.gds, {made.area_um2():.1f} um2")
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python -m adiabatic.build OUTDIR")
+        return 2
+    build(argv[1])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,48 @@
+# Husvel adiabatic line driver for IHP SG13G2
+
+Husvel is one bit of a multistage adiabatic line driver on IHP SG13G2, together with the Python layout-primitive library that it is
+drawn with and, later, its on-chip power-clock source. The driver charges a heavily loaded on-chip net (a 2 pF cap_cmim bank) from a
+four-phase sinusoidal power clock through transmission gates, and returns most of that charge to the clock when it falls. It follows
+the three-stage driver of "Resonant charging" (Saas and Nossek).
+
+## Getting started
+
+You need the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice and the sign-off command `signoff` on your PATH. On a
+fresh machine, these two commands do all of the set-up:
+
+```
+make signoff    # build every layout and netlist from source, then sign them off
+make test       # run the unit tests
+```
+
+Both create the Python environment in `.venv` on first use. Built files go to `build/`, which is never committed.
+
+`signoff` is a tool that this project needs and does not contain. It runs the kit's DRC deck, LVS, parasitic extraction and the
+project's testbenches on the extracted netlists at every corner of the specification, and holds each figure against the locked
+limits. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of
+open items in `signoff/pending`, which `make signoff` prints at the end.
+
+## What is built
+
+| Path | Contents |
+|---|---|
+| `src/sg13layout/` | layout primitives: kit PCell bridge, drawing helpers, guard ring, transmission-gate pair |
+| `src/adiabatic/` | SPICE reader for the golden schematics and the driver's layout generator |
+| `cells/` | golden schematics of the driver, one subcircuit each, with literal device sizes |
+| `benches/` | ngspice testbenches, one deck each |
+| `signoff/` | sign-off configurations, the locked limits and the open items |
+| `tests/` | unit tests, with own inputs in `tests/cases/` and outside files in `tests/fixtures/` |
+| `doc/` | design review and reports |
+
+The layout targets are separate, so that you can rebuild one configuration alone:
+
+| Target | Builds |
+|---|---|
+| `make primitives` | every size of every primitive into `build/primitives/` (GDS and generated netlists) |
+| `make driver` | the driver's cells from `cells/` into `build/driver/` |
+| `make layouts` | both |
+
+## Python packages
+
+The package depends on gdstk, numpy, scipy and pytest from PyPI, installed by `make venv`. Device geometry comes from the kit's
+SG13_dev PCells, which one batch KLayout run per build writes into the build folder.
