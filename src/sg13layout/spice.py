@@ -18,10 +18,16 @@ def subcircuit(netlist, title=None):
         if not NAME.match(name):
             raise ValueError(f"{netlist.name}: '{name}' is no valid SPICE name")
     lines = [f"* {title or netlist.name}", f".subckt {netlist.name} {' '.join(netlist.ports)}"]
+    written = set()
     for device in netlist.devices:
-        if "m" in device.params:
+        if any(key.lower() == "m" for key in device.params):
             raise ValueError(f"{netlist.name}: device {device.name} carries m=; repeat the device instead")
         name = device.name if device.name[0] in "xX" else "X" + device.name
+
+        # Refuse names that clash once the X is added, as SPICE ignores case
+        if name.lower() in written:
+            raise ValueError(f"{netlist.name}: device {device.name} is written as {name} twice")
+        written.add(name.lower())
         params = " ".join(f"{key}={format_value(value)}" for key, value in device.params.items())
         lines.append(f"{name} {' '.join(device.nets)} {device.model} {params}".rstrip())
     lines.append(".ends")

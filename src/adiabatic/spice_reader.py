@@ -1,0 +1,138 @@
+# Reader for the golden schematics
+
+import re
+from decimal import Decimal
+from pathlib import Path
+
+from sg13layout.cell import Device, Netlist
+
+# Kit devices and their pin counts
+KIT_MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "npn13G2": 4}
+
+SCALE = {"t": "1e12", "g": "1e9", "meg": "1e6", "k": "1e3", "m": "1e-3", "u": "1e-6", "n": "1e-9", "p": "1e-12", "f": "1e-15"}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+PARAM = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=([^=]+)")
+
+
+class SpiceError(ValueError):
+    pass
+
+
+def value(text):
+    """A SPICE number in SI units: 4u gives 4e-6, 130n and 0.13u give 1.3e-7, 2 gives 2.0.
+
+    Only the scale suffixes t g meg k m u n p f are taken, in either case; a unit after them (4uF) is refused.
+    """
+    match = NUMBER.fullmatch(text.strip())
+    if not match:
+        raise ValueError(f"'{text}' is no SPICE number")
+    number, suffix = match.groups()
+    scale = Decimal(SCALE[suffix.lower()]) if suffix else 1
+    return float(Decimal(number) * scale)
+
+
+def statements(path):
+    """Yield the line number and text of every statement, continuation lines joined."""
+    current = None
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if current is None:
+                raise SpiceError(f"{path}:{number}: continuation line with no statement before it")
+            current[1] += " " + text[1:]
+            continue
+        if current:
+            yield tuple(current)
+        current = [number, text]
+    if current:
+        yield tuple(current)
+
+
+def read(*paths):
+    """Read the subcircuits of one or more files, in order, and return them by name as Netlist objects.
+
+    An instance may use a kit device or a subcircuit defined earlier in the same call. Names are matched
+    without regard to case, as SPICE does, and kept as written.
+    """
+    found = {}
+    known = {model.lower(): pins for model, pins in KIT_MODELS.items()}
+    for path in paths:
+        current = None
+        for number, text in statements(path):
+            where = f"{path}:{number}"
+            words = text.split()
+            keyword = words[0].lower()
+
+            if keyword == ".subckt":
+                if current:
+                    raise SpiceError(f"{where}: .subckt inside .subckt {current.name}")
+                if len(words) < 2 or not all(NAME.fullmatch(word) for word in words[1:]):
+                    raise SpiceError(f"{where}: garbled .subckt line: {text}")
+                if words[1].lower() in known:
+                    raise SpiceError(f"{where}: {words[1]} is already a kit device or a subcircuit")
+                if len({port.lower() for port in words[2:]}) != len(words) - 2:
+                    raise SpiceError(f"{where}: .subckt {words[1]} lists a port twice")
+                current, start, instances = Netlist(words[1], words[2:]), number, set()
+
+            elif keyword == ".ends":
+                if current is None:
+                    raise SpiceError(f"{where}: .ends with no .subckt open")
+                if len(words) > 2 or (len(words) == 2 and words[1].lower() != current.name.lower()):
+                    raise SpiceError(f"{where}: '{text}' does not close .subckt {current.name}")
+                found[current.name] = current
+                known[current.name.lower()] = len(current.ports)
+                current = None
+
+            elif keyword.startswith("."):
+                raise SpiceError(f"{where}: unknown command {words[0]}")
+            elif current is None:
+                raise SpiceError(f"{where}: line outside a .subckt: {text}")
+            elif keyword.startswith("x") and len(keyword) > 1:
+                instance(current, words, known, instances, where)
+            else:
+                raise SpiceError(f"{where}: garbled line, only X instances are read: {text}")
+
+        if current:
+            raise SpiceError(f"{path}:{start}: .subckt {current.name} has no .ends")
+    return found
+
+
+def instance(netlist, words, known, instances, where):
+    name, positional, params = words[0], [], {}
+    for word in words[1:]:
+        if "=" not in word:
+            if params:
+                raise SpiceError(f"{where}: {name} has '{word}' after its parameters")
+            positional.append(word)
+            continue
+        match = PARAM.fullmatch(word)
+        if not match:
+            raise SpiceError(f"{where}: {name} has a bad parameter '{word}'")
+        key, text = match.groups()
+
+        # Refuse m= because the project repeats an instance instead
+        if key.lower() == "m":
+            raise SpiceError(f"{where}: {name} carries {word}; repeat the instance instead of m=")
+        try:
+            value(text)
+        except ValueError:
+            raise SpiceError(f"{where}: {name} has a bad parameter '{word}'") from None
+        if key.lower() in {other.lower() for other in params}:
+            raise SpiceError(f"{where}: {name} sets {key} twice")
+        params[key] = text
+
+    if len(positional) < 2:
+        raise SpiceError(f"{where}: {name} has no model")
+    *nets, model = positional
+    pins = known.get(model.lower())
+    if pins is None:
+        raise SpiceError(f"{where}: {name} uses the unknown device model {model}")
+    if len(nets) != pins:
+        raise SpiceError(f"{where}: {name} connects {len(nets)} nets, but {model} has {pins} pins")
+    if name.lower() in instances:
+        raise SpiceError(f"{where}: instance {name} appears twice in {netlist.name}")
+    instances.add(name.lower())
+    netlist.devices.append(Device(name, model, nets, params))

@@ -1,0 +1,4 @@
+* A width with spaces around the equals sign
+.subckt badparameter A B VSS
+XM1 A B VSS VSS sg13_lv_nmos w = 1u l=0.13u ng=1
+.ends badparameter

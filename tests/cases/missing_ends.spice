@@ -1,0 +1,4 @@
+* A subcircuit that is never closed
+.subckt open A B VSS
+XM1 A B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XM2 B A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1

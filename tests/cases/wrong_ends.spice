@@ -1,0 +1,4 @@
+* An .ends that names another subcircuit
+.subckt first A B VSS
+XM1 A B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+.ends second
