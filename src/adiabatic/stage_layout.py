@@ -104,6 +104,16 @@ def draw_stage(netlist, pcells, placement=None):
                 stubs.append((column, track, terminals[terminal]))
             row.append(placed)
             x += slot + DEVICE_GAP
+        if kind == "pmos":
+            # Merge the devices' pSD, which would leave notches under 0.31 um between them
+            implants = []
+            for placed in row:
+                ox, oy = placed.origin
+                for polygon in pcells.cell(placed.device.variant).polygons:
+                    if (polygon.layer, polygon.datatype) == layers.PSD:
+                        (x0, y0), (x1, y1) = polygon.bounding_box()
+                        implants.append(((x0 + ox, y0 + oy), (x1 + ox, y1 + oy)))
+            rect(cell, layers.PSD, box(min(b[0][0] for b in implants), min(b[0][1] for b in implants), max(b[1][0] for b in implants), max(b[1][1] for b in implants)))
         low = min(p.bbox[0][1] for p in row) - 0.6
         high = max(p.bbox[1][1] for p in row)
         inner = box(start - RING_MARGIN, low - RING_MARGIN, x - DEVICE_GAP + RING_MARGIN, high + RING_MARGIN)
