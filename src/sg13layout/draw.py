@@ -91,3 +91,10 @@ def via_stack(cell, bottom, top, area):
 def label(cell, text, metal, point):
     layer = layers.METAL_LAYER[metal]
     cell.add(gdstk.Label(text, point, layer=layer[0], texttype=layers.LABEL_DATATYPE))
+
+
+def cut(cell, kind, center):
+    """One cut of a kind centred on a point; return its box."""
+    layer, size, _, _ = CUTS[kind]
+    x, y = center
+    return rect(cell, layer, box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))

@@ -1,16 +1,23 @@
 # Guard ring generator
 
+from dataclasses import dataclass
+
 import gdstk
 
 from . import draw, layers
 from .cell import LayoutCell, Netlist
 from .draw import box, rect
+from .mos import Mos, lift_gate
 
 WIDTH = 0.36  # Activ and Metal1 width of the ring: one row of contacts
+BODY = {"p": "VSS", "n": "VDD"}
+PROBE = {"p": "nmos", "n": "pmos"}
+PROBE_WIDTH = 1.0
+MARGIN = 0.5  # from the probe's shapes to the inside of the ring
 
 
 def draw_ring(cell, kind, inner):
-    """Draw a p+ (substrate) or n+ (well) ring around the inner box; return its outer box and its Metal1 ring."""
+    """Draw a p+ (substrate) or n+ (well) ring around the inner box; return its outer box."""
     if kind not in ("p", "n"):
         raise ValueError(f"guard ring kind {kind!r} is neither 'p' nor 'n'")
     (x0, y0), (x1, y1) = inner
@@ -38,13 +45,74 @@ def draw_ring(cell, kind, inner):
     return outer
 
 
-def guard_ring(name, width, height, kind="p", net=None):
-    """A guard ring around an empty width x height box, as a primitive of its own."""
-    net = net or ("VSS" if kind == "p" else "VDD")
+def bottom_side(outer):
+    """The Metal1 of a ring's lower side, where its body port is labelled."""
+    (x0, y0), (x1, _) = outer
+    return box(x0, y0, x1, y0 + WIDTH)
+
+
+def top_side(outer):
+    (x0, _), (x1, y1) = outer
+    return box(x0, y1 - WIDTH, x1, y1)
+
+
+def probe_device(kind):
+    if kind not in PROBE:
+        raise ValueError(f"guard ring kind {kind!r} is neither 'p' nor 'n'")
+    return Mos(PROBE[kind], PROBE_WIDTH)
+
+
+def draw_probe(cell, library, device, origin):
+    """Place the probe MOS and bring its drain, gate and source up to Metal2; return the three Metal2 boxes."""
+    placed = device.place(cell, library, origin)
+    bar = placed.gate_strap("bottom")
+    terminals = placed.tracks("top")
+    terminals["G"] = lift_gate(cell, bar, [(g[0][0] + g[1][0]) / 2 for g in placed.gates])
+    return terminals
+
+
+def guard_ring(name, width, height, kind="p", net=None, *, library):
+    """A guard ring around a width x height box that holds one probe MOS whose body is the ring.
+
+    The library must hold the probe's PCell variant (GuardRing.request asks for it). The ring's net is
+    labelled on the ring alone, so a missing ring leaves the probe's body unconnected.
+    """
+    net = net or BODY[kind]
+    device = probe_device(kind)
+    device.request(library)
+
+    # Measure the probe on a scratch cell, then centre it in the box
+    scratch = gdstk.Cell(f"{name}_probe")
+    draw_probe(scratch, library, device, (0, 0))
+    (sx0, sy0), (sx1, sy1) = scratch.bounding_box()
+    if sx1 - sx0 + 2 * MARGIN > width + 1e-9 or sy1 - sy0 + 2 * MARGIN > height + 1e-9:
+        raise ValueError(f"{name}: a {width} x {height} um box is too small for the probe and {MARGIN} um of margin")
+    origin = (draw.snap((width - (sx1 - sx0)) / 2 - sx0), draw.snap((height - (sy1 - sy0)) / 2 - sy0))
+
     cell = gdstk.Cell(name)
+    terminals = draw_probe(cell, library, device, origin)
     outer = draw_ring(cell, kind, box(0, 0, width, height))
-    netlist = Netlist(name, [net])
+
+    netlist = Netlist(name, ["D", "G", "S", net])
+    netlist.add("XM1", device.model, ["D", "G", "S", net], **device.params())
     made = LayoutCell(cell, [], netlist)
-    (ox0, oy0), (ox1, _) = outer
-    made.add_port(net, "Metal1", box(ox0, oy0, ox1, oy0 + WIDTH))
+    for terminal in ("D", "G", "S"):
+        made.add_port(terminal, "Metal2", terminals[terminal])
+    made.add_port(net, "Metal1", bottom_side(outer))
     return made
+
+
+@dataclass(frozen=True)
+class GuardRing:
+    """A guard-ring primitive of the library: kind p (substrate, VSS) or n (well, VDD), inner box in um."""
+
+    name: str
+    kind: str
+    width: float
+    height: float
+
+    def request(self, library):
+        probe_device(self.kind).request(library)
+
+    def draw(self, library):
+        return guard_ring(self.name, self.width, self.height, self.kind, library=library)

@@ -120,8 +120,10 @@ class PlacedMos:
             rect(self.cell, layers.GATPOLY, box(gate[0][0], edge, gate[1][0], far))
         for x in centers:
             rect(self.cell, layers.CONT, box(x - half, near, x + half, far))
-        # Metal1 bar deep enough for a Via1
-        metal = box(centers[0] - half - rules["M1.c1"], near, centers[-1] + half + rules["M1.c1"], near + sign * 0.21)
+        # Metal1 bar deep enough for a Via1, widened on short rows to the Metal1 area
+        depth = 0.21
+        reach = max(half + rules["M1.c1"], (rules["M1.d"] / depth - (centers[-1] - centers[0])) / 2 + layers.GRID)
+        metal = box(centers[0] - reach, near, centers[-1] + reach, near + sign * depth)
         rect(self.cell, layers.METAL1, metal)
         return metal
 
@@ -156,3 +158,18 @@ class PlacedMos:
         if gap < layers.RULES["Mn.b"] - 1e-9:
             raise RuntimeError(f"fingers of {self.device.finger:.2f} um are too short for two Metal2 tracks")
         return made
+
+
+def lift_gate(cell, bar, centers):
+    """Drop Via1 cuts at the given x along a Metal1 gate bar and cover them with Metal2; return the Metal2 bar."""
+    (_, y0), (_, y1) = bar
+    middle = draw.snap((y0 + y1) / 2)
+    cuts = [draw.cut(cell, "Via1", (draw.snap(x), middle)) for x in centers]
+    left = min(c[0][0] for c in cuts) - layers.RULES["V1.c1"]
+    right = max(c[1][0] for c in cuts) + layers.RULES["V1.c1"]
+    # Grow a short bar to the Metal2 minimum area
+    shortest = layers.RULES["Mn.d"] / (layers.RULES["Vn.a"] + 0.01) + layers.GRID
+    if right - left < shortest:
+        center = (left + right) / 2
+        left, right = center - shortest / 2, center + shortest / 2
+    return rect(cell, layers.METAL2, box(left, cuts[0][0][1] - 0.005, right, cuts[0][1][1] + 0.005))

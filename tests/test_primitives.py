@@ -1,0 +1,163 @@
+# Guard-ring and transmission-gate-pair primitives
+
+import gdstk
+import pytest
+
+from sg13layout import layers, library, spice
+from sg13layout.guard_ring import BODY, GuardRing
+from sg13layout.mos import Mos
+from sg13layout.pcells import PCellLibrary
+from sg13layout.tgate import PORTS, TGatePair
+
+GUARD_RINGS = [cell for cell in library.CELLS if isinstance(cell, GuardRing)]
+TGATES = [cell for cell in library.CELLS if isinstance(cell, TGatePair)]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("primitives")
+    return folder, library.build(folder)
+
+
+@pytest.fixture(scope="module")
+def pcells(built):
+    folder, _ = built
+    made = PCellLibrary(folder / "pcells")
+    for primitive in library.CELLS:
+        primitive.request(made)
+    made.build()
+    return made
+
+
+def merged_metal1(cell):
+    flat = cell.copy(f"{cell.name}_flat").flatten()
+    shapes = [p for p in flat.polygons if (p.layer, p.datatype) == layers.METAL1]
+    return gdstk.boolean(shapes, [], "or")
+
+
+def piece_at(pieces, point):
+    for piece in pieces:
+        if piece.contain(point):
+            return piece
+    raise AssertionError(f"no Metal1 at {point}")
+
+
+def center(area):
+    (x0, y0), (x1, y1) = area
+    return ((x0 + x1) / 2, (y0 + y1) / 2)
+
+
+def test_three_sizes_each():
+    assert len({(ring.kind, ring.width, ring.height) for ring in GUARD_RINGS if ring.kind == "p"}) >= 3
+    assert len({(ring.kind, ring.width, ring.height) for ring in GUARD_RINGS if ring.kind == "n"}) >= 3
+    assert len({gate.width for gate in TGATES}) >= 3
+
+
+def test_files_written(built):
+    folder, made = built
+    assert sorted(made) == sorted(cell.name for cell in library.CELLS)
+    for name, drawn in made.items():
+        written = gdstk.read_gds(str(folder / "gds" / f"{name}.gds"))
+        top = [cell.name for cell in written.top_level()]
+        assert top == [name]
+        assert any(cell.name.startswith(("nmos_", "pmos_")) for cell in written.cells), "no PCell subcell"
+        text = (folder / "netlists" / f"{name}.spice").read_text()
+        assert f".subckt {name} {' '.join(drawn.netlist.ports)}" in text
+        assert " m=" not in text.lower()
+
+
+@pytest.mark.parametrize("primitive", GUARD_RINGS, ids=lambda p: p.name)
+def test_guard_ring(built, primitive):
+    drawn = built[1][primitive.name]
+    net = BODY[primitive.kind]
+    assert sorted(port.name for port in drawn.ports) == sorted(["D", "G", "S", net])
+    assert drawn.netlist.ports == ["D", "G", "S", net]
+    [device] = drawn.netlist.devices
+    assert device.model == {"p": "sg13_lv_nmos", "n": "sg13_lv_pmos"}[primitive.kind]
+    assert device.nets == ["D", "G", "S", net]
+
+    # Body port on the ring alone, outside the box that holds the probe
+    port = drawn.port(net)
+    assert port.metal == "Metal1"
+    assert port.box[1][1] <= 0 or port.box[0][1] >= primitive.height
+
+
+def test_guard_ring_too_small(pcells):
+    with pytest.raises(ValueError, match="too small"):
+        GuardRing("guard_ring_p_tiny", "p", 1.5, 1.5).draw(pcells)
+
+
+@pytest.mark.parametrize("primitive", TGATES, ids=lambda p: p.name)
+def test_tgate_pair(built, primitive):
+    drawn = built[1][primitive.name]
+    assert sorted(port.name for port in drawn.ports) == sorted(PORTS)
+    metals = {port.name: port.metal for port in drawn.ports}
+    assert metals["VSS"] == metals["VDD"] == "Metal1"
+    assert all(metals[net] == "Metal4" for net in ("A", "Y", "AB", "YB"))
+
+    # Each gate's nMOS and pMOS width, summed over its units
+    widths = {}
+    for device in drawn.netlist.devices:
+        if device.name.startswith("XM"):
+            key = (device.model, tuple(device.nets))
+            widths[key] = widths.get(key, 0) + float(device.params["w"].rstrip("u"))
+    assert widths == {
+        ("sg13_lv_nmos", ("Y", "EN", "A", "VSS")): pytest.approx(primitive.width),
+        ("sg13_lv_nmos", ("YB", "EN", "AB", "VSS")): pytest.approx(primitive.width),
+        ("sg13_lv_pmos", ("Y", "ENB", "A", "VDD")): pytest.approx(2 * primitive.width),
+        ("sg13_lv_pmos", ("YB", "ENB", "AB", "VDD")): pytest.approx(2 * primitive.width),
+    }
+    assert len([d for d in drawn.netlist.devices if d.name.startswith("XD")]) == 4
+
+
+@pytest.mark.parametrize("primitive", TGATES, ids=lambda p: p.name)
+def test_dummies_on_rails(built, primitive):
+    drawn = built[1][primitive.name]
+    for device in drawn.netlist.devices:
+        if device.name.startswith("XDN"):
+            assert device.nets == ["VSS"] * 4
+        if device.name.startswith("XDP"):
+            assert device.nets == ["VDD"] * 4
+
+    # Every strip and the gate contact of each dummy share the ring's Metal1
+    pieces = merged_metal1(drawn.cell)
+    for kind, net in (("nmos", "VSS"), ("pmos", "VDD")):
+        rail = piece_at(pieces, center(drawn.port(net).box))
+        dummies = primitive.rows[kind]["dummies"]
+        assert len(dummies) == 2
+        for dummy in dummies:
+            points = [center(strip) for strip in dummy["placed"].strips] + [center(dummy["bar"])]
+            assert all(rail.contain(point) for point in points), f"{kind} dummy not on {net}"
+
+
+def test_unit_fingers_off_the_rail(built):
+    drawn = built[1]["tgate_pair_w2"]
+    pieces = merged_metal1(drawn.cell)
+    rail = piece_at(pieces, center(drawn.port("VSS").box))
+    for unit in TGATES[0].rows["nmos"]["units"]:
+        assert not any(rail.contain(center(strip)) for strip in unit["placed"].strips)
+
+
+def test_odd_finger_refused():
+    with pytest.raises(ValueError, match="10 nm"):
+        TGatePair("tgate_pair_bad", 0.51, finger=0.255)
+    with pytest.raises(ValueError, match="10 nm"):
+        Mos("nmos", 0.255)
+    assert Mos("nmos", 0.52, ng=2).finger == pytest.approx(0.26)
+
+
+def test_odd_finger_count_refused():
+    with pytest.raises(ValueError, match="even finger count"):
+        TGatePair("tgate_pair_bad", 3.0)
+
+
+def test_short_finger_refused():
+    with pytest.raises(ValueError, match="too short"):
+        TGatePair("tgate_pair_bad", 1.0, finger=0.5)
+
+
+def test_netlist_writes(built):
+    drawn = built[1]["tgate_pair_w4"]
+    text = spice.subcircuit(drawn.netlist)
+    assert "XDN_L VSS VSS VSS VSS sg13_lv_nmos" in text
+    assert "XMP_T1 Y ENB A VDD sg13_lv_pmos w=4u l=0.13u ng=2" in text
