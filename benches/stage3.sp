@@ -1,32 +1,35 @@
 Stage 3 of the adiabatic driver from ideal sources
 
 .param freq=10e6
-.param reset_delay=-0.5n
-.param reset_width=1n
 .param run_length=8
 .param cload=2p
 .param edge=50p
 .param period={1/freq}
 .param bits={2*run_length+6}
 
-.csparam supply={vdd}
-.csparam period_s={period}
-.csparam run_bits={run_length}
-.csparam load_f={cload}
+* The reset window is the pulse generator's at tt (0.3 ns delay, 1 ns wide) with the falling
+* edge of CLK placed 1 ns ahead of the PHI3 minimum. A window that closes later releases the idle rail on a rising PHI3.
+.param reset_delay=-0.7n
+.param reset_width=1n
 
-* device under test
+.csparam supply={vdd}
+.csparam bit_period={period}
+.csparam group_length={run_length}
+.csparam load_cap={cload}
+
+* place the last stage
 xdut phi ot of ct cf dt df vdd 0 stage3
 
-* output loads
+* load both rails
 cot ot 0 {cload}
 cof of 0 {cload}
 
-* supply, PHI3 and the PHI2 of stage 2
+* feed the supply, PHI3 and the PHI2 of stage 2
 vvdd vdd 0 {vdd}
 vphi phi 0 sin({vdd/2} {vdd/2} {freq} 0 0 90)
 vphi2 phi2 0 sin({vdd/2} {vdd/2} {freq} 0 0 180)
 
-* data pattern: 0 1 warm-up, run_length ones, run_length zeros, 1 0 1 0
+* define the pattern: warm-up 0 1, run_length ones, run_length zeros, then 1 0 1 0
 .subckt pattern out params: offset=0 period=100n edge=50p run_length=8
 vbit out 0 pwl(0 0
 + {offset+period-edge/2} 0 {offset+period+edge/2} 1
@@ -37,20 +40,20 @@ vbit out 0 pwl(0 0
 + {offset+(2*run_length+5)*period-edge/2} 1 {offset+(2*run_length+5)*period+edge/2} 0)
 .ends pattern
 
-* register bit, switching at each PHI3 minimum
+* switch the register bit at each PHI3 minimum
 xregister rbit pattern offset={period/2} period={period} edge={edge} run_length={run_length}
 
-* stage-2 bit, switching at each PHI2 minimum
+* switch the stage-2 bit at each PHI2 minimum
 xstage2 sbit pattern offset={period/4} period={period} edge={edge} run_length={run_length}
 
-* reset window near each PHI3 minimum
+* open the reset window once per period
 vreset reset 0 pulse(0 1 {period/2+reset_delay-edge/2} {edge} {edge} {reset_width-edge} {period})
 
-* charge gates follow PHI2 for the bit that they carry
+* drive the charge gates with PHI2 for the bit that they carry
 bct ct 0 v = v(phi2)*v(sbit)
 bcf cf 0 v = v(phi2)*(1-v(sbit))
 
-* discharge gates hold R and RB, both high in the reset window
+* drive the discharge gates with R and RB, both high in the reset window
 bdt dt 0 v = {vdd}*max(v(rbit), v(reset))
 bdf df 0 v = {vdd}*max(1-v(rbit), v(reset))
 
@@ -59,8 +62,8 @@ bdf df 0 v = {vdd}*max(1-v(rbit), v(reset))
 .control
 run
 
-* ratio counts the PHI3 source alone, because the gate drives here are ideal sources
-let cv2 = load_f*supply^2
+* ratio counts the PHI3 source alone, because the gate drives here are ideal stand-ins
+let cv2 = load_cap*supply^2
 let energy = integ(-v(phi)*i(vphi))
 let ratio = 0
 let peak_ratio = 2
@@ -68,10 +71,10 @@ let zero_mv = -1e3
 
 * walk the bit periods after the warm-up, PHI3 minimum to minimum
 let bit_index = 2
-while bit_index < 2*run_bits+6
-  let start = (bit_index+0.5)*period_s
-  let stop = start+period_s
-  let middle = start+period_s/2
+while bit_index < 2*group_length+6
+  let start = (bit_index+0.5)*bit_period
+  let stop = start+bit_period
+  let middle = start+bit_period/2
   meas tran bit find v(rbit) at=$&middle
   meas tran true_top max v(ot) from=$&start to=$&stop
   meas tran false_top max v(of) from=$&start to=$&stop
@@ -85,9 +88,9 @@ while bit_index < 2*run_bits+6
   let peak_ratio = min(peak_ratio, carrying/supply)
   let zero_mv = max(zero_mv, 1e3*idle)
 
-  * energy of the ones and the alternating bits, past the first two of each group
-  let in_ones = bit_index >= 4 & bit_index <= run_bits+1
-  let in_alternating = bit_index >= 2*run_bits+4
+  * take the energy of the ones and the alternating bits, past the first two of each group
+  let in_ones = bit_index >= 4 & bit_index <= group_length+1
+  let in_alternating = bit_index >= 2*group_length+4
   if in_ones | in_alternating
     meas tran energy_start find energy at=$&start
     meas tran energy_stop find energy at=$&stop
@@ -96,6 +99,8 @@ while bit_index < 2*run_bits+6
   let bit_index = bit_index+1
 end
 
+let last_bit = bit_index-1
+echo "stage3: measured bits 2 to $&last_bit at $&bit_period s per bit"
 print ratio peak_ratio zero_mv
 .endc
 

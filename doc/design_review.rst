@@ -32,7 +32,7 @@ Findings of the first review
      - serious
      - The clamp is bounded by a coupling run at ff with the bcs load that keeps the bump under 30 mV, about 40 um or less.
      - The clamp sweep of the sizing run; a unit test that the chosen clamp meets the bound; the logic-0 rows after extraction.
-     - in part: the stage-3 bench prints zero_mv at three corners
+     - in part: the stage-3 bench prints zero_mv at three corners, and a unit test holds the clamp to 40 um
    * - R3
      - Stage 3 has no holders. At ff, 1.32 V and 125 C the floating logic-0 rail leaked up to 65 mV after 8 periods at 10 MHz and kept
        rising. A longer channel leaks more.
@@ -89,3 +89,54 @@ Findings of the first review
      - Each configuration has its own layout target (make driver, make primitives).
      - The step times of a two-core CI run.
      - yes: the Makefile targets
+
+Cases of the second review
+--------------------------
+
+A second review of the plan found four more cases. Each was run on the shortest bench that can show it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 24 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - S1
+     - At ff, 1.32 V, 125 C and 1 MHz the idle rail floats for a whole microsecond between resets, and only the 10 MHz logic-0 row
+       looked at it. In the clamp sweep of the stage-3 bench, a clamp at the 40 um bound of R2 gave 91.8 mV there.
+     - serious
+     - Stage 3 is sized for the 1 MHz level: a 1 um charge nMOS, an 8 um discharge nMOS and a 12 um clamp. The last stage alone
+       reached 39.3 mV at ff and 1 MHz after extraction.
+     - The binding rows stage3_logic0_1mhz and stage3_logic0_50mhz at tt, ss and ff. The driver's energy bench must run at 1 MHz too
+       once it exists (open item of the logic-0 row).
+     - yes for stage 3; no for the driver bit
+   * - S2
+     - A reset pulse started by the falling edge of CLK cannot begin before the PHI3 minimum. At 50 MHz and ss its window closes about
+       2.1 ns later, when PHI3 has risen, and the idle rail is left near 90 mV.
+     - serious
+     - The falling edge of CLK leads the PHI3 minimum by 1 ns, which centres the pulse generator's window on the minimum. Leads from
+       0.5 to 1.9 ns kept the last stage under 60 mV at every corner at 50 MHz; with no lead ss reached 89.9 mV.
+     - The stage-3 bench, whose reset window is the tt window at a 1 ns lead; the stage3_logic0_50mhz row. The CMOS part must meet
+       the same lead (open item of the driver bit).
+     - yes for stage 3; no for the CMOS part
+   * - S3
+     - The charge bench averages each pattern over its periods, so a 3% rail asymmetry and a 3% data effect print 4.5% while single
+       cycles range over 5.9%.
+     - serious
+     - The spread is taken from the largest and smallest single-cycle charge of each phase over all patterns, with a PRBS section that
+       holds every short bit sequence.
+     - The charge bench and its unit test with hand-made charges (open item of the charge-spread row).
+     - no
+   * - S4
+     - The phase error between CLK and a locked power clock is neither specified nor measured. A Q = 5 tank that resonates at 11 MHz
+       and is locked at 10 MHz shifts by about 44 degrees, so PHI3 is 168 mV at the reset.
+     - serious (stretch rows)
+     - The power clock must keep PHI3 within about 20 mV of 0 V at the reset, which is a phase error of about 14 degrees at 1.32 V. The
+       clock bench measures the free-running frequency with the locking input removed and prints each phase's error against CLK; the
+       system bench prints zero_mv.
+     - The clock and system benches (open items of the power clock).
+     - no
