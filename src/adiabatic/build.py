@@ -7,7 +7,7 @@ import gdstk
 
 from sg13layout.pcells import PCellLibrary
 
-from . import spice_reader, stage_layout
+from . import spice_reader, stage_layout, symmetry
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ["stage3"]
@@ -28,6 +28,10 @@ def build(folder, cells=CELLS, schematics=ROOT / "cells"):
     for name in cells:
         print(f"reading {schematics / name}.spice")
         netlists.update(spice_reader.read(schematics / f"{name}.spice"))
+
+    # Refuse a stage whose complement half is not the mirror of its true half
+    for name in cells:
+        symmetry.check(netlists[name])
 
     # Make every device variant in one KLayout run
     pcells = PCellLibrary(folder / "pcells")
