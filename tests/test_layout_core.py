@@ -125,3 +125,24 @@ def test_cut_array_counts(width, height, columns, rows):
         assert x1 <= width - 0.05 + 1e-9 and y1 <= height - 0.05 + 1e-9
     assert len({round(x0, 4) for (x0, _), _ in corners}) == columns
     assert len({round(y0, 4) for (_, y0), _ in corners}) == rows
+
+
+# Via2 is 0.19 um at 0.22 um space: three fit in 1.01 um, two in 0.6 um
+@pytest.mark.parametrize("height, count", [(1.01, 3), (1.005, 2), (0.6, 2), (0.595, 1), (0.19, 1)])
+def test_cut_column_counts(height, count):
+    cell = gdstk.Cell("column")
+    cuts = draw.cut_column(cell, "Via2", 1.0, 2.0, 2.0 + height)
+    print(f"{height} um: {len(cuts)} cuts")
+    assert len(cuts) == count == len(cell.polygons)
+    for (x0, y0), (x1, y1) in cuts:
+        assert (x0, x1) == (pytest.approx(0.905), pytest.approx(1.095))
+        assert 2.0 - 1e-9 <= y0 and y1 <= 2.0 + height + 1e-9
+    for lower, upper in zip(cuts, cuts[1:]):
+        assert upper[0][1] - lower[1][1] == pytest.approx(0.22)
+
+
+def test_cut_column_refuses_short_span():
+    cell = gdstk.Cell("short")
+    with pytest.raises(ValueError, match="no Via2 fits"):
+        draw.cut_column(cell, "Via2", 0.0, 0.0, 0.185)
+    assert cell.polygons == []

@@ -13,31 +13,33 @@ from sg13layout.mos import Mos
 
 from .spice_reader import value
 
-COLUMN_PITCH = 0.5   # Metal3 stubs: 0.2 um wide at 0.3 um space
-DEVICE_GAP = 0.6     # between the Activ spans of two devices in a row
-RING_MARGIN = 0.6    # from the devices to the inside of their guard ring
+COLUMN_WIDTH = 0.2   # Metal2 columns, one over each contact strip
+STRIP_WIDTH = 0.21   # Metal1 of a contact strip widened for its Via1 column
+GATE_OFFSET = 0.28   # from the Activ's left edge to the centre of the gate column
+DEVICE_GAP = 0.8     # between the Activ spans of two devices in a row
+RING_MARGIN = 0.8    # from the device slots to the inside of their guard ring
+RING_GAP = 1.5       # between the two rings
 TRACK_SPACE = 0.3
-SIGNAL_TRACK = 0.4
-RAIL_TRACK = 0.8
+RAIL_TRACK = 1.05    # three Via2 rows: the nets that carry the load current
+SIGNAL_TRACK = 0.65  # two Via2 rows
 KIT_MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 BODY = {"nmos": "VSS", "pmos": "VDD"}
 
 
 @dataclass
 class Placement:
-    """Hand placement of one cell: device names left to right, nMOS row first, and the order of the net tracks."""
+    """Hand placement of one cell: device names left to right, nMOS row first, and the net tracks from the devices up."""
 
     nmos: list
     pmos: list
     tracks: list
-    rails: tuple = ("PHI", "VDD", "VSS")
 
 
 PLACEMENTS = {
     "stage3": Placement(
         nmos=["XNC_T", "XND_T", "XND_F", "XNC_F"],
         pmos=["XPC_T", "XPC_F"],
-        tracks=["VSS", "CT", "DT", "OT", "PHI", "OF", "DF", "CF", "VDD"],
+        tracks=["OT", "PHI", "OF", "CT", "CF", "DT", "DF", "VSS", "VDD"],
     ),
 }
 
@@ -57,13 +59,41 @@ def devices_of(netlist):
     return found
 
 
-def gate_track(cell, placed):
-    """Lift the gate strap to a Metal2 track under the device."""
+def strip_columns(cell, placed, terminals):
+    """Widen each contact strip, stack Via1 cuts along it and start a Metal2 column; return (x, bottom, net) of each."""
+    columns = []
+    for index, strip in enumerate(placed.strips):
+        (x0, y0), (x1, y1) = strip
+        x = draw.snap((x0 + x1) / 2)
+        net = terminals["S" if index % 2 == 0 else "D"]
+        rect(cell, layers.METAL1, box(x - STRIP_WIDTH / 2, y0, x + STRIP_WIDTH / 2, y1))
+        end = layers.RULES["V1.c1"]
+        cuts = draw.cut_column(cell, "Via1", x, y0 + end, y1 - end)
+        if len(cuts) < 2:
+            raise ValueError(f"{cell.name}: a strip of {y1 - y0:.2f} um holds only one Via1")
+        columns.append((x, cuts[0][0][1] - end, net))
+    return columns
+
+
+def gate_column(cell, placed, net):
+    """Join the gate fingers, run their Metal1 bar left of the Activ and lift it there; return (x, bottom, net)."""
     bar = placed.gate_strap("bottom")
-    (x0, y0), (x1, _) = bar
+    (_, y0), (x1, y1) = bar
+    x = draw.snap(placed.active[0][0] - GATE_OFFSET)
     size = layers.RULES["V1.a"]
-    cut = rect(cell, layers.VIA1, box(x0 + 0.05, y0 + 0.01, x0 + 0.05 + size, y0 + 0.01 + size))
-    return box(min(x0, placed.active[0][0]), cut[0][1] - 0.005, max(x1, placed.active[1][0]), cut[1][1] + 0.005)
+    end = layers.RULES["V1.c1"]
+    rect(cell, layers.METAL1, box(x - size / 2 - end, y0, x1, y1))
+    cut = draw.cut(cell, "Via1", (x, (y0 + y1) / 2))
+    return (x, cut[0][1] - end, net)
+
+
+def ring_column(cell, outer, net):
+    """Lift a ring at its left side with a column of Via1 cuts; return (x, bottom, net)."""
+    (x0, _), (_, y1) = outer
+    x = draw.snap(x0 + RING_WIDTH / 2)
+    end = layers.RULES["V1.c1"]
+    cuts = draw.cut_column(cell, "Via1", x, y1 - RING_WIDTH - 0.6, y1 - end)
+    return (x, cuts[0][0][1] - end, net)
 
 
 def draw_stage(netlist, pcells, placement=None):
@@ -81,7 +111,7 @@ def draw_stage(netlist, pcells, placement=None):
     made = LayoutCell(cell, [], netlist)
 
     # Place both rows
-    stubs = []
+    columns = []
     x = 0.0
     rings = []
     for kind, names in (("nmos", placement.nmos), ("pmos", placement.pmos)):
@@ -91,17 +121,10 @@ def draw_stage(netlist, pcells, placement=None):
             mos, terminals = devices[name]
             actives = [p.bounding_box() for p in pcells.cell(mos.variant).polygons if (p.layer, p.datatype) == layers.ACTIV]
             span = max(b[1][0] for b in actives) - min(b[0][0] for b in actives)
-            slot = max(span, 3 * COLUMN_PITCH)
+            slot = max(span, 1.5)
             placed = mos.place(cell, pcells, (draw.snap(x + (slot - span) / 2), 0.0))
-            tracks = placed.tracks("top")
-            tracks["G"] = gate_track(cell, placed)
-            middle = (placed.active[0][0] + placed.active[1][0]) / 2
-            for offset, terminal in zip((-1, 0, 1), ("G", "D", "S")):
-                column = draw.snap(middle + offset * COLUMN_PITCH)
-                (tx0, ty0), (tx1, ty1) = tracks[terminal]
-                # Stretch the Metal2 track over its column
-                track = rect(cell, layers.METAL2, box(min(tx0, column - 0.15), ty0, max(tx1, column + 0.15), ty1))
-                stubs.append((column, track, terminals[terminal]))
+            columns += strip_columns(cell, placed, terminals)
+            columns.append(gate_column(cell, placed, terminals["G"]))
             row.append(placed)
             x += slot + DEVICE_GAP
         if kind == "pmos":
@@ -119,39 +142,32 @@ def draw_stage(netlist, pcells, placement=None):
         inner = box(start - RING_MARGIN, low - RING_MARGIN, x - DEVICE_GAP + RING_MARGIN, high + RING_MARGIN)
         outer = draw_ring(cell, "p" if kind == "nmos" else "n", inner)
         rings.append((BODY[kind], outer))
-        x = outer[1][0] + 1.5 + RING_WIDTH
+        columns.append(ring_column(cell, outer, BODY[kind]))
+        x = outer[1][0] + RING_GAP + RING_WIDTH + RING_MARGIN
 
-    # Tie each ring up to Metal2 at its top left corner
-    for net, outer in rings:
-        (ox0, _), (_, oy1) = outer
-        pad = rect(cell, layers.METAL2, box(ox0 + 0.05, oy1 - 0.34, ox0 + 0.55, oy1 - 0.02))
-        rect(cell, layers.VIA1, box(ox0 + 0.1, oy1 - 0.28, ox0 + 0.29, oy1 - 0.09))
-        stubs.append((draw.snap(ox0 + 0.3), pad, net))
-
-    # Net tracks on Metal4 above everything
+    # Net tracks on Metal3 above everything
+    heavy = {net for _, terminals in devices.values() for terminal, net in terminals.items() if terminal != "G"} - {"VDD", "VSS"}
     left = min(outer[0][0] for _, outer in rings) - 0.5
     right = max(outer[1][0] for _, outer in rings) + 0.5
-    top = max(outer[1][1] for _, outer in rings) + 1.0
+    y = max(outer[1][1] for _, outer in rings) + 1.0
     track_boxes = {}
-    y = top
     for net in placement.tracks:
-        height = RAIL_TRACK if net in placement.rails else SIGNAL_TRACK
-        track_boxes[net] = rect(cell, layers.METAL4, box(left, y, right, y + height))
+        height = RAIL_TRACK if net in heavy else SIGNAL_TRACK
+        track_boxes[net] = rect(cell, layers.METAL3, box(left, y, right, y + height))
         y += height + TRACK_SPACE
 
-    # Metal3 stub from each terminal up to its net's track
-    for column, track, net in stubs:
-        (_, ty0), (_, ty1) = track
-        (_, ny0), (_, ny1) = track_boxes[net]
-        size = layers.RULES["Vn.a"]
-        middle = (ty0 + ty1) / 2
-        lower = rect(cell, layers.VIA2, box(column - size / 2, middle - size / 2, column + size / 2, middle + size / 2))
-        netmid = (ny0 + ny1) / 2
-        upper = rect(cell, layers.VIA3, box(column - size / 2, netmid - size / 2, column + size / 2, netmid + size / 2))
-        rect(cell, layers.METAL3, box(column - 0.1, lower[0][1] - 0.05, column + 0.1, upper[1][1] + 0.05))
+    # Metal2 column from each terminal up into its net's track
+    for x, bottom, net in columns:
+        (_, ty0), (_, ty1) = track_boxes[net]
+        enclosure = layers.RULES["Vn.c"]
+        cuts = draw.cut_column(cell, "Via2", x, ty0 + enclosure, ty1 - enclosure)
+        if len(cuts) < 2:
+            raise ValueError(f"{netlist.name}: the {net} track holds only one Via2")
+        top = cuts[-1][1][1] + layers.RULES["Vn.c1"]
+        rect(cell, layers.METAL2, box(x - COLUMN_WIDTH / 2, bottom, x + COLUMN_WIDTH / 2, top))
 
     for net in netlist.ports:
         if net not in track_boxes:
             raise ValueError(f"{netlist.name}: port {net} has no track")
-        made.add_port(net, "Metal4", track_boxes[net])
+        made.add_port(net, "Metal3", track_boxes[net])
     return made

@@ -16,6 +16,8 @@ CUTS = {
     "Via4": (layers.VIA4, RULES["Vn.a"], 0.29, RULES["Vn.c1"]),
     "TopVia1": (layers.TOPVIA1, RULES["TV1.a"], RULES["TV1.b"], RULES["TV1.d"]),
 }
+# Space between cuts in one line, from the kit's rules
+CUT_SPACE = {"Cont": "Cnt.b", "Via1": "V1.b", "Via2": "Vn.b", "Via3": "Vn.b", "Via4": "Vn.b", "TopVia1": "TV1.b"}
 CUT_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 
 
@@ -73,6 +75,29 @@ def cut_array(cell, kind, area, enclosure=None):
             cy = start_y + j * (size + space)
             rect(cell, layer, box(cx, cy, cx + size, cy + size))
     return counts[0] * counts[1]
+
+
+def cut_column(cell, kind, x, low, high, space=None):
+    """Stack as many cuts of a kind as fit between low and high, centred on x; return their boxes.
+
+    The caller provides the metal around them. A column that holds no cut is refused.
+    """
+    layer, size, _, _ = CUTS[kind]
+    space = RULES[CUT_SPACE[kind]] if space is None else space
+    count = math.floor((high - low + space) / (size + space) + 1e-9)
+    if count < 1:
+        raise ValueError(f"{cell.name}: no {kind} fits between y = {low:.3f} and {high:.3f}")
+    span = count * size + (count - 1) * space
+    start = snap(low + ((high - low) - span) / 2)
+    if start < low - 1e-9:
+        start = snap(start + layers.GRID)
+    cuts = []
+    for index in range(count):
+        y = start + index * (size + space)
+        cuts.append(rect(cell, layer, box(x - size / 2, y, x + size / 2, y + size)))
+    if cuts[-1][1][1] > high + 1e-9:
+        raise ValueError(f"{cell.name}: {kind} column at x = {x:.3f} does not fit on the grid")
+    return cuts
 
 
 def via_stack(cell, bottom, top, area):
