@@ -25,7 +25,8 @@ Findings of the first review
      - serious
      - The fault swap_phase_wiring puts the discharge nMOS of stage 1 on PHI3 and those of stage 3 on PHI1 instead.
      - The swap_phase_wiring fault (fails the energy row); a unit test showing the clean and gate-swapped schematics isomorphic.
-     - no
+     - in part: tests/test_stage_symmetry.py shows the gate-swapped last stage isomorphic to the clean one at equal sizes and not at
+       the drawn sizes; the fault is not written yet
    * - R2
      - Sizing for energy alone drives the stage-3 clamp wide (optimum near 100 um), and its gate couples about 1 mV per um onto the
        floating logic-0 rail, 99 mV at 100 um.
@@ -140,3 +141,89 @@ A second review of the plan found four more cases. Each was run on the shortest 
        system bench prints zero_mv.
      - The clock and system benches (open items of the power clock).
      - no
+
+Cases of the later reviews
+--------------------------
+
+The changed plan and the first drawn last stage were reviewed again. The cases below are those of the plan that the last stage can
+already show, with the runs of the project that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 24 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - T1
+     - A bench or user that drives CLK at the phase minima, or a 55% duty cycle at 50 MHz, leaves the idle rail near 94 mV at ss.
+     - serious
+     - CLK leads the phase minima by 1.0 ns (0.5 to 1.9 ns), with a 45.5 to 52.5% duty cycle at 50 MHz, from one constant.
+     - A unit test of each bench's CLK edges; the logic0_level_50mhz row.
+     - in part: the stage-3 bench uses the 1 ns lead; no bench has a CLK yet
+   * - T2
+     - No fixed tank holds 14 degrees over the corners: the bank's bcs and wcs values move f0 to 10.5 and 9.5 MHz, 26 to 28 degrees
+       off when locked.
+     - serious (stretch rows)
+     - Each tank is tuned to CLK by a trim of the active inductor's R or bias, and the phase error is measured after tuning.
+     - The clock_phase_error row at every corner.
+     - no
+   * - T3
+     - The 14 degree rule and the 1 ns lead disagree above 40 MHz: 14 degrees early is 0.78 ns at 50 MHz and gave 76 mV at ss.
+     - serious
+     - The timing rule is a window (PHI3 minimum 0.5 to 1.9 ns after the falling edge of CLK at 50 MHz), and benches take a
+       phase_offset.
+     - The energy bench at both window edges at ss and 50 MHz, outside CI.
+     - in part: the lead sweep of the last stage in cells/stage3.rst
+   * - T4
+     - A 16-bit de Bruijn section holds only 13 of the 16 four-bit windows.
+     - minor
+     - The charge bench uses the 19-bit section.
+     - The charge bench's pattern test.
+     - no
+   * - C1
+     - No CI corner covered the slowest switches: the last stage lost 0.106 C V^2 at ss and -40 C against 0.061 at ss and 125 C.
+     - serious
+     - The locked corner ss_cold in both configurations.
+     - Every row at ss_cold in CI.
+     - yes: the stage-3 rows run at ss_cold
+   * - C2
+     - Extraction without wire resistance left out 8 to 20% of the last stage's loss, because single Via2 and Via3 cuts put about
+       40 ohm in series with each device.
+     - serious
+     - Every driver cell is extracted with wire resistance. Each contact strip of the last stage rises on its own Metal2 column with
+       two or more Via1 cuts and three Via2 cuts into Metal3 tracks, which leaves the wiring under 5% of the ratio at tt.
+     - The stage-3 rows after rc extraction; the cut count test in tests/test_stage_layout.py; the current-density table of the last
+       stage.
+     - yes
+   * - C3
+     - A random fault draw moved the source of XNC_F from OF to DF. The discharge nMOS charges the rail alone, so every stage-3 row,
+       DRC, LVS and every unit test passed.
+     - serious
+     - The complement half of each golden stage must mirror its true half, and the layout build refuses a stage that does not.
+     - tests/test_stage_symmetry.py applies the rewiring patch in tests/faults to a copy and shows it refused.
+     - yes
+   * - U1
+     - A stage-3 clamp body on PHI3 lifted the idle rail to 63 mV at ff, 125 C and 1 MHz.
+     - serious
+     - The stage-3 clamp body stays on VDD.
+     - The logic0_level_1mhz_mismatch row.
+     - in part: the stage-3 clamp body is on VDD; the row waits for the driver bit
+   * - U2
+     - With no mismatch and the output at the diode voltage, an extracted mirror equals its schematic, so the mirror row could not
+       fail.
+     - serious
+     - The locked row mirror_ratio_mismatch (30 samples at tt and ss_cold), rc extraction of the mirrors, and a one-unit-per-side
+       case that must fail.
+     - That row and case.
+     - no
+   * - U3
+     - The fourth corner pushed the planned CI past 60 minutes on two cores.
+     - serious
+     - 16-bit equal groups in CI and 40 for the datasheet.
+     - The measured step times of CI.
+     - in part: CI prints each step's time
+

@@ -42,6 +42,19 @@ The layout targets are separate, so that you can rebuild one configuration alone
 | `make driver` | the driver's cells from `cells/` into `build/driver/` |
 | `make layouts` | both |
 
+## Studies outside CI
+
+Two more configurations serve design work and are never run by CI. `signoff/crossings.toml` adds the corner
+crossings of the operating range to the driver's configuration, and `signoff/study.toml` holds study decks
+such as the terminal currents of the last stage. You run a bench of either with `signoff sim`, for example:
+
+```
+signoff sim signoff/crossings.toml stage3 --corner ff_hot_low,ff_cold_high,ss_bcs,ff_wcs --out build/crossings
+signoff sim signoff/study.toml stage3_current --schematic --corner tt --out build/study_tt
+```
+
+Give each run that goes on in parallel a folder of its own with `--out`.
+
 ## Python packages
 
 The package depends on gdstk, numpy, scipy and pytest from PyPI, installed by `make venv`. Device geometry comes from the kit's
