@@ -68,6 +68,8 @@ let energy = integ(-v(phi)*i(vphi))
 let ratio = 0
 let peak_ratio = 2
 let zero_mv = -1e3
+let measured = 0
+let windows = 2*group_length+4
 
 * walk the bit periods after the warm-up, PHI3 minimum to minimum
 let bit_index = 2
@@ -75,9 +77,21 @@ while bit_index < 2*group_length+6
   let start = (bit_index+0.5)*bit_period
   let stop = start+bit_period
   let middle = start+bit_period/2
+
+  * start from failing values, which a measure that does not run leaves in place
+  let bit = -1
+  let window_end = -1
+  let true_top = supply/2
+  let false_top = supply/2
+  let energy_start = 0
+  let energy_stop = cv2
+  meas tran window_end find time at=$&stop
   meas tran bit find v(rbit) at=$&middle
   meas tran true_top max v(ot) from=$&start to=$&stop
   meas tran false_top max v(of) from=$&start to=$&stop
+  if window_end > 0
+    let measured = measured+1
+  end
   if bit > 0.5
     let carrying = true_top
     let idle = false_top
@@ -99,8 +113,15 @@ while bit_index < 2*group_length+6
   let bit_index = bit_index+1
 end
 
-let last_bit = bit_index-1
-echo "stage3: measured bits 2 to $&last_bit at $&bit_period s per bit"
+* fail every figure when a window was not simulated
+if measured < windows
+  echo "stage3: only $&measured of $&windows bit periods were simulated, so every figure is set to fail"
+  let ratio = 1
+  let peak_ratio = 0.5
+  let zero_mv = 1e3*supply/2
+else
+  echo "stage3: measured $&measured bit periods at $&bit_period s per bit"
+end
 print ratio peak_ratio zero_mv
 .endc
 

@@ -31,9 +31,12 @@ Findings of the first review
      - Sizing for energy alone drives the stage-3 clamp wide (optimum near 100 um), and its gate couples about 1 mV per um onto the
        floating logic-0 rail, 99 mV at 100 um.
      - serious
-     - The clamp is bounded by a coupling run at ff with the bcs load that keeps the bump under 30 mV, about 40 um or less.
+     - The clamp is bounded by a coupling run at ff with the bcs load that keeps the bump under 30 mV, which allows about 27 um at
+       10 MHz. The 1 MHz logic-0 level binds harder: the clamp sweep of the stage-3 bench reached 60 mV at about 24 um at ff, so
+       the bound is 24 um.
      - The clamp sweep of the sizing run; a unit test that the chosen clamp meets the bound; the logic-0 rows after extraction.
-     - in part: the stage-3 bench prints zero_mv at three corners, and a unit test holds the clamp to 40 um
+     - in part: the stage-3 bench prints zero_mv at every corner, and tests/test_stage3_schematic.py holds both clamps to 24 um and
+       refuses one just past it
    * - R3
      - Stage 3 has no holders. At ff, 1.32 V and 125 C the floating logic-0 rail leaked up to 65 mV after 8 periods at 10 MHz and kept
        rising. A longer channel leaks more.
@@ -108,7 +111,7 @@ A second review of the plan found four more cases. Each was run on the shortest 
      - Exists
    * - S1
      - At ff, 1.32 V, 125 C and 1 MHz the idle rail floats for a whole microsecond between resets, and only the 10 MHz logic-0 row
-       looked at it. In the clamp sweep of the stage-3 bench, a clamp at the 40 um bound of R2 gave 91.8 mV there.
+       looked at it. In the clamp sweep of the stage-3 bench, a 40 um clamp, which the first coupling bound of R2 allowed, gave 91.8 mV there.
      - serious
      - Stage 3 is sized for the 1 MHz level: a 1 um charge nMOS, an 8 um discharge nMOS and a 12 um clamp. The last stage alone
        reached 39.3 mV at ff and 1 MHz after extraction.

@@ -44,18 +44,38 @@ PLACEMENTS = {
 }
 
 
+SIZES = ("w", "l", "ng")
+
+
+def sizes_of(netlist, device):
+    """The width and length in um and the finger count of a MOS instance; each must be set once, and nothing else."""
+    params = {}
+    for key, text in device.params.items():
+        if key.lower() in params:
+            raise ValueError(f"{netlist.name}: {device.name} sets {key.lower()} twice")
+        params[key.lower()] = text
+    missing = [key for key in SIZES if key not in params]
+    extra = sorted(set(params) - set(SIZES))
+    if missing or extra:
+        raise ValueError(f"{netlist.name}: {device.name} must set exactly w, l and ng; missing {missing}, unknown {extra}")
+    fingers = value(params["ng"])
+    if fingers != int(fingers) or fingers < 1:
+        raise ValueError(f"{netlist.name}: {device.name} has ng={params['ng']}, which is no finger count")
+    return value(params["w"]) * 1e6, value(params["l"]) * 1e6, int(fingers)
+
+
 def devices_of(netlist):
     """Kit MOS devices of a schematic by instance name, with their nets."""
     found = {}
     for device in netlist.devices:
-        if device.model not in KIT_MOS:
+        if device.model.lower() not in KIT_MOS:
             raise ValueError(f"{netlist.name}: {device.name} is a {device.model}, which the stage layout does not draw")
-        kind = KIT_MOS[device.model]
+        kind = KIT_MOS[device.model.lower()]
         drain, gate, source, body = device.nets
         if body != BODY[kind]:
             raise ValueError(f"{netlist.name}: {device.name} has its body on {body}, but its guard ring is {BODY[kind]}")
-        mos = Mos(kind, value(device.params["w"]) * 1e6, value(device.params.get("l", "0.13u")) * 1e6, int(device.params.get("ng", 1)))
-        found[device.name] = (mos, {"D": drain, "G": gate, "S": source})
+        width, length, fingers = sizes_of(netlist, device)
+        found[device.name] = (Mos(kind, width, length, fingers), {"D": drain, "G": gate, "S": source})
     return found
 
 
@@ -119,6 +139,8 @@ def draw_stage(netlist, pcells, placement=None):
         row = []
         for name in names:
             mos, terminals = devices[name]
+            if mos.kind != kind:
+                raise ValueError(f"{netlist.name}: {name} is {mos.kind}, placed in the {kind} row")
             actives = [p.bounding_box() for p in pcells.cell(mos.variant).polygons if (p.layer, p.datatype) == layers.ACTIV]
             span = max(b[1][0] for b in actives) - min(b[0][0] for b in actives)
             slot = max(span, 1.5)
