@@ -71,6 +71,9 @@ let zero_mv = -1e3
 let measured = 0
 let windows = 2*group_length+4
 
+* find where the transient ended, so that no window is measured past it
+let sim_end = time[length(time)-1]
+
 * walk the bit periods after the warm-up, PHI3 minimum to minimum
 let bit_index = 2
 while bit_index < 2*group_length+6
@@ -78,18 +81,17 @@ while bit_index < 2*group_length+6
   let stop = start+bit_period
   let middle = start+bit_period/2
 
-  * start from failing values, which a measure that does not run leaves in place
+  * start from failing values, which stay when the window was not simulated
   let bit = -1
-  let window_end = -1
   let true_top = supply/2
   let false_top = supply/2
   let energy_start = 0
   let energy_stop = cv2
-  meas tran window_end find time at=$&stop
-  meas tran bit find v(rbit) at=$&middle
-  meas tran true_top max v(ot) from=$&start to=$&stop
-  meas tran false_top max v(of) from=$&start to=$&stop
-  if window_end > 0
+  let simulated = stop <= sim_end
+  if simulated
+    meas tran bit find v(rbit) at=$&middle
+    meas tran true_top max v(ot) from=$&start to=$&stop
+    meas tran false_top max v(of) from=$&start to=$&stop
     let measured = measured+1
   end
   if bit > 0.5
@@ -105,7 +107,7 @@ while bit_index < 2*group_length+6
   * take the energy of the ones and the alternating bits, past the first two of each group
   let in_ones = bit_index >= 4 & bit_index <= group_length+1
   let in_alternating = bit_index >= 2*group_length+4
-  if in_ones | in_alternating
+  if simulated & (in_ones | in_alternating)
     meas tran energy_start find energy at=$&start
     meas tran energy_stop find energy at=$&stop
     let ratio = max(ratio, (energy_stop-energy_start)/cv2)
