@@ -1,9 +1,12 @@
 # Layout core: PCell bridge, port labels and cut arrays
 
+import json
+import shutil
+
 import gdstk
 import pytest
 
-from sg13layout import draw, layers
+from sg13layout import draw, layers, pcells
 from sg13layout.cell import LayoutCell, Netlist
 from sg13layout.draw import box
 from sg13layout.pcells import PCellLibrary
@@ -74,6 +77,205 @@ def test_second_build_reuses_variants(built):
     after = modified(folder)
     assert after["pcells.gds"] != before["pcells.gds"]
     assert again.cell(name).name == name
+
+
+@pytest.fixture
+def cached(built, tmp_path):
+    """A copy of the first build's folder, checked to be served without a KLayout run."""
+    folder, _, name = built
+    copy = tmp_path / "pcells"
+    shutil.copytree(folder, copy)
+    before = modified(copy)
+    library = PCellLibrary(copy)
+    library.request("nmos", **NMOS)
+    library.build()
+    assert modified(copy) == before, "the copied cache was not reused"
+    print(f"cache copied to {copy}: {sorted(before)}")
+    return copy, name
+
+
+def rebuilt(folder, name):
+    """Build the first variant again; return whether KLayout wrote a new pcells.gds."""
+    before = (folder / "pcells.gds").stat().st_mtime_ns
+    library = PCellLibrary(folder)
+    library.request("nmos", **NMOS)
+    library.build()
+    assert library.cell(name).name == name
+    ran = (folder / "pcells.gds").stat().st_mtime_ns != before
+    print(f"KLayout {'ran' if ran else 'did not run'}")
+    return ran
+
+
+def test_cached_build_checks_kit(cached):
+    folder, _ = cached
+    before = modified(folder)
+    library = PCellLibrary(folder, kit="nokit")
+    library.request("nmos", **NMOS)
+    with pytest.raises(RuntimeError, match="kit nokit has no SG13_dev PCell library"):
+        library.build()
+    assert modified(folder) == before
+
+
+@pytest.mark.parametrize("empty_path", [False, True], ids=["named", "empty_path"])
+def test_cached_build_checks_klayout(cached, monkeypatch, empty_path):
+    folder, _ = cached
+    before = modified(folder)
+    if empty_path:
+        monkeypatch.setenv("PATH", "")
+        library, message = PCellLibrary(folder), "klayout is not on PATH"
+    else:
+        library, message = PCellLibrary(folder, klayout="klayout-missing"), "klayout-missing is not on PATH"
+    library.request("nmos", **NMOS)
+    with pytest.raises(RuntimeError, match=message):
+        library.build()
+    assert modified(folder) == before
+
+
+class Rerun(Exception):
+    pass
+
+
+@pytest.fixture
+def runs(monkeypatch):
+    """Record each KLayout run the library starts and stop it there, to save the run's time."""
+    started = []
+
+    def run(self, *args):
+        started.append(args)
+        raise Rerun
+
+    monkeypatch.setattr(PCellLibrary, "_run", run)
+    return started
+
+
+def test_changed_kit_sources_rebuild(cached):
+    folder, name = cached
+    listing = folder / "pcells.json"
+    stored = json.loads(listing.read_text())
+    print(f"stored kit PCell hash: {stored['stamp']['kit_pcells']}")
+    stored["stamp"]["kit_pcells"] = "0" * 64
+    listing.write_text(json.dumps(stored))
+    assert rebuilt(folder, name)
+    assert json.loads(listing.read_text())["stamp"]["kit_pcells"] != "0" * 64
+    assert not rebuilt(folder, name)
+
+
+def test_changed_script_rebuilds(cached, tmp_path, monkeypatch):
+    folder, name = cached
+    script = tmp_path / "klayout_pcells.py"
+    script.write_text(pcells.SCRIPT.read_text() + "# one more line\n")
+    monkeypatch.setattr(pcells, "SCRIPT", script)
+    assert rebuilt(folder, name)
+    assert not rebuilt(folder, name)
+
+
+@pytest.mark.parametrize("key", ["kit", "kit_pcells", "script", "klayout"])
+def test_each_stamp_entry_checked(cached, runs, key):
+    folder, _ = cached
+    listing = folder / "pcells.json"
+    stored = json.loads(listing.read_text())
+    print(f"stored {key}: {stored['stamp'][key]}")
+    stored["stamp"][key] += " changed"
+    listing.write_text(json.dumps(stored))
+    library = PCellLibrary(folder)
+    library.request("nmos", **NMOS)
+    with pytest.raises(Rerun):
+        library.build()
+    assert len(runs) == 1
+
+
+def truncate(text):
+    return text[: len(text) // 2]
+
+
+def drop_stamp(text):
+    return json.dumps(json.loads(text)["variants"])
+
+
+def stamp_as_text(text):
+    stored = json.loads(text)
+    stored["stamp"] = str(stored["stamp"])
+    return json.dumps(stored)
+
+
+def variant_as_text(text):
+    stored = json.loads(text)
+    stored["variants"] = {name: str(value) for name, value in stored["variants"].items()}
+    return json.dumps(stored)
+
+
+GARBLES = {
+    "empty": lambda text: "",
+    "truncated": truncate,
+    "list": lambda text: json.dumps([text]),
+    "no_stamp": drop_stamp,
+    "stamp_as_text": stamp_as_text,
+    "variant_as_text": variant_as_text,
+}
+
+
+@pytest.mark.parametrize("garble", GARBLES)
+def test_garbled_listing_starts_a_run(cached, runs, garble):
+    folder, _ = cached
+    listing = folder / "pcells.json"
+    listing.write_text(GARBLES[garble](listing.read_text()))
+    print(f"{garble}: {listing.read_text()[:80]!r}")
+    library = PCellLibrary(folder)
+    library.request("nmos", **NMOS)
+    with pytest.raises(Rerun):
+        library.build()
+    assert len(runs) == 1
+
+
+def test_undecodable_listing_starts_a_run(cached, runs):
+    folder, _ = cached
+    (folder / "pcells.json").write_bytes(b"\xff\xfe{")
+    library = PCellLibrary(folder)
+    library.request("nmos", **NMOS)
+    with pytest.raises(Rerun):
+        library.build()
+    assert len(runs) == 1
+
+
+def test_garbled_listing_rebuilds(cached):
+    folder, name = cached
+    listing = folder / "pcells.json"
+    listing.write_text(truncate(listing.read_text()))
+    assert rebuilt(folder, name)
+    assert set(json.loads(listing.read_text())) == {"stamp", "gds", "variants"}
+    assert not rebuilt(folder, name)
+
+
+def test_changed_gds_rebuilds(cached):
+    folder, name = cached
+    gds = folder / "pcells.gds"
+    gds.write_bytes(gds.read_bytes() + bytes(4))
+    assert rebuilt(folder, name)
+    assert not rebuilt(folder, name)
+
+
+def test_tree_hash(tmp_path):
+    (tmp_path / "ihp").mkdir()
+    (tmp_path / "ihp" / "nmos_code.py").write_text("width = 1\n")
+    (tmp_path / "tech.json").write_text("{}\n")
+    first = pcells.tree_hash(tmp_path)
+    print(first)
+    assert pcells.tree_hash(tmp_path) == first
+
+    # Change a file's content, then its name, then add a file
+    (tmp_path / "ihp" / "nmos_code.py").write_text("width = 2\n")
+    second = pcells.tree_hash(tmp_path)
+    (tmp_path / "ihp" / "nmos_code.py").rename(tmp_path / "ihp" / "pmos_code.py")
+    third = pcells.tree_hash(tmp_path)
+    (tmp_path / "ihp" / "empty.py").write_text("")
+    fourth = pcells.tree_hash(tmp_path)
+    assert len({first, second, third, fourth}) == 4
+
+    # Leave byte-code caches out
+    (tmp_path / "ihp" / "__pycache__").mkdir()
+    (tmp_path / "ihp" / "__pycache__" / "pmos_code.cpython-311.pyc").write_bytes(b"\0")
+    (tmp_path / "stray.pyc").write_bytes(b"\0")
+    assert pcells.tree_hash(tmp_path) == fourth
 
 
 @pytest.mark.parametrize("metal", layers.METALS)

@@ -4,7 +4,7 @@ import gdstk
 import pytest
 
 from sg13layout import layers, library, spice
-from sg13layout.guard_ring import BODY, GuardRing
+from sg13layout.guard_ring import BODY, MARGIN, GuardRing, draw_probe, probe_device
 from sg13layout.mos import Mos
 from sg13layout.pcells import PCellLibrary
 from sg13layout.tgate import PORTS, TGatePair
@@ -82,9 +82,49 @@ def test_guard_ring(built, primitive):
     assert port.box[1][1] <= 0 or port.box[0][1] >= primitive.height
 
 
-def test_guard_ring_too_small(pcells):
-    with pytest.raises(ValueError, match="too small"):
-        GuardRing("guard_ring_p_tiny", "p", 1.5, 1.5).draw(pcells)
+# Smallest inner box of each ring: the drawn probe with MARGIN on every side
+LIMITS = {"p": (2.26, 2.59), "n": (2.43, 2.72)}
+
+
+@pytest.mark.parametrize("kind", sorted(LIMITS))
+def test_guard_ring_limit_from_probe(pcells, kind):
+    scratch = gdstk.Cell(f"probe_{kind}")
+    draw_probe(scratch, pcells, probe_device(kind), (0, 0))
+    (x0, y0), (x1, y1) = scratch.bounding_box()
+    print(f"{kind} probe {x1 - x0:.3f} x {y1 - y0:.3f} um, limit {LIMITS[kind]}")
+    assert (x1 - x0 + 2 * MARGIN, y1 - y0 + 2 * MARGIN) == pytest.approx(LIMITS[kind])
+
+
+@pytest.mark.parametrize(
+    "kind, width, height, fits",
+    [
+        ("p", 2.26, 2.59, True),
+        ("p", 2.25, 2.59, False),
+        ("p", 2.26, 2.58, False),
+        ("n", 2.43, 2.72, True),
+        ("n", 2.42, 2.72, False),
+        ("n", 2.43, 2.71, False),
+    ],
+)
+def test_guard_ring_size_limit(pcells, kind, width, height, fits):
+    ring = GuardRing(f"guard_ring_{kind}_limit", kind, width, height)
+    print(f"{kind} ring {width} x {height} um: {'drawn' if fits else 'refused'}")
+    if not fits:
+        with pytest.raises(ValueError, match="too small"):
+            ring.draw(pcells)
+        return
+
+    # Check that the probe's shapes keep MARGIN from every side of the box
+    drawn = ring.draw(pcells)
+    flat = drawn.cell.copy(f"{drawn.name}_flat").flatten()
+    inside = []
+    for polygon in flat.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if x0 >= -1e-9 and y0 >= -1e-9 and x1 <= width + 1e-9 and y1 <= height + 1e-9:
+            inside.append(polygon)
+    (x0, y0), (x1, y1) = gdstk.Cell("inside").add(*inside).bounding_box()
+    print(f"probe shapes from ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f})")
+    assert (x0, y0, x1, y1) == pytest.approx((MARGIN, MARGIN, width - MARGIN, height - MARGIN))
 
 
 @pytest.mark.parametrize("primitive", TGATES, ids=lambda p: p.name)
