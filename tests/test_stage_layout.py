@@ -13,16 +13,25 @@ from sg13layout.pcells import PCellLibrary
 ROOT = Path(__file__).resolve().parents[1]
 
 
-@pytest.fixture(scope="module")
-def stage3():
-    return spice_reader.read(ROOT / "cells" / "stage3.spice")["stage3"]
+STAGES = ["stage1", "stage2", "stage3"]
 
 
 @pytest.fixture(scope="module")
-def pcells(tmp_path_factory, stage3):
+def stages():
+    return {name: spice_reader.read(ROOT / "cells" / f"{name}.spice")[name] for name in STAGES}
+
+
+@pytest.fixture(scope="module")
+def stage3(stages):
+    return stages["stage3"]
+
+
+@pytest.fixture(scope="module")
+def pcells(tmp_path_factory, stages):
     library = PCellLibrary(tmp_path_factory.mktemp("pcells"))
-    for mos, _ in stage_layout.devices_of(stage3).values():
-        mos.request(library)
+    for stage in stages.values():
+        for mos, _ in stage_layout.devices_of(stage).values():
+            mos.request(library)
     library.build()
     return library
 
@@ -35,10 +44,10 @@ def micron(text):
     return round(float(number) * SCALE[suffix], 4)
 
 
-def schematic_text(path=ROOT / "cells" / "stage3.spice"):
+def schematic_text(name="stage3"):
     """Each MOS instance of the golden schematic read straight from its text: kind, nets, w and l in um, ng."""
     found = {}
-    for line in path.read_text().splitlines():
+    for line in (ROOT / "cells" / f"{name}.spice").read_text().splitlines():
         words = line.split()
         if not words or not words[0].upper().startswith("X"):
             continue
@@ -69,16 +78,19 @@ def drawn_devices(made, placement):
     return drawn
 
 
-def test_devices_match_the_schematic_text(stage3, pcells):
-    made = stage_layout.draw_stage(stage3, pcells)
-    drawn = drawn_devices(made, stage_layout.PLACEMENTS["stage3"])
-    wanted = {name: (kind, w, l, ng) for name, (kind, _, w, l, ng) in schematic_text().items()}
+@pytest.mark.parametrize("name", STAGES)
+def test_devices_match_the_schematic_text(stages, pcells, name):
+    made = stage_layout.draw_stage(stages[name], pcells)
+    drawn = drawn_devices(made, stage_layout.PLACEMENTS[name])
+    wanted = {device: (kind, w, l, ng) for device, (kind, _, w, l, ng) in schematic_text(name).items()}
     for name in sorted(wanted):
         print(name, "drawn", drawn.get(name), "schematic", wanted[name])
     assert drawn == wanted
 
 
-def test_every_port_is_labelled_on_metal3(stage3, pcells):
+@pytest.mark.parametrize("name", STAGES)
+def test_every_port_is_labelled_on_metal3(stages, pcells, name):
+    stage3 = stages[name]
     made = stage_layout.draw_stage(stage3, pcells)
     labels = {label.text: label for label in made.cell.labels}
     print("labels", sorted(labels))
@@ -147,10 +159,11 @@ def test_load_current_has_two_cuts_everywhere(stage3, pcells):
     assert checked == 2 * 2 + 2 * 5 + 2 * 7
 
 
-def test_port_labels_sit_on_their_own_tracks(stage3, pcells):
-    made = stage_layout.draw_stage(stage3, pcells)
-    placement = stage_layout.PLACEMENTS["stage3"]
-    text = schematic_text()
+@pytest.mark.parametrize("name", STAGES)
+def test_port_labels_sit_on_their_own_tracks(stages, pcells, name):
+    made = stage_layout.draw_stage(stages[name], pcells)
+    placement = stage_layout.PLACEMENTS[name]
+    text = schematic_text(name)
     shapes = {}
     for polygon in made.cell.polygons:
         shapes.setdefault((polygon.layer, polygon.datatype), []).append(tuple(map(tuple, polygon.bounding_box())))
@@ -169,15 +182,15 @@ def test_port_labels_sit_on_their_own_tracks(stage3, pcells):
                 active = max(own[layers.ACTIV], key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
                 strips = sorted(b for b in own[layers.METAL1] if b[1][1] - b[0][1] >= active[1][1] - active[0][1] - 1e-6)
                 placed.append((active, strips))
-        for name, (active, strips) in zip(names, sorted(placed)):
-            devices.append((name, active, strips))
+        for device, (active, strips) in zip(names, sorted(placed)):
+            devices.append((device, active, strips))
 
     def terminal_of(cut):
         """The net that a Via1 lands on: a contact strip, a gate bar left of a device, or a ring."""
         (cx0, cy0), (cx1, cy1) = cut
         x, y = (cx0 + cx1) / 2, (cy0 + cy1) / 2
-        for name, active, strips in devices:
-            drain, gate, source, body = text[name][1]
+        for device, active, strips in devices:
+            drain, gate, source, body = text[device][1]
             for index, ((sx0, sy0), (sx1, sy1)) in enumerate(strips):
                 if sx0 - 0.03 <= x <= sx1 + 0.03 and sy0 <= y <= sy1:
                     return source if index % 2 == 0 else drain

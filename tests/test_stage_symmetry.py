@@ -188,3 +188,11 @@ def test_gate_swap_is_isomorphic_only_at_equal_widths():
     # Check that the rail symmetry check cannot see the swap
     print("rail symmetry of the gate-swapped copy:", symmetry.mirror_faults(swap_gates(clean)))
     assert symmetry.mirror_faults(swap_gates(clean)) == []
+
+
+def test_every_golden_stage_is_symmetric():
+    for path in sorted((ROOT / "cells").glob("stage*.spice")):
+        for name, netlist in spice_reader.read(path).items():
+            faults = symmetry.mirror_faults(netlist)
+            print(f"{name}: {faults or 'symmetric'}")
+            assert faults == []

@@ -10,7 +10,7 @@ from sg13layout.pcells import PCellLibrary
 from . import spice_reader, stage_layout, symmetry
 
 ROOT = Path(__file__).resolve().parents[2]
-CELLS = ["stage3"]
+CELLS = ["stage1", "stage2", "stage3"]
 
 
 def write_gds(made, path):

@@ -35,7 +35,15 @@ class Placement:
     tracks: list
 
 
+HELD = Placement(
+    nmos=["XNH_T", "XNC_T", "XND_T", "XND_F", "XNC_F", "XNH_F"],
+    pmos=["XPC_T", "XPC_F"],
+    tracks=["OT", "PHI", "OF", "CT", "CF", "DT", "DF", "VSS", "VDD"],
+)
+
 PLACEMENTS = {
+    "stage1": HELD,
+    "stage2": HELD,
     "stage3": Placement(
         nmos=["XNC_T", "XND_T", "XND_F", "XNC_F"],
         pmos=["XPC_T", "XPC_F"],
