@@ -253,3 +253,12 @@ def test_bad_output_file_fails(tmp_path, lines, phrase):
         resistance.columns(lines, ["time", "v(gate)", "i(vgate)"], 2, tmp_path)
     print(refusal.value)
     assert str(tmp_path) in str(refusal.value)
+
+
+def test_off_current_at_ff(tmp_path):
+    # The same device with 10 mV across gives about 0.43 nA/um: the full supply adds the barrier lowering
+    leakage = {kind: resistance.off_current(kind, "ff", tmp_path / kind) for kind in ("nmos", "pmos")}
+    print({kind: f"{value * 1e9:.2f} nA/um" for kind, value in leakage.items()})
+    assert 3e-9 < leakage["nmos"] < 20e-9
+    assert 3e-9 < leakage["pmos"] < 40e-9
+    assert resistance.off_current("nmos", "tt", tmp_path / "tt") < leakage["nmos"] / 10

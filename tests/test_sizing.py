@@ -38,6 +38,8 @@ def tt(tmp_path_factory):
         resistance.sweep(kind, "tt", folder / "runs" / kind, body=body).write(folder / f"tt_{kind}_{body}.txt")
     capacitance = {kind: resistance.gate_capacitance(kind, "tt", folder / "runs" / f"{kind}_gate") for kind in ("nmos", "pmos")}
     (folder / "tt_gate.txt").write_text("gate_capacitance corner=tt unit=F_per_um\n" + "".join(f"{kind} {value!r}\n" for kind, value in capacitance.items()))
+    leakage = {kind: resistance.off_current(kind, "tt", folder / "runs" / f"{kind}_off") for kind in ("nmos", "pmos")}
+    (folder / "tt_off.txt").write_text("off_current corner=tt unit=A_per_um\n" + "".join(f"{kind} {value!r}\n" for kind, value in leakage.items()))
     return sizing.load_corner(folder, "tt", 1.2)
 
 
@@ -166,8 +168,10 @@ def test_missing_sweep_is_refused(tmp_path):
     [
         ("nmos 1.6e-15\npmos 1.4e-15\n", "no gate_capacitance header"),
         ("gate_capacitance corner=tt\nnmos 1.6e-15\n", "gate capacitance of ['nmos'] only"),
+        ("gate_capacitance corner=tt\npmos 1.4e-15\n", "gate capacitance of ['pmos'] only"),
         ("gate_capacitance corner=tt\nnmos 1.6e-15 extra\npmos 1.4e-15\n", ":2: garbled line"),
-        ("gate_capacitance corner=tt\nnmos 1.6e-9\npmos 1.4e-15\n", "is no gate capacitance"),
+        ("gate_capacitance corner=tt\nnmos 1.6e-9\npmos 1.4e-15\n", "is no gate capacitance per um"),
+        ("gate_capacitance corner=tt\nnmos 0\npmos 1.4e-15\n", "is no gate capacitance per um"),
         ("", "no gate_capacitance header"),
     ],
 )
@@ -178,6 +182,32 @@ def test_garbled_gate_capacitance_is_refused(tmp_path, text, phrase):
         sizing.read_gate_capacitance(path)
     print(refusal.value)
     assert phrase in str(refusal.value)
+
+
+@pytest.mark.parametrize(
+    "text, phrase",
+    [
+        ("off_current corner=ff\nnmos 7.1e-9\n", "off current of ['nmos'] only"),
+        ("gate_capacitance corner=ff\nnmos 7.1e-9\npmos 1.5e-8\n", "no off_current header"),
+        ("off_current corner=ff\nnmos 7.1e-9\npmos -1e-9\n", "is no off current per um"),
+        ("off_current corner=ff\nnmos seven\npmos 1.5e-8\n", "could not convert"),
+    ],
+)
+def test_garbled_off_current_is_refused(tmp_path, text, phrase):
+    path = tmp_path / "ff_off.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError) as refusal:
+        sizing.read_off_current(path)
+    print(refusal.value)
+    assert phrase in str(refusal.value)
+
+
+def test_leakage_sums_the_three_devices():
+    stage = sizing.Stage(sizing.device("charge", 1), sizing.device("discharge", 8), sizing.device("clamp", 12))
+    corner = sizing.Corner("ff", 1.32, None, None, 0, 0, 7e-9, 15e-9)
+    current = sizing.leakage_current(stage, corner)
+    print(f"{current * 1e9:.1f} nA")
+    assert current == pytest.approx(9 * 7e-9 + 12 * 15e-9)
 
 
 # Model against the transients of the stage-3 bench

@@ -444,6 +444,41 @@ wrdata gate.txt v(gate) i(vgate)
     return charge / (vdd * WIDTH_UM)
 
 
+def off_current(kind, corner_name, folder, limits=LIMITS):
+    """Drain current per um of width of a 1 um, L = 0.13 um device held off with the full supply across it, in A/um.
+
+    The nMOS has its gate, source and body at 0 V and its drain at VDD; the pMOS has its gate, source and
+    body at VDD and its drain at 0 V. The full drain voltage keeps the drain-induced barrier lowering that a
+    10 mV table leaves out.
+    """
+    if kind not in MODELS:
+        raise ValueError(f"unknown device kind {kind!r}: use {' or '.join(MODELS)}")
+    where = corner(corner_name, limits)
+    vdd = where.vdd
+    drain, held = (vdd, 0.0) if kind == "nmos" else (0.0, vdd)
+    deck = f"""Off current of {MODELS[kind]} at {where.name}
+.lib cornerMOSlv.lib mos_{where.process}
+.temp {where.temp!r}
+.option abstol=1e-15
+vdrain drain 0 {drain!r}
+vheld held 0 {held!r}
+xdevice drain held held held {MODELS[kind]} w={WIDTH_UM!r}u l={LENGTH_UM!r}u ng=1
+.control
+set wr_singlescale
+set wr_vecnames
+dc vdrain {drain!r} {drain!r} 1
+wrdata off.txt i(vdrain)
+.endc
+.end
+"""
+    lines = run_ngspice(folder, deck, "off.txt")
+    data = columns(lines, ["v-sweep", "i(vdrain)"], 1, folder)
+    current = abs(float(data[0, 1]))
+    if not 0 < current < 1e-3:
+        raise RuntimeError(f"the run in {folder} gave an off current of {current} A")
+    return current / WIDTH_UM
+
+
 # Command line
 
 
@@ -494,6 +529,13 @@ def main(arguments=None):
             lines = [f"gate_capacitance corner={name} unit=F_per_um"]
             lines += [f"{kind} {float(capacitance[kind])!r}" for kind in MODELS]
             (options.outdir / f"{name}_gate.txt").write_text("\n".join(lines) + "\n")
+
+            # Measure the off currents at the full supply
+            leakage = {kind: off_current(kind, name, runs / f"{name}_{kind}_off") for kind in MODELS}
+            print(f"off {name}: " + ", ".join(f"{kind} {leakage[kind] * 1e9:.3f} nA/um" for kind in MODELS), flush=True)
+            lines = [f"off_current corner={name} unit=A_per_um"]
+            lines += [f"{kind} {float(leakage[kind])!r}" for kind in MODELS]
+            (options.outdir / f"{name}_off.txt").write_text("\n".join(lines) + "\n")
             results[name] = (vdd, tables, capacitance)
 
         # Print the summary

@@ -3,10 +3,9 @@
 import argparse
 import csv
 import itertools
-import math
 import sys
 import tomllib
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -38,8 +37,6 @@ ROLES = {"charge": "XNC", "discharge": "XND", "clamp": "XPC", "holder": "XNH"}
 KINDS = {"charge": "nmos", "discharge": "nmos", "clamp": "pmos", "holder": "nmos"}
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
-# Subthreshold current at 10 mV across is this fraction of its saturated value (1 - exp(-10 mV / 26 mV))
-SUBTHRESHOLD_AT_10MV = 1 - math.exp(-0.01 / 0.0258)
 
 
 @dataclass(frozen=True)
@@ -64,6 +61,8 @@ class Corner:
     pmos: object
     gate_nmos: float
     gate_pmos: float
+    off_nmos: float
+    off_pmos: float
 
 
 def device(role, width_um):
@@ -80,31 +79,40 @@ def limit(name, key="max", path=LIMITS):
     return float(rows[name][key])
 
 
-def read_gate_capacitance(path):
-    """nmos and pmos gate capacitance in F/um from a file of python -m adiabatic.resistance."""
+def read_per_um(path, header, low, high):
+    """nmos and pmos values per um of width from a file of python -m adiabatic.resistance, each within (low, high)."""
     lines = Path(path).read_text().splitlines()
-    if not lines or not lines[0].startswith("gate_capacitance "):
-        raise ValueError(f"{path}:1: no gate_capacitance header")
+    if not lines or not lines[0].startswith(f"{header} "):
+        raise ValueError(f"{path}:1: no {header} header")
     found = {}
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
         if len(words) != 2 or words[0] not in MODELS:
             raise ValueError(f"{path}:{number}: garbled line '{line}'")
         value = float(words[1])
-        if not 0 < value < 1e-13:
-            raise ValueError(f"{path}:{number}: {value} F/um is no gate capacitance")
+        if not low < value < high:
+            raise ValueError(f"{path}:{number}: {value} is no {header.replace('_', ' ')} per um")
         found[words[0]] = value
     if sorted(found) != sorted(MODELS):
-        raise ValueError(f"{path}: gate capacitance of {sorted(found)} only")
+        raise ValueError(f"{path}: {header.replace('_', ' ')} of {sorted(found)} only")
     return found
+
+
+def read_gate_capacitance(path):
+    return read_per_um(path, "gate_capacitance", 0.0, 1e-13)
+
+
+def read_off_current(path):
+    return read_per_um(path, "off_current", 0.0, 1e-5)
 
 
 def load_corner(folder, name, vdd):
     folder = Path(folder)
     gates = read_gate_capacitance(folder / f"{name}_gate.txt")
+    off = read_off_current(folder / f"{name}_off.txt")
     nmos = read_table(folder / f"{name}_nmos_vss.txt")
     pmos = read_table(folder / f"{name}_pmos_vdd.txt")
-    return Corner(name, vdd, nmos, pmos, gates["nmos"], gates["pmos"])
+    return Corner(name, vdd, nmos, pmos, gates["nmos"], gates["pmos"], off["nmos"], off["pmos"])
 
 
 # Energy model
@@ -151,14 +159,13 @@ def rail_capacitance(index, stages, corner):
 
 
 def leakage_current(stage, corner):
-    """Off current of the idle rail's three devices from PHI, each at its 10 mV table value scaled to saturation."""
-    vdd = corner.vdd
-    current = 0.0
-    for role, table in (("charge", corner.nmos), ("discharge", corner.nmos), ("clamp", corner.pmos)):
-        gate = 0.0 if table is corner.nmos else vdd
-        resistance = float(table.resistance(vdd / 2, gate, getattr(stage, role).width_um))
-        current += 0.01 / resistance / SUBTHRESHOLD_AT_10MV
-    return current
+    """Off current from PHI into the idle rail through its charge, discharge and clamp devices.
+
+    Each device is taken with the full supply across it for the whole period, which bounds the leakage from
+    above. The clamp's gate is on the other rail, which follows PHI, so it is off at V_SG = 0 like the nMOS.
+    """
+    nmos = (stage.charge.width_um + stage.discharge.width_um) * corner.off_nmos
+    return nmos + stage.clamp.width_um * corner.off_pmos
 
 
 _RAILS = {}
@@ -396,11 +403,12 @@ def main(arguments=None):
         print(f"sizing: {error}", file=sys.stderr)
         return 1
 
-    # Report the choice
+    # Report the choice at every corner of the specification
     print(f"tried {tried} sizings; worst energy ratio {ratio:.4f} at {corner}")
     for index, stage in stages.items():
         print(f"stage {index}: {stage}")
-    for item in corners:
+    reported = corners + [load_corner(options.tables, name, row["vdd"]) for name, row in known.items() if name not in ENERGY_CORNERS]
+    for item in reported:
         terms = driver_energy(stages, item)
         scale = LOAD_CAPACITANCE * item.vdd**2
         shares = ", ".join(f"{key} {value / scale:.4f}" for key, value in terms.items())
