@@ -35,8 +35,8 @@ Findings of the first review
        10 MHz. The 1 MHz logic-0 level binds harder: the clamp sweep of the stage-3 bench reached 60 mV at about 24 um at ff, so
        the bound is 24 um.
      - The clamp sweep of the sizing run; a unit test that the chosen clamp meets the bound; the logic-0 rows after extraction.
-     - in part: the stage-3 bench prints zero_mv at every corner, and tests/test_stage3_schematic.py holds both clamps to 24 um and
-       refuses one just past it
+     - yes: the width sweeps and the bounds of the sizing in doc/sizing.rst, tests/test_stage3_schematic.py and tests/test_sizing.py
+       (24 um bound, a case just past it), the stage-3 logic-0 rows after extraction
    * - R3
      - Stage 3 has no holders. At ff, 1.32 V and 125 C the floating logic-0 rail leaked up to 65 mV after 8 periods at 10 MHz and kept
        rising. A longer channel leaks more.
@@ -86,7 +86,7 @@ Findings of the first review
      - minor
      - The energy model includes them.
      - The model against the transient of the drawn stage 3.
-     - no
+     - yes: rail_capacitance in src/adiabatic/sizing.py; the model is 0.8% from the extracted stage 3 at tt (doc/sizing.rst)
    * - m3
      - Planting one driver fault rebuilt every layout, about 25 minutes of faults against 6 budgeted.
      - minor

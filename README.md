@@ -27,7 +27,7 @@ open items in `signoff/pending`, which `make signoff` prints at the end.
 | Path | Contents |
 |---|---|
 | `src/sg13layout/` | layout primitives: kit PCell bridge, drawing helpers, guard ring, transmission-gate pair |
-| `src/adiabatic/` | SPICE reader for the golden schematics and the driver's layout generator |
+| `src/adiabatic/` | SPICE reader, energy model, sizing, switch-resistance sweeps, rail symmetry check and the driver's layout generator |
 | `cells/` | golden schematics of the driver, one subcircuit each, with literal device sizes |
 | `benches/` | ngspice testbenches, one deck each |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
@@ -41,6 +41,17 @@ The layout targets are separate, so that you can rebuild one configuration alone
 | `make primitives` | every size of every primitive into `build/primitives/` (GDS and generated netlists) |
 | `make driver` | the driver's cells from `cells/` into `build/driver/` |
 | `make layouts` | both |
+
+## Sizing
+
+The device widths of the three stages are written into `cells/` by the sizing, from an energy model and
+sweeps of the kit devices. `doc/sizing.rst` describes both and gives the figures of the last run. You run it
+again with:
+
+```
+.venv/bin/python -m adiabatic.resistance build/resistance
+.venv/bin/python -m adiabatic.sizing build/resistance --write
+```
 
 ## Studies outside CI
 
