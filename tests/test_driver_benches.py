@@ -1,0 +1,698 @@
+# Driver benches: generated decks, CLK timing, patterns and the post script
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+POST = BENCHES / "driver_post.py"
+sys.path.insert(0, str(BENCHES))
+
+import driver_patterns  # noqa: E402
+import make_decks  # noqa: E402
+
+DECKS = ("energy", "prbs", "charge")
+VDD = 1.2
+LEAD = 1.0e-9
+LOAD = 2.00e-12
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+# The first 64 bits of PRBS-7, x^7 + x^6 + 1, all-ones seed, output from stage 7
+PRBS7_FIRST_64 = "1111111000000100000110000101000111100100010110011101010011111010"
+
+
+# Deck text
+SUFFIXES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|[tgkmunpf])?(?!\w)", re.IGNORECASE)
+NAME = re.compile(r"[A-Za-z_]\w*")
+
+
+def spice_value(text, parameters):
+    """A deck number or {expression}, evaluated with the deck's parameters."""
+    text = text.strip()
+    if text.startswith("{"):
+        if not text.endswith("}"):
+            raise ValueError(f"unclosed expression {text}")
+        text = text[1:-1]
+    expression = NUMBER.sub(lambda m: repr(float(m.group(1) + (m.group(2) or "")) * SUFFIXES.get((m.group(3) or "").lower(), 1.0)), text)
+    unknown = set(NAME.findall(expression)) - set(parameters) - {"e"}
+    if unknown:
+        raise ValueError(f"{text}: unknown names {sorted(unknown)}")
+    return float(eval(expression, {"__builtins__": {}}, dict(parameters)))
+
+
+def joined_lines(text):
+    """Deck lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def deck_parameters(text, **given):
+    """The .param values of a deck, with given values first as signoff places them."""
+    parameters = dict(given)
+    for line in joined_lines(text):
+        match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*(.+)", line.strip())
+        if match and match.group(1) not in parameters:
+            parameters[match.group(1)] = spice_value(match.group(2), parameters)
+    return parameters
+
+
+def source(text, name, kind):
+    """The argument tokens of one source line, such as vclk clk 0 pulse(...)."""
+    found = [line for line in joined_lines(text) if line.split()[:1] == [name]]
+    assert len(found) == 1, f"{name} appears {len(found)} times"
+    match = re.fullmatch(rf"{name}\s+\S+\s+\S+\s+{kind}\((.*)\)\s*", found[0], re.IGNORECASE)
+    assert match, f"{name} is not a {kind} source: {found[0]}"
+    return re.findall(r"\{[^}]*\}|[^\s{}]+", match.group(1))
+
+
+def deck_text(name):
+    return (BENCHES / f"{name}.sp").read_text()
+
+
+def evaluated(name, **given):
+    text = deck_text(name)
+    parameters = deck_parameters(text, vdd=VDD, **given)
+    return text, parameters
+
+
+def clock_edges(text, parameters, stop):
+    """Mid-swing crossings of CLK up to stop, as (time, rising)."""
+    first, second, delay, rise, fall, width, period = (spice_value(token, parameters) for token in source(text, "vclk", "pulse"))
+    assert sorted((first, second)) == [0.0, parameters["vdd"]], "CLK must swing from 0 to vdd"
+    edges = []
+    cycle = 0
+    while delay + cycle * period < stop:
+        start = delay + cycle * period
+        edges.append((start + rise / 2, second > first))
+        edges.append((start + rise + width + fall / 2, first > second))
+        cycle += 1
+    return [(time, rising) for time, rising in edges if time <= stop]
+
+
+def phase_minima(text, parameters, phase, stop):
+    """Times of the minima of one phase source up to stop."""
+    offset, amplitude, frequency, delay, damping, degrees = (spice_value(token, parameters) for token in source(text, f"vphi{phase}", "sin"))
+    vdd = parameters["vdd"]
+    assert offset == pytest.approx(vdd / 2) and amplitude == pytest.approx(vdd / 2), f"PHI{phase} must swing from 0 to vdd"
+    assert damping == 0 and frequency == pytest.approx(parameters["freq"])
+    # sin(2 pi f (t - delay) + phase) is lowest at -90 degrees
+    first = delay + ((-90 - degrees) / 360 % 1) / frequency
+    count = int((stop - first) * frequency) + 1
+    return [first + cycle / frequency for cycle in range(count) if first + cycle / frequency <= stop]
+
+
+def stop_time(text, parameters):
+    step, stop, start, largest = (spice_value(token, parameters) for token in re.search(r"^\.tran\s+(.*)$", text, re.MULTILINE).group(1).split())
+    return step, stop, start, largest
+
+
+def pwl_points(text, parameters):
+    tokens = source(text, "vd", "pwl")
+    values = [spice_value(token, parameters) for token in tokens]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def pwl_value(points, time):
+    times = [point[0] for point in points]
+    return float(np.interp(time, times, [point[1] for point in points]))
+
+
+# Generated decks
+def test_decks_equal_the_generator():
+    for name, text in make_decks.decks().items():
+        path = BENCHES / f"{name}.sp"
+        print(f"{path.name}: {len(text.splitlines())} lines")
+        assert path.read_text() == text, f"{path.name} differs from benches/make_decks.py; run python3 benches/make_decks.py"
+        lines = text.splitlines()
+        assert lines[1] == make_decks.GENERATED
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_decks_print_no_figure(name):
+    """The deck's log holds no "name = number" line; its figures come from the post script."""
+    control = deck_text(name).split(".control", 1)[1]
+    commands = [line.split()[0] for line in control.splitlines() if line.strip() and not line.startswith("*")]
+    print(name, commands)
+    assert "echo" not in commands and "meas" not in commands
+    printed = [line for line in control.splitlines() if line.startswith("print")]
+    assert printed and all(re.search(r"> \w+_parameters\.txt$", line) for line in printed)
+
+
+# T1: CLK edges against the phase minima
+@pytest.mark.parametrize("freq", [1e6, 1e7, 5e7])
+@pytest.mark.parametrize("name", DECKS)
+def test_clock_leads_the_phase_minima(name, freq):
+    text, parameters = evaluated(name, freq=freq)
+    period = 1 / freq
+    _, stop, _, _ = stop_time(text, parameters)
+    edges = clock_edges(text, parameters, stop)
+    rising = [time for time, up in edges if up]
+    falling = [time for time, up in edges if not up]
+    minima = {phase: phase_minima(text, parameters, phase, stop) for phase in (1, 2, 3, 4)}
+    print(f"{name} at {freq:g} Hz: {len(rising)} rising and {len(falling)} falling edges to {stop * 1e6:.4g} us")
+
+    # Check the phase order, PHI1 lowest at 0 and each later phase T/4 behind
+    for phase in (1, 2, 3, 4):
+        assert minima[phase][0] == pytest.approx((phase - 1) * period / 4, abs=1e-13)
+
+    # Match every edge with its minimum 1.0 ns later, and every minimum after 1.0 ns with its edge
+    for times, phase in ((rising, 1), (falling, 3)):
+        assert len(times) >= round(stop * freq) - 1
+        for time in times:
+            assert min(abs(minimum - time - LEAD) for minimum in minima[phase]) < 1e-13, f"edge at {time:g} s"
+        for minimum in minima[phase]:
+            if minimum > LEAD:
+                assert min(abs(minimum - LEAD - time) for time in times) < 1e-13, f"PHI{phase} minimum at {minimum:g} s"
+
+    # Check the duty cycle, which sets the falling edge
+    duties = [(fall - rise) / period for rise in rising for fall in falling if 0 < fall - rise < period]
+    print(f"  duty cycle {min(duties) * 100:.3f} to {max(duties) * 100:.3f}%")
+    assert len(duties) >= len(rising) - 1
+    if freq == 5e7:
+        assert all(0.455 <= duty <= 0.525 for duty in duties)
+
+
+@pytest.mark.parametrize("freq", [1e6, 1e7, 5e7])
+@pytest.mark.parametrize("name", DECKS)
+def test_step_and_stop_follow_the_period(name, freq):
+    text, parameters = evaluated(name, freq=freq)
+    step, stop, start, largest = stop_time(text, parameters)
+    bits = len(driver_patterns.pattern(name, run_length=int(parameters.get("run_length", 0)) or None))
+    period = 1 / freq
+    print(f"{name} at {freq:g} Hz: {bits} bits, stop {stop * 1e6:.4g} us, largest step {largest * 1e12:.4g} ps")
+    assert largest == pytest.approx(period / 1000) and step == pytest.approx(period / 500) and start == 0
+    # The last output bit ends at (bits + 1.5) T
+    assert stop == pytest.approx((bits + 1.6) * period)
+
+
+def test_simulated_time_at_10_mhz():
+    for name in DECKS:
+        text, parameters = evaluated(name)
+        _, stop, _, _ = stop_time(text, parameters)
+        print(f"{name}: {stop * 1e6:.4g} us at {parameters['freq'] / 1e6:g} MHz")
+        assert parameters["freq"] == 10e6
+
+
+# Patterns
+def test_prbs7_matches_the_written_sequence():
+    bits = driver_patterns.prbs7(64)
+    print("".join(map(str, bits)))
+    assert "".join(map(str, bits)) == PRBS7_FIRST_64
+    assert driver_patterns.pattern("prbs")[2:] == bits
+
+
+def test_prbs7_repeats_after_127_bits():
+    bits = driver_patterns.prbs7(254)
+    assert bits[:127] == bits[127:] and sum(bits[:127]) == 64
+    assert all(bits[index : index + 7] != [0] * 7 for index in range(127))
+
+
+def test_de_bruijn_section_holds_every_window():
+    sequence = driver_patterns.de_bruijn(4)
+    section = driver_patterns.de_bruijn_section()
+    print("B(2,4)", "".join(map(str, sequence)), "section", "".join(map(str, section)))
+    assert len(sequence) == 16 and len(section) == 19
+    # T4: the sequence read in a line lacks the windows that wrap around
+    assert len(driver_patterns.windows(sequence, 4)) == 13
+    assert len(driver_patterns.windows(section, 4)) == 16
+    charge = driver_patterns.pattern("charge")
+    assert charge[-19:] == section
+    assert charge == [0, 1] + [1] * 8 + [0] * 8 + [1, 0] * 4 + section
+
+
+def test_energy_pattern_follows_run_length():
+    for run_length in (16, 40):
+        bits = driver_patterns.pattern("energy", run_length)
+        print(f"run_length {run_length}: {len(bits)} bits")
+        assert bits == [0, 1] + [1] * run_length + [0] * run_length + [1, 0] * 4
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_warm_up_is_zero_then_one(name):
+    """R4: every deck starts with one 0 and one 1, read from its own D source at the capture edges."""
+    run_length = 16 if name == "energy" else None
+    assert driver_patterns.pattern(name, run_length)[:2] == [0, 1]
+    text, parameters = evaluated(name)
+    points = pwl_points(text, parameters)
+    period = 1 / parameters["freq"]
+    captured = [pwl_value(points, bit * period - LEAD) for bit in (1, 2)]
+    print(name, "warm-up", captured)
+    assert captured == [0.0, VDD]
+
+
+@pytest.mark.parametrize("freq", [1e6, 1e7, 5e7])
+@pytest.mark.parametrize("name,run_length", [("energy", 16), ("energy", 40), ("prbs", None), ("charge", None)])
+def test_deck_pattern_is_captured_mid_bit(name, run_length, freq):
+    given = {"freq": freq} if run_length is None else {"freq": freq, "run_length": run_length}
+    text, parameters = evaluated(name, **given)
+    period = 1 / freq
+    points = pwl_points(text, parameters)
+    times = [point[0] for point in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+    # Read D at every rising edge of CLK
+    _, stop, _, _ = stop_time(text, parameters)
+    rising = [time for time, up in clock_edges(text, parameters, stop) if up]
+    expected = driver_patterns.pattern(name, run_length)
+    captured = [round(pwl_value(points, time) / VDD) for time in rising[: len(expected)]]
+    print(f"{name} at {freq:g} Hz: {''.join(map(str, captured))}")
+    assert captured == expected
+
+    # Place every change of D mid-way between rising edges
+    for (start, before), (end, after) in zip(points, points[1:]):
+        if before != after:
+            middle = ((start + end) / 2 + LEAD) / period
+            assert middle - math.floor(middle) == pytest.approx(0.5, abs=1e-9)
+
+
+# Synthetic runs for the post script
+def phase_voltage(time, phase, freq, vdd, offset):
+    return vdd / 2 * (1 - np.cos(2 * np.pi * freq * (time - offset) - (phase - 1) * np.pi / 2))
+
+
+def phase_slope(time, phase, freq, vdd, offset):
+    return vdd / 2 * 2 * np.pi * freq * np.sin(2 * np.pi * freq * (time - offset) - (phase - 1) * np.pi / 2)
+
+
+def write_run(
+    folder,
+    bench,
+    *,
+    freq=1e7,
+    vdd=VDD,
+    run_length=16,
+    offset=0.0,
+    charges=None,
+    modes=None,
+    supply_current=0.0,
+    supply_pulses=(),
+    peaks=None,
+    idle=None,
+    glitches=(),
+    step=None,
+    stop=None,
+    flipped=None,
+    drop=None,
+):
+    """Write BENCH.txt and BENCH_parameters.txt as the deck would, from ideal waveforms.
+
+    charges[phase](bit) is the charge that the phase delivers on the rising half of the cycle that starts at its
+    minimum nT + (phase - 1)T/4. Mode "rising" draws it on the rising half alone, as an ideal switch that opens at
+    the peak; mode "cycle" returns it on the falling half, as an ideal capacitor on the phase. peaks(bit) is the
+    peak of the rail that carries the bit and idle(bit) the top of the other rail over the bit's output cycle.
+    Each supply pulse (centre, width, charge) is a Gaussian current drawn from VDD.
+    """
+    period = 1 / freq
+    bits = driver_patterns.pattern(bench, run_length if bench == "energy" else None)
+    if flipped:
+        bits = list(bits)
+        bits[flipped - 1] ^= 1
+    step = step or period / 500
+    stop = stop if stop is not None else (len(bits) + 1.6) * period
+    time = np.arange(0, stop + step / 2, step)
+    charges = charges or {}
+    modes = modes or {}
+
+    # Build D and CLK
+    number = np.clip(np.floor((time + LEAD) / period + 0.5).astype(int), 1, len(bits))
+    data = vdd * np.array(bits)[number - 1]
+    clock = vdd * (((time + LEAD) % period) < period / 2)
+
+    # Build the phases and their currents
+    columns = {"time": time, "v(d)": data, "v(clk)": clock}
+    currents = {}
+    for phase in (1, 2, 3, 4):
+        voltage = phase_voltage(time, phase, freq, vdd, offset)
+        slope = phase_slope(time, phase, freq, vdd, offset)
+        cycle = np.floor((time - offset - (phase - 1) * period / 4) / period).astype(int)
+        charge = np.array([charges.get(phase, lambda bit: 0.0)(bit) for bit in cycle])
+        current = -charge / vdd * slope
+        if modes.get(phase, "rising") == "rising":
+            current = np.where(slope > 0, current, 0.0)
+        columns[f"v(phi{phase})"] = voltage
+        currents[f"i(vphi{phase})"] = current
+
+    # Build the rails, bit n over [nT + T/2, nT + 3T/2]
+    peaks = peaks or (lambda bit: vdd)
+    idle = idle or (lambda bit: 0.005)
+    out = np.zeros_like(time)
+    outb = np.zeros_like(time)
+    window = np.floor((time - offset - period / 2) / period).astype(int)
+    inside = (window >= 1) & (window <= len(bits))
+    shape = phase_voltage(time, 3, freq, 1.0, offset)
+    bump = np.sin(np.pi * ((time - offset - period / 2) / period - window)) ** 2
+    for bit_number in range(1, len(bits) + 1):
+        here = inside & (window == bit_number)
+        carrying, other = (out, outb) if bits[bit_number - 1] else (outb, out)
+        carrying[here] = peaks(bit_number) * shape[here]
+        other[here] = idle(bit_number) * bump[here]
+    for rail, centre, width, height in glitches:
+        target = out if rail == "out" else outb
+        target += height * np.exp(-(((time - centre) / width) ** 2))
+    columns["v(out)"] = out
+    columns["v(outb)"] = outb
+    columns.update(currents)
+    supply = np.full_like(time, -supply_current)
+    for centre, width, charge in supply_pulses:
+        supply -= charge / (width * np.sqrt(np.pi)) * np.exp(-(((time - centre) / width) ** 2))
+    columns["i(vvdd)"] = supply
+
+    names = [name for name in make_decks.VECTORS.split()]
+    names = ["time"] + [name for name in names if name != drop]
+    table = np.column_stack([columns[name] for name in names])
+    np.savetxt(folder / f"{bench}.txt", table, fmt="%.8e", header=" ".join(names), comments=" ")
+    lines = [f"deck_freq = {freq:.12e}", f"deck_vdd = {vdd:.12e}"]
+    if bench == "energy":
+        lines.append(f"deck_run_length = {run_length:.12e}")
+    lines += [f"deck_clock_lead = {LEAD:.12e}", f"deck_phase_offset = {offset:.12e}"]
+    (folder / f"{bench}_parameters.txt").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def run_post(bench, folder):
+    done = subprocess.run([sys.executable, str(POST), bench, str(folder)], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    print(done.stdout + done.stderr)
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return done, figures
+
+
+def figures_of(bench, folder):
+    done, figures = run_post(bench, folder)
+    assert done.returncode == 0, done.stderr
+    return figures, done.stdout
+
+
+def refused(bench, folder, message):
+    done, figures = run_post(bench, folder)
+    assert done.returncode != 0
+    assert figures == {}, "a refused run must print no figure"
+    assert message in done.stdout + done.stderr
+
+
+def constant(value):
+    return lambda bit: value
+
+
+def with_bits(default, changes):
+    return lambda bit: changes.get(bit, default)
+
+
+# Energy hand values
+def test_capacitor_on_phi3_draws_no_net_energy(tmp_path):
+    """An ideal 2 pF capacitor on PHI3 with no resistance returns on the fall all that it took on the rise."""
+    write_run(tmp_path, "energy", charges={3: constant(LOAD * VDD)}, modes={3: "cycle"})
+    figures, _ = figures_of("energy", tmp_path)
+    assert abs(figures["ratio"]) < 1e-4
+
+
+def test_switch_open_at_the_peak_keeps_half_of_cv2(tmp_path):
+    """The same capacitor charged along the rising half alone stores C V^2 / 2 each period; twice or half is wrong."""
+    write_run(tmp_path, "energy", charges={3: constant(LOAD * VDD)})
+    figures, _ = figures_of("energy", tmp_path)
+    assert figures["ratio"] == pytest.approx(0.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("freq,offset", [(1e7, 0.0), (1e6, 0.0), (5e7, 0.9e-9), (5e7, -0.5e-9)])
+def test_every_phase_and_the_supply_count(tmp_path, freq, offset):
+    # Take q V / 2 from each rising half and V I T from the supply: 0.5 + 0.05 + 0.025 + 0.0125 + 0.1
+    current = 0.1 * LOAD * VDD * freq
+    charges = {1: constant(240e-15), 2: constant(120e-15), 3: constant(LOAD * VDD), 4: constant(60e-15)}
+    write_run(tmp_path, "energy", freq=freq, offset=offset, charges=charges, supply_current=current)
+    figures, _ = figures_of("energy", tmp_path)
+    assert figures["ratio"] == pytest.approx(0.6875, rel=1e-3)
+
+
+@pytest.mark.parametrize(
+    "ones,alternating",
+    [(1.10, 1.05), (1.05, 1.10)],
+    ids=["ones_larger", "alternating_larger"],
+)
+def test_ratio_takes_the_worst_counted_period(tmp_path, ones, alternating):
+    # Bits 3 and 4 open the ones group and 35 and 36 the alternating group; 25 is a zero and 2 the warm-up
+    spans = driver_patterns.spans("energy", 16)
+    assert spans["ones"][0] == 3 and spans["alternating"][0] == 35 and 25 in spans["zeros"]
+    changes = {10: ones * LOAD * VDD, 40: alternating * LOAD * VDD}
+    changes.update({bit: 2 * LOAD * VDD for bit in (2, 3, 4, 25, 35, 36)})
+    write_run(tmp_path, "energy", charges={3: with_bits(LOAD * VDD, changes)})
+    figures, _ = figures_of("energy", tmp_path)
+    assert figures["ratio"] == pytest.approx(0.55, rel=1e-3)
+
+
+@pytest.mark.parametrize("bit,position", [(5, 0.05), (18, 0.95), (37, 0.05), (42, 0.95)])
+def test_energy_window_is_phi3_minimum_to_minimum(tmp_path, bit, position):
+    """A supply pulse of 0.2 C V^2 near one end of a counted period moves to an uncounted one if the window slips."""
+    period = 1e-7
+    centre = (bit + 0.5 + position) * period
+    pulse = (centre, period / 200, 0.2 * LOAD * VDD)
+    write_run(tmp_path, "energy", charges={3: constant(LOAD * VDD)}, supply_pulses=[pulse])
+    figures, output = figures_of("energy", tmp_path)
+    assert f"at bit {bit}" in output
+    assert figures["ratio"] == pytest.approx(0.7, rel=1e-3)
+
+
+def test_datasheet_run_length_moves_the_groups(tmp_path):
+    # Bit 30 is a one at run_length 40 and a zero at 16
+    write_run(tmp_path, "energy", run_length=40, charges={3: with_bits(LOAD * VDD, {30: 1.2 * LOAD * VDD})})
+    figures, output = figures_of("energy", tmp_path)
+    assert "ones group, 38 periods" in output
+    assert figures["ratio"] == pytest.approx(0.6, rel=1e-3)
+
+
+@pytest.mark.parametrize("low_rail", ["out", "outb"])
+def test_levels_take_the_worst_rail(tmp_path, low_rail):
+    # Bit 7 is a one on OUT and bit 25 a zero on OUTB; the warm-up rails sit at 0.44 V and are left out
+    low, high = (7, 25) if low_rail == "out" else (25, 7)
+    peaks = with_bits(VDD, {low: 1.10, high: 1.15, 1: 0.3, 2: 0.3})
+    idle = with_bits(0.005, {high: 0.045, low: 0.025, 1: 0.44, 2: 0.44})
+    write_run(tmp_path, "energy", peaks=peaks, idle=idle)
+    figures, _ = figures_of("energy", tmp_path)
+    assert figures["peak_ratio"] == pytest.approx(1.10 / VDD, rel=1e-4)
+    assert figures["zero_mv"] == pytest.approx(45.0, rel=1e-4)
+
+
+# PRBS
+@pytest.mark.parametrize("freq,offset", [(1e7, 0.0), (5e7, 0.9e-9), (5e7, -0.5e-9)])
+def test_prbs_clean_run(tmp_path, freq, offset):
+    write_run(tmp_path, "prbs", freq=freq, offset=offset)
+    figures, _ = figures_of("prbs", tmp_path)
+    assert figures["errors"] == 0
+    assert figures["margin"] == pytest.approx((VDD / 2 - 0.005) / VDD, rel=1e-4)
+
+
+def test_prbs_counts_each_rail_at_the_phi3_peak(tmp_path):
+    # Bit 3 is a one and bit 12 a zero; a glitch on the idle rail of bit 40 lies 0.4 T before its sample
+    bits = driver_patterns.pattern("prbs")
+    assert bits[3 - 1] == 1 and bits[12 - 1] == 0
+    period = 1e-7
+    glitch = ("out" if bits[40 - 1] == 0 else "outb", 40.6 * period, 1e-9, 0.9)
+    peaks = with_bits(VDD, {3: 0.55})
+    idle = with_bits(0.005, {12: 0.62})
+    write_run(tmp_path, "prbs", peaks=peaks, idle=idle, glitches=[glitch])
+    figures, output = figures_of("prbs", tmp_path)
+    assert figures["errors"] == 2
+    assert figures["margin"] == pytest.approx((0.55 - 0.6) / VDD, rel=1e-3)
+    assert "bit 3 " in output and "bit 12 " in output
+
+
+# Charge spread
+def transition_charges(bits):
+    """S3: 3% rail asymmetry plus 3% on a change of data, in fC: 1 after 1, 0 after 0, 1 after 0, 0 after 1."""
+    table = {(1, 1): 101.5, (0, 0): 98.5, (0, 1): 104.5, (1, 0): 101.5}
+    return lambda bit: table[(bits[bit - 2], bits[bit - 1])] * 1e-15 if 2 <= bit <= len(bits) else 100e-15
+
+
+def charge_run(folder, changes=None, **settings):
+    bits = driver_patterns.pattern("charge")
+    charges = {1: constant(20e-15), 2: constant(30e-15), 3: transition_charges(bits), 4: constant(12e-15)}
+    charges.update(changes or {})
+    return write_run(folder, "charge", charges=charges, modes={phase: "cycle" for phase in (1, 2, 3, 4)}, **settings)
+
+
+def test_spread_of_single_cycles(tmp_path):
+    """S3: single cycles span 98.5 to 104.5 fC, about 5.9%, which pattern averages would print as 4.5%."""
+    bits = driver_patterns.pattern("charge")
+    charge_run(tmp_path)
+    figures, _ = figures_of("charge", tmp_path)
+    cycles = [transition_charges(bits)(bit) for bit in range(3, len(bits) + 1)]
+    expected = (max(cycles) - min(cycles)) / (sum(cycles) / len(cycles)) * 100
+    print(f"expected {expected:.4f}%")
+    assert figures["spread_pct"] == pytest.approx(expected, rel=1e-3)
+    assert 5.8 < figures["spread_pct"] < 6.0
+    assert figures["phi4_fc"] == pytest.approx(12.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("freq,offset", [(1e7, 0.0), (5e7, 0.9e-9), (5e7, -0.5e-9)])
+def test_capacitor_on_phi3_gives_cv_on_the_rising_half(tmp_path, freq, offset):
+    # A 2 pF capacitor takes 2400 fC on each rise; a falling half would read -2400 fC
+    charge_run(tmp_path, {3: constant(LOAD * VDD)}, freq=freq, offset=offset)
+    figures, output = figures_of("charge", tmp_path)
+    assert float(re.search(r"PHI3 mean (\S+) fC", output).group(1)) == pytest.approx(2400, rel=1e-4)
+    assert figures["spread_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("charge", [0.0, -20e-15], ids=["zero", "negative"])
+def test_phase_without_charge_fails_the_spread(tmp_path, charge):
+    """R5: a phase that draws no charge gives a failing figure and a message, never a division by zero."""
+    charge_run(tmp_path, {2: constant(charge)})
+    figures, output = figures_of("charge", tmp_path)
+    assert figures["spread_pct"] == 1000
+    assert any(line.startswith("error:") and "PHI2" in line for line in output.splitlines())
+    assert "phi4_fc" in figures
+
+
+def test_phi4_without_charge_is_printed(tmp_path):
+    charge_run(tmp_path, {4: constant(0.0)})
+    figures, _ = figures_of("charge", tmp_path)
+    assert figures["phi4_fc"] == pytest.approx(0.0, abs=1e-6)
+    assert 5.8 < figures["spread_pct"] < 6.0
+
+
+# Refused data
+@pytest.mark.parametrize("bench", DECKS)
+def test_garbled_file_is_refused(tmp_path, bench):
+    write_run(tmp_path, bench)
+    path = tmp_path / f"{bench}.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[1000].split()
+    fields[7] = "1.2.3e-3"
+    lines[1000] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    refused(bench, tmp_path, "is not a number")
+
+
+@pytest.mark.parametrize("bench", DECKS)
+def test_short_row_is_refused(tmp_path, bench):
+    write_run(tmp_path, bench)
+    path = tmp_path / f"{bench}.txt"
+    lines = path.read_text().splitlines()
+    lines[-1] = " ".join(lines[-1].split()[:-3])
+    path.write_text("\n".join(lines) + "\n")
+    refused(bench, tmp_path, "fields where the header has")
+
+
+@pytest.mark.parametrize("column", ["i(vphi2)", "v(outb)", "i(vvdd)"])
+@pytest.mark.parametrize("bench", DECKS)
+def test_missing_column_is_refused(tmp_path, bench, column):
+    write_run(tmp_path, bench, drop=column)
+    refused(bench, tmp_path, column)
+
+
+@pytest.mark.parametrize("bench", DECKS)
+def test_truncated_run_is_refused(tmp_path, bench):
+    # Stop half-way through the last output cycle
+    bits = len(driver_patterns.pattern(bench, 16 if bench == "energy" else None))
+    write_run(tmp_path, bench, stop=(bits + 1.0) * 1e-7)
+    refused(bench, tmp_path, "outside the simulated time")
+
+
+@pytest.mark.parametrize("bench", DECKS)
+def test_sparse_samples_are_refused(tmp_path, bench):
+    write_run(tmp_path, bench, step=1e-7 / 50)
+    done, figures = run_post(bench, tmp_path)
+    assert done.returncode != 0 and figures == {}
+    assert "fewer than" in done.stderr or "samples" in done.stderr
+
+
+@pytest.mark.parametrize("bench", DECKS)
+def test_missing_files_are_refused(tmp_path, bench):
+    write_run(tmp_path, bench)
+    (tmp_path / f"{bench}_parameters.txt").unlink()
+    refused(bench, tmp_path, f"{bench}_parameters.txt is missing")
+    write_run(tmp_path, bench)
+    (tmp_path / f"{bench}.txt").unlink()
+    refused(bench, tmp_path, f"{bench}.txt is missing")
+
+
+def test_empty_file_is_refused(tmp_path):
+    write_run(tmp_path, "energy")
+    (tmp_path / "energy.txt").write_text("")
+    refused("energy", tmp_path, "no data rows")
+
+
+def test_garbled_parameter_is_refused(tmp_path):
+    write_run(tmp_path, "energy")
+    path = tmp_path / "energy_parameters.txt"
+    path.write_text(path.read_text().replace("deck_run_length = 1.6", "deck_run_length = x1.6"))
+    refused("energy", tmp_path, "run_length is not a number")
+
+
+@pytest.mark.parametrize("bench", DECKS)
+def test_other_pattern_is_refused(tmp_path, bench):
+    write_run(tmp_path, bench, flipped=20)
+    refused(bench, tmp_path, "D differs from the pattern")
+
+
+def test_folder_defaults_to_signoff_dir(tmp_path):
+    write_run(tmp_path, "prbs")
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    command = [sys.executable, str(POST), "prbs"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120, env={**environment, "SIGNOFF_DIR": str(tmp_path)})
+    print(done.stdout + done.stderr)
+    assert done.returncode == 0 and "errors = 0" in done.stdout
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120, env=environment)
+    print(done.stdout + done.stderr)
+    assert done.returncode != 0 and "SIGNOFF_DIR" in done.stderr
+
+
+# Decks run in ngspice with a stand-in driver bit
+STAND_IN = """\
+* stand-in driver bit: ideal flip-flops and switches, so that the decks run before the real cell exists
+.subckt driver_bit d clk phi1 phi2 phi3 phi4 out outb vdd vss
+abridge [d clk] [digital_d digital_clk] standin_adc
+ainvert digital_clk digital_clkb standin_inverter
+acapture digital_d digital_clk NULL NULL digital_q digital_qb standin_dff
+aregister digital_q digital_clkb NULL NULL digital_r digital_rb standin_dff
+adac [digital_r digital_rb] [r rb] standin_dac
+strue phi3 out r vss standin_switch
+sfalse phi3 outb rb vss standin_switch
+cout out vss 2p
+coutb outb vss 2p
+cphi1 phi1 vss 20f
+cphi2 phi2 vss 30f
+cphi4 phi4 vss 10f
+rsupply vdd vss 10meg
+.model standin_adc adc_bridge(in_low=0.6 in_high=0.6)
+.model standin_inverter d_inverter
+.model standin_dff d_dff
+.model standin_dac dac_bridge(out_low=0 out_high=1.2)
+.model standin_switch sw(vt=0.6 vh=0 ron=100 roff=1e12)
+.ends driver_bit
+"""
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_deck_runs_with_a_stand_in(tmp_path, name):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not installed"
+    lines = deck_text(name).splitlines()
+    (tmp_path / f"{name}.sp").write_text("\n".join([lines[0], ".param vdd=1.2", STAND_IN, *lines[1:]]) + "\n")
+    done = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    assert not [line for line in done.stdout.splitlines() if FIGURE.match(line)], "the deck printed a figure"
+    figures, _ = figures_of(name, tmp_path)
+    # Stage 3 alone through 100 ohm: 2 x 1.23 x RC/Tr = 1.0% of C V^2, and 0.5% from the 10 Mohm supply load
+    expected = {
+        "energy": {"ratio": (0.012, 0.018), "peak_ratio": (0.999, 1.0), "zero_mv": (0, 30)},
+        "prbs": {"errors": (0, 0), "margin": (0.45, 0.5)},
+        "charge": {"spread_pct": (0, 0.1), "phi4_fc": (11.9, 12.1)},
+    }[name]
+    for figure, (low, high) in expected.items():
+        assert low <= figures[figure] <= high, f"{figure} = {figures[figure]}"
