@@ -32,11 +32,11 @@ COLUMNS = (
     "v(phi4)",
     "v(out)",
     "v(outb)",
-    "i(vphi1)",
-    "i(vphi2)",
-    "i(vphi3)",
-    "i(vphi4)",
-    "i(vvdd)",
+    "charge_phi1",
+    "charge_phi2",
+    "charge_phi3",
+    "charge_phi4",
+    "energy",
 )
 PARAMETERS = {
     "energy": ("freq", "vdd", "run_length", "clock_lead", "phase_offset"),
@@ -149,14 +149,10 @@ class Waveforms:
         first, last = self.span(start, stop, what)
         return max(self.columns[name][first:last])
 
-    def integral(self, values, start, stop, what):
-        """Trapezoidal integral of a sampled quantity over [start, stop], ends interpolated."""
-        first, last = self.span(start, stop, what)
-        times = self.times
-        points = [(start, interpolate(times, values, start))]
-        points += [(times[index], values[index]) for index in range(first, last) if start < times[index] < stop]
-        points.append((stop, interpolate(times, values, stop)))
-        return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    def change(self, name, start, stop, what):
+        """The change of a running integral over [start, stop], both ends interpolated."""
+        self.span(start, stop, what)
+        return self.value_at(name, stop, what) - self.value_at(name, start, what)
 
 
 def interpolate(times, values, time):
@@ -196,22 +192,12 @@ def energy(waves, parameters):
     check_stimulus(waves, bits, parameters)
     period, vdd, offset = 1 / parameters["freq"], parameters["vdd"], parameters["phase_offset"]
 
-    # Sum the power of the four phases and VDD
-    columns = waves.columns
-    power = [0.0] * len(waves.times)
-    for phase in PHASES:
-        voltage, current = columns[f"v(phi{phase})"], columns[f"i(vphi{phase})"]
-        for index in range(len(power)):
-            power[index] -= voltage[index] * current[index]
-    for index, current in enumerate(columns["i(vvdd)"]):
-        power[index] -= vdd * current
-
-    # Take the energy of whole periods past the settling of each group
+    # Take the energy of whole periods past the settling of each group, from the deck's running integral
     cv2 = LOAD * vdd**2
     worst = {}
     for name in ("ones", "alternating"):
         measured = list(groups[name])[SETTLING_PERIODS:]
-        ratios = [(waves.integral(power, *bit_window(number, period, offset), f"energy of bit {number}") / cv2, number) for number in measured]
+        ratios = [(waves.change("energy", *bit_window(number, period, offset), f"energy of bit {number}") / cv2, number) for number in measured]
         worst[name] = max(ratios)
         print(f"energy: {name} group, {len(measured)} periods, worst {worst[name][0]:.6g} C V^2 at bit {worst[name][1]}")
 
@@ -261,11 +247,10 @@ def charge(waves, parameters):
     # Take each phase's charge on its rising half-period, one per cycle past the warm-up
     charges = {}
     for phase in PHASES:
-        current = [-value for value in waves.columns[f"i(vphi{phase})"]]
         charges[phase] = []
         for number in range(WARM_UP_BITS + 1, len(bits) + 1):
             start = number * period + (phase - 1) * period / 4 + offset
-            charges[phase].append(waves.integral(current, start, start + period / 2, f"PHI{phase} charge of bit {number}"))
+            charges[phase].append(waves.change(f"charge_phi{phase}", start, start + period / 2, f"PHI{phase} charge of bit {number}"))
 
     # Spread each phase against its own mean
     spreads = []

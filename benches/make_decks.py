@@ -26,7 +26,7 @@ PATTERN_NOTES = {
 # Supply, phases and outputs that driver_post.py reads
 VECTORS = (
     "v(d) v(clk) v(phi1) v(phi2) v(phi3) v(phi4) v(out) v(outb) "
-    "i(vphi1) i(vphi2) i(vphi3) i(vphi4) i(vvdd)"
+    "charge_phi1 charge_phi2 charge_phi3 charge_phi4 energy"
 )
 PARAMETERS = ("freq", "vdd", "run_length", "clock_lead", "phase_offset")
 
@@ -137,6 +137,14 @@ def deck(bench):
         "",
         ".control",
         "run",
+        "",
+        "* integrate the charge of each phase and the energy of all sources on the simulator's own steps",
+        "* The CMOS edges last tens of ps, so their current spikes would alias on the resampled grid.",
+        "let charge_phi1 = integ(-i(vphi1))",
+        "let charge_phi2 = integ(-i(vphi2))",
+        "let charge_phi3 = integ(-i(vphi3))",
+        "let charge_phi4 = integ(-i(vphi4))",
+        "let energy = integ(-v(phi1)*i(vphi1)-v(phi2)*i(vphi2)-v(phi3)*i(vphi3)-v(phi4)*i(vphi4)-v(vdd)*i(vvdd))",
         "",
         "* resample on the step of .tran, period/500",
         "linearize",

@@ -288,6 +288,11 @@ def phase_slope(time, phase, freq, vdd, offset):
     return vdd / 2 * 2 * np.pi * freq * np.sin(2 * np.pi * freq * (time - offset) - (phase - 1) * np.pi / 2)
 
 
+def running_integral(values, time):
+    steps = np.diff(time) * (values[1:] + values[:-1]) / 2
+    return np.concatenate([[0.0], np.cumsum(steps)])
+
+
 def write_run(
     folder,
     bench,
@@ -365,11 +370,17 @@ def write_run(
         target += height * np.exp(-(((time - centre) / width) ** 2))
     columns["v(out)"] = out
     columns["v(outb)"] = outb
-    columns.update(currents)
     supply = np.full_like(time, -supply_current)
     for centre, width, charge in supply_pulses:
         supply -= charge / (width * np.sqrt(np.pi)) * np.exp(-(((time - centre) / width) ** 2))
-    columns["i(vvdd)"] = supply
+
+    # Integrate as the deck does: each phase's charge and the energy of all sources
+    power = -vdd * supply
+    for phase in (1, 2, 3, 4):
+        current = currents[f"i(vphi{phase})"]
+        columns[f"charge_phi{phase}"] = running_integral(-current, time)
+        power = power - columns[f"v(phi{phase})"] * current
+    columns["energy"] = running_integral(power, time)
 
     names = [name for name in make_decks.VECTORS.split()]
     names = ["time"] + [name for name in names if name != drop]
@@ -588,7 +599,7 @@ def test_short_row_is_refused(tmp_path, bench):
     refused(bench, tmp_path, "fields where the header has")
 
 
-@pytest.mark.parametrize("column", ["i(vphi2)", "v(outb)", "i(vvdd)"])
+@pytest.mark.parametrize("column", ["charge_phi2", "v(outb)", "energy"])
 @pytest.mark.parametrize("bench", DECKS)
 def test_missing_column_is_refused(tmp_path, bench, column):
     write_run(tmp_path, bench, drop=column)
