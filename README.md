@@ -55,9 +55,10 @@ again with:
 
 ## Studies outside CI
 
-Two more configurations serve design work and are never run by CI. `signoff/crossings.toml` adds the corner
-crossings of the operating range to the driver's configuration, and `signoff/study.toml` holds study decks
-such as the terminal currents of the last stage. You run a bench of either with `signoff sim`, for example:
+Three more configurations serve design work and are never run by CI. `signoff/crossings.toml` adds the
+corner crossings of the operating range to the driver's configuration, `signoff/study.toml` holds study decks
+such as the terminal currents of the last stage, and `signoff/cmos_study.toml` holds the timing bench of the
+CMOS part (`cells/cmos.rst`). You run a bench of either with `signoff sim`, for example:
 
 ```
 signoff sim signoff/crossings.toml stage3 --corner ff_hot_low,ff_cold_high,ss_bcs,ff_wcs --out build/crossings
