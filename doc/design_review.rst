@@ -52,7 +52,11 @@ Findings of the first review
      - Every bench starts with a warm-up of one 0 and one 1 and measures after it. The datasheet states that the outputs are valid
        from the second CLK period.
      - A unit test of the warm-up; the logic0_level and prbs_errors rows.
-     - in part: the stage-3 bench starts with the warm-up
+     - yes: tests/test_driver_benches.py holds the 0 1 warm-up of every deck. The listed case tests/cases/r4_no_reset.patch (a 1 1
+       warm-up and the reset tied off) gave zero_mv of 8.9, 10.2 and 27.7 mV at tt and 10, 1 and 50 MHz on the schematic, against
+       8.0, 7.7 and 9.4 mV with the reset (signoff sim signoff/driver.toml energy --schematic --corner tt --samples 0 on a patched
+       copy). The driver's register discharges each rail through its own discharge nMOS whenever the rail carries a bit, so the
+       0.44 V start did not reach the measured bits at tt; the missing reset shows at 50 MHz.
    * - R5
      - PHI4 drives no device, so its charge is zero in every pattern and its spread is 0/0.
      - serious
