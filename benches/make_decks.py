@@ -71,13 +71,17 @@ def level(bit):
 
 
 def pattern_source(bench):
-    """The D source: bit n sits between CLK rising edges n - 1 and n, so its edges fall mid-way between them."""
+    """The D source: bit n starts a quarter period after CLK rising edge n - 1 and is captured at edge n.
+
+    A change mid-way between rising edges would fall on a falling edge of CLK, and the coinciding breakpoints
+    stalled the transient at ss and 50 MHz.
+    """
     first, changes, _ = transitions(bench)
     lines = [f"vd d 0 pwl(0 {level(first)}"]
     before = first
     for run_lengths, count, bit in changes:
-        # Bit n starts half a period before its capture at nT - clock_lead
-        start = linear(run_lengths, count + 0.5)
+        # Start bit n three quarters of a period before its capture at nT - clock_lead
+        start = linear(run_lengths, count + 0.25)
         middle = f"({start})*period-clock_lead" if run_lengths else f"{start}*period-clock_lead"
         lines.append(f"+ {{{middle}-edge/2}} {level(before)} {{{middle}+edge/2}} {level(bit)}")
         before = bit

@@ -256,7 +256,7 @@ def test_warm_up_is_zero_then_one(name):
 
 @pytest.mark.parametrize("freq", [1e6, 1e7, 5e7])
 @pytest.mark.parametrize("name,run_length", [("energy", 16), ("energy", 40), ("prbs", None), ("charge", None)])
-def test_deck_pattern_is_captured_mid_bit(name, run_length, freq):
+def test_deck_pattern_is_captured_after_its_change(name, run_length, freq):
     given = {"freq": freq} if run_length is None else {"freq": freq, "run_length": run_length}
     text, parameters = evaluated(name, **given)
     period = 1 / freq
@@ -272,11 +272,11 @@ def test_deck_pattern_is_captured_mid_bit(name, run_length, freq):
     print(f"{name} at {freq:g} Hz: {''.join(map(str, captured))}")
     assert captured == expected
 
-    # Place every change of D mid-way between rising edges
+    # Place every change of D a quarter period after a rising edge, clear of the falling edges
     for (start, before), (end, after) in zip(points, points[1:]):
         if before != after:
             middle = ((start + end) / 2 + LEAD) / period
-            assert middle - math.floor(middle) == pytest.approx(0.5, abs=1e-9)
+            assert middle - math.floor(middle) == pytest.approx(0.25, abs=1e-9)
 
 
 # Synthetic runs for the post script
