@@ -7,10 +7,12 @@ import gdstk
 
 from sg13layout.pcells import PCellLibrary
 
-from . import spice_reader, stage_layout, symmetry
+from . import cmos_layout, spice_reader, stage_layout, symmetry
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ["stage1", "stage2", "stage3"]
+CMOS = "cmos_control"
+CMOS_SOURCES = ["cmos_gates", "cmos_control"]
 
 
 def write_gds(made, path):
@@ -29,6 +31,8 @@ def build(folder, cells=CELLS, schematics=ROOT / "cells"):
         print(f"reading {schematics / name}.spice")
         netlists.update(spice_reader.read(schematics / f"{name}.spice"))
 
+    cmos = spice_reader.flatten(spice_reader.read(*(schematics / f"{name}.spice" for name in CMOS_SOURCES)), CMOS)
+
     # Refuse a stage whose complement half is not the mirror of its true half
     for name in cells:
         symmetry.check(netlists[name])
@@ -38,6 +42,8 @@ def build(folder, cells=CELLS, schematics=ROOT / "cells"):
     for name in cells:
         for mos, _ in stage_layout.devices_of(netlists[name]).values():
             mos.request(pcells)
+    for mos, _ in stage_layout.devices_of(cmos).values():
+        mos.request(pcells)
     print(f"making {len(pcells.requests)} PCell variants")
     pcells.build()
 
@@ -46,6 +52,9 @@ def build(folder, cells=CELLS, schematics=ROOT / "cells"):
         made = stage_layout.draw_stage(netlists[name], pcells)
         write_gds(made, folder / "gds" / f"{name}.gds")
         print(f"wrote {folder / 'gds' / name}.gds, {made.area_um2():.1f} um2")
+    made = cmos_layout.draw_cmos(cmos, pcells)
+    write_gds(made, folder / "gds" / f"{CMOS}.gds")
+    print(f"wrote {folder / 'gds' / CMOS}.gds, {made.area_um2():.1f} um2")
 
 
 def main(argv):

@@ -136,3 +136,38 @@ def instance(netlist, words, known, instances, where):
         raise SpiceError(f"{where}: instance {name} appears twice in {netlist.name}")
     instances.add(name.lower())
     netlist.devices.append(Device(name, model, nets, params))
+
+
+def flatten(netlists, name, separator="_"):
+    """The subcircuit with every instance of another subcircuit replaced by its kit devices, as one Netlist.
+
+    A device inside an instance takes the instance path as a prefix (XINPUT_XMASTER_XN), and so does a net that
+    is not a port of the instance (XINPUT_M). The ports of the top subcircuit and the nets they reach keep their names.
+    """
+    by_name = {key.lower(): netlist for key, netlist in netlists.items()}
+    top = by_name.get(name.lower())
+    if top is None:
+        raise SpiceError(f"no subcircuit {name} to flatten")
+    flat = Netlist(top.name, list(top.ports))
+
+    def expand(netlist, prefix, mapping, path):
+        for device in netlist.devices:
+            nets = []
+            for net in device.nets:
+                nets.append(mapping.get(net, prefix + net))
+            child = by_name.get(device.model.lower())
+            if child is None:
+                flat.devices.append(Device(prefix + device.name, device.model, nets, dict(device.params)))
+                continue
+            if child.name.lower() in path:
+                raise SpiceError(f"{name}: subcircuit {child.name} instances itself")
+            if device.params:
+                raise SpiceError(f"{name}: {prefix}{device.name} passes parameters to {child.name}, which the flattener does not take")
+            inner = dict(zip(child.ports, nets))
+            expand(child, f"{prefix}{device.name}{separator}", inner, path | {child.name.lower()})
+
+    expand(top, "", {port: port for port in top.ports}, {top.name.lower()})
+    names = [device.name.lower() for device in flat.devices]
+    if len(set(names)) != len(names):
+        raise SpiceError(f"{name}: flattened device names repeat")
+    return flat
