@@ -7,12 +7,13 @@ import gdstk
 
 from sg13layout.pcells import PCellLibrary
 
-from . import cmos_layout, spice_reader, stage_layout, symmetry
+from . import cmos_layout, driver_layout, spice_reader, stage_layout, symmetry
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ["stage1", "stage2", "stage3"]
 CMOS = "cmos_control"
 CMOS_SOURCES = ["cmos_gates", "cmos_control"]
+TOP = "adiabatic_driver"
 
 
 def write_gds(made, path):
@@ -48,13 +49,23 @@ def build(folder, cells=CELLS, schematics=ROOT / "cells"):
     pcells.build()
 
     # Draw and write each cell
+    drawn = {}
     for name in cells:
         made = stage_layout.draw_stage(netlists[name], pcells)
+        drawn[name] = made
         write_gds(made, folder / "gds" / f"{name}.gds")
         print(f"wrote {folder / 'gds' / name}.gds, {made.area_um2():.1f} um2")
     made = cmos_layout.draw_cmos(cmos, pcells)
     write_gds(made, folder / "gds" / f"{CMOS}.gds")
     print(f"wrote {folder / 'gds' / CMOS}.gds, {made.area_um2():.1f} um2")
+    drawn[CMOS] = made
+
+    # Assemble the driver from the drawn cells
+    sources = [schematics / f"{name}.spice" for name in CMOS_SOURCES + list(cells) + [TOP]]
+    top = spice_reader.read(*sources)[TOP]
+    made = driver_layout.draw_adiabatic_driver(top, drawn)
+    write_gds(made, folder / "gds" / f"{TOP}.gds")
+    print(f"wrote {folder / 'gds' / TOP}.gds, {made.area_um2():.1f} um2")
 
 
 def main(argv):

@@ -1,0 +1,172 @@
+# Top cells of the driver: adiabatic_driver and driver_bit
+
+import gdstk
+
+from sg13layout import draw, layers
+from sg13layout.cell import LayoutCell
+from sg13layout.draw import box, rect
+
+from .cmos_layout import assign_rows
+
+RAILS = ["PHI1", "PHI2", "PHI3", "PHI4", "VDD", "VSS"]
+HEAVY = {"PHI1", "PHI2", "PHI3", "OT1", "OF1", "OT2", "OF2", "OUT", "OUTB"}
+EXITS = ["OUT", "OUTB"]
+CELL_GAP = 2.0
+RAIL_WIDTH = 2.0
+RAIL_SPACE = 0.6
+HEAVY_TRACK = 1.05
+SIGNAL_TRACK = 0.65
+TRACK_SPACE = 0.4
+HEAVY_RISER = 0.8      # Metal4 and Metal2 width of a riser on a load-current net
+SIGNAL_RISER = 0.3
+EXIT_WIDTH = 1.0
+BAND_MARGIN = 1.0      # from the highest cell to the first local track
+TRANSFER_ROW = 1.6     # between the local tracks and the rails, for the Metal4 to Metal2 pads
+EDGE_MARGIN = 1.0
+SEGMENT_REACH = 0.6
+
+
+def shifted(area, dx, dy):
+    (x0, y0), (x1, y1) = area
+    return box(x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+
+
+def landing(cell, kind, lower, upper):
+    """Fill the overlap of two metal boxes with cuts of a kind; refuse an overlap that holds none."""
+    (ax0, ay0), (ax1, ay1) = lower
+    (bx0, by0), (bx1, by1) = upper
+    area = box(max(ax0, bx0), max(ay0, by0), min(ax1, bx1), min(ay1, by1))
+    if area[1][0] - area[0][0] <= 0 or area[1][1] - area[0][1] <= 0:
+        raise ValueError(f"{cell.name}: {kind} landing between boxes that do not overlap")
+    return draw.cut_array(cell, kind, area)
+
+
+def riser_places(port_box, count, width):
+    """Spread count riser centres along a port track, clear of its ends."""
+    (x0, _), (x1, _) = port_box
+    usable0, usable1 = x0 + 0.6 + width / 2, x1 - 0.6 - width / 2
+    if count == 1:
+        return [draw.snap((usable0 + usable1) / 2)]
+    pitch = (usable1 - usable0) / (count - 1)
+    if pitch < width + 0.6:
+        raise ValueError(f"{count} risers of {width} um do not fit on a {x1 - x0:.2f} um track")
+    return [draw.snap(usable0 + index * pitch) for index in range(count)]
+
+
+def draw_adiabatic_driver(netlist, made_cells):
+    """Place the CMOS part and stages 1 to 3 in a row, run the local nets and full-width rails above them.
+
+    Risers leave each cell's port track on Metal4. A riser to a local net lands on its Metal3 track; a riser to a
+    rail changes to Metal2 in the transfer row, so that it can pass under the rails, which are Metal3 and Metal4
+    stacked. OUT and OUTB fall from their tracks on Metal4 over the last stage to the bottom edge.
+    """
+    cell = gdstk.Cell(netlist.name)
+    made = LayoutCell(cell, [], netlist)
+    instances = {}
+    for device in netlist.devices:
+        if device.model not in made_cells:
+            raise ValueError(f"{netlist.name}: {device.name} is a {device.model}, which has no layout here")
+        instances[device.name] = device
+
+    # Place the cells left to right in schematic order, bottoms at y = 0
+    x = 0.0
+    origins = {}
+    for name, device in instances.items():
+        (bx0, by0), (bx1, _) = made_cells[device.model].bounding_box()
+        origins[name] = (draw.snap(x - bx0), draw.snap(-by0))
+        cell.add(gdstk.Reference(made_cells[device.model].cell, origins[name]))
+        x += bx1 - bx0 + CELL_GAP
+    width = x - CELL_GAP
+    top = max(made_cells[device.model].bounding_box()[1][1] + origins[name][1] for name, device in instances.items())
+    last = list(instances)[-1]
+
+    # Choose a riser for every port of every instance, and the exits over the last stage
+    risers = []
+    exits = {}
+    for name, device in instances.items():
+        child = made_cells[device.model]
+        dx, dy = origins[name]
+        pins = list(zip(child.netlist.ports, device.nets))
+        extra = [net for net in EXITS if name == last]
+        landings = getattr(child, "landing", None)
+        if landings is None:
+            shared = child.port(child.netlist.ports[0]).box
+            widths = [HEAVY_RISER if net in HEAVY else SIGNAL_RISER for _, net in pins] + [EXIT_WIDTH] * len(extra)
+            places = riser_places(shared, len(widths), max(widths))
+        else:
+            places = [landings[port] for port, _ in pins]
+        for index, (port, net) in enumerate(pins):
+            wide = HEAVY_RISER if net in HEAVY and landings is None else SIGNAL_RISER
+            risers.append((draw.snap(places[index] + dx), shifted(child.port(port).box, dx, dy), net, wide))
+        for offset, net in enumerate(extra):
+            exits[net] = draw.snap(places[len(pins) + offset] + dx)
+
+    # Pack the local nets into rows above the cells
+    local = {}
+    for x, _, net, wide in risers:
+        if net not in RAILS:
+            local.setdefault(net, []).append((x, wide))
+    for net, x in exits.items():
+        local.setdefault(net, []).append((x, EXIT_WIDTH))
+    spans = {net: (min(x - w / 2 for x, w in places) - SEGMENT_REACH, max(x + w / 2 for x, w in places) + SEGMENT_REACH) for net, places in local.items()}
+    rows = assign_rows(spans)
+    row_height = {}
+    for net, row in rows.items():
+        row_height[row] = max(row_height.get(row, 0), HEAVY_TRACK if net in HEAVY else SIGNAL_TRACK)
+    row_y = {}
+    y = draw.snap(top + BAND_MARGIN)
+    for row in sorted(row_height):
+        row_y[row] = y
+        y = draw.snap(y + row_height[row] + TRACK_SPACE)
+    tracks = {}
+    for net, (x0, x1) in spans.items():
+        height = HEAVY_TRACK if net in HEAVY else SIGNAL_TRACK
+        tracks[net] = rect(cell, layers.METAL3, box(x0, row_y[rows[net]], x1, row_y[rows[net]] + height))
+
+    # Stack the rails above the transfer row, full width, on Metal3 and Metal4
+    transfer = draw.snap(y + TRANSFER_ROW / 2 - 0.4)
+    y = draw.snap(y + TRANSFER_ROW)
+    left, right = -EDGE_MARGIN, draw.snap(width + EDGE_MARGIN)
+    for net in RAILS:
+        area = box(left, y, right, y + RAIL_WIDTH)
+        rect(cell, layers.METAL3, area)
+        rect(cell, layers.METAL4, area)
+        draw.cut_array(cell, "Via3", area)
+        tracks[net] = area
+        y = draw.snap(y + RAIL_WIDTH + RAIL_SPACE)
+
+    # Run each riser from its port track to its net
+    for x, port_box, net, wide in risers:
+        (_, py0), (_, py1) = port_box
+        if net in RAILS:
+            riser = rect(cell, layers.METAL4, box(x - wide / 2, py0, x + wide / 2, transfer + 0.8))
+            landing(cell, "Via3", port_box, riser)
+            pad = rect(cell, layers.METAL3, box(x - wide / 2, transfer, x + wide / 2, transfer + 0.8))
+            landing(cell, "Via3", pad, riser)
+            (_, ry0), (_, ry1) = tracks[net]
+            upper = rect(cell, layers.METAL2, box(x - wide / 2, transfer, x + wide / 2, ry1))
+            landing(cell, "Via2", upper, pad)
+            landing(cell, "Via2", upper, tracks[net])
+        else:
+            (_, ty0), (_, ty1) = tracks[net]
+            riser = rect(cell, layers.METAL4, box(x - wide / 2, py0, x + wide / 2, ty1))
+            landing(cell, "Via3", port_box, riser)
+            landing(cell, "Via3", tracks[net], riser)
+
+    # Drop OUT and OUTB to the bottom edge on Metal4
+    bottom = -EDGE_MARGIN
+    for net, x in exits.items():
+        (_, ty0), (_, ty1) = tracks[net]
+        drop = rect(cell, layers.METAL4, box(x - EXIT_WIDTH / 2, bottom, x + EXIT_WIDTH / 2, ty1))
+        landing(cell, "Via3", tracks[net], drop)
+        made.add_port(net, "Metal4", box(x - EXIT_WIDTH / 2, bottom, x + EXIT_WIDTH / 2, bottom + EXIT_WIDTH))
+
+    # Label the remaining ports on their tracks and rails
+    for net in netlist.ports:
+        if net in exits:
+            continue
+        if net not in tracks:
+            raise ValueError(f"{netlist.name}: port {net} reaches no track or rail")
+        made.add_port(net, "Metal3", tracks[net])
+    made.rails = {net: tracks[net] for net in RAILS}
+    return made
