@@ -7,13 +7,15 @@ import gdstk
 
 from sg13layout.pcells import PCellLibrary
 
-from . import cmos_layout, driver_layout, spice_reader, stage_layout, symmetry
+from . import bank_layout, cmos_layout, driver_layout, spice_reader, stage_layout, symmetry
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ["stage1", "stage2", "stage3"]
 CMOS = "cmos_control"
 CMOS_SOURCES = ["cmos_gates", "cmos_control"]
 TOP = "adiabatic_driver"
+BANK = "load_bank"
+BIT = "driver_bit"
 
 
 def write_gds(made, path):
@@ -45,6 +47,8 @@ def build(folder, cells=CELLS, schematics=ROOT / "cells"):
             mos.request(pcells)
     for mos, _ in stage_layout.devices_of(cmos).values():
         mos.request(pcells)
+    bank = spice_reader.read(schematics / f"{BANK}.spice")[BANK]
+    bank_layout.request_load_bank(bank, pcells)
     print(f"making {len(pcells.requests)} PCell variants")
     pcells.build()
 
@@ -61,11 +65,14 @@ def build(folder, cells=CELLS, schematics=ROOT / "cells"):
     drawn[CMOS] = made
 
     # Assemble the driver from the drawn cells
-    sources = [schematics / f"{name}.spice" for name in CMOS_SOURCES + list(cells) + [TOP]]
-    top = spice_reader.read(*sources)[TOP]
-    made = driver_layout.draw_adiabatic_driver(top, drawn)
-    write_gds(made, folder / "gds" / f"{TOP}.gds")
-    print(f"wrote {folder / 'gds' / TOP}.gds, {made.area_um2():.1f} um2")
+    sources = [schematics / f"{name}.spice" for name in CMOS_SOURCES + list(cells) + [TOP, BANK, BIT]]
+    tops = spice_reader.read(*sources)
+    driver = driver_layout.draw_adiabatic_driver(tops[TOP], drawn)
+    loads = bank_layout.draw_load_bank(bank, pcells)
+    bit = driver_layout.draw_driver_bit(tops[BIT], driver, loads)
+    for made in (driver, loads, bit):
+        write_gds(made, folder / "gds" / f"{made.name}.gds")
+        print(f"wrote {folder / 'gds' / made.name}.gds, {made.area_um2():.1f} um2")
 
 
 def main(argv):

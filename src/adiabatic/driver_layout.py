@@ -170,3 +170,81 @@ def draw_adiabatic_driver(netlist, made_cells):
         made.add_port(net, "Metal3", tracks[net])
     made.rails = {net: tracks[net] for net in RAILS}
     return made
+
+
+STRAP_WIDTH = 1.0      # OUT and OUTB straps on Metal4
+GROUND_STRAP = 2.0     # VSS straps on Metal5 from the rail to each bank
+BANK_GAP = 3.0
+JOG_PITCH = 2.5        # between the two Metal4 jogs above the banks
+
+
+def draw_driver_bit(netlist, driver, bank):
+    """Hang one load bank under the driver for each output and strap it on Metal4, with VSS from the rail on Metal5."""
+    cell = gdstk.Cell(netlist.name)
+    made = LayoutCell(cell, [], netlist)
+    drivers = [device for device in netlist.devices if device.model == driver.name]
+    banks = [device for device in netlist.devices if device.model == bank.name]
+    if len(drivers) != 1 or len(banks) != 2 or len(netlist.devices) != 3:
+        raise ValueError(f"{netlist.name}: expected one {driver.name} and two {bank.name}, found {[d.model for d in netlist.devices]}")
+    top = drivers[0]
+    pins = dict(zip(driver.netlist.ports, top.nets))
+    if sorted(pins.values()) != sorted(netlist.ports):
+        raise ValueError(f"{netlist.name}: {top.name} does not bring out every port")
+    cell.add(gdstk.Reference(driver.cell, (0, 0)))
+
+    # Place the banks side by side under the driver, in the order of the exits
+    (dx0, dy0), _ = driver.bounding_box()
+    (bx0, by0), (bx1, by1) = bank.bounding_box()
+    exits = sorted(EXITS, key=lambda net: driver.port(net).box[0][0])
+    feeds = {}
+    for device in banks:
+        rail, ground = dict(zip(bank.netlist.ports, device.nets))["RAIL"], dict(zip(bank.netlist.ports, device.nets))["VSS"]
+        if ground != pins["VSS"] or rail not in EXITS:
+            raise ValueError(f"{netlist.name}: {device.name} must hang between an output and VSS")
+        feeds[rail] = device.name
+    if sorted(feeds) != sorted(EXITS):
+        raise ValueError(f"{netlist.name}: each of {EXITS} needs its own bank")
+    bank_top = draw.snap(dy0 - JOG_PITCH * (len(exits) + 1))
+    x = dx0
+    origins = {}
+    for net in exits:
+        origins[net] = (draw.snap(x - bx0), draw.snap(bank_top - by1))
+        cell.add(gdstk.Reference(bank.cell, origins[net]))
+        x += bx1 - bx0 + BANK_GAP
+
+    # Strap each output down, across and down onto its bank's pad, the left output on the upper jog
+    for index, net in enumerate(exits):
+        (px0, py0), (px1, _) = driver.port(net).box
+        pad = shifted(bank.port("RAIL").box, *origins[net])
+        (ax0, ay0), (ax1, ay1) = pad
+        x_out = (px0 + px1) / 2
+        x_pad = (ax0 + ax1) / 2
+        jog = draw.snap(dy0 - JOG_PITCH * (index + 1))
+        half = STRAP_WIDTH / 2
+        rect(cell, layers.METAL4, box(x_out - half, jog - half, x_out + half, py0 + STRAP_WIDTH))
+        rect(cell, layers.METAL4, box(min(x_out, x_pad) - half, jog - half, max(x_out, x_pad) + half, jog + half))
+        rect(cell, layers.METAL4, box(x_pad - half, ay0, x_pad + half, jog + half))
+        made.add_port(net, "Metal4", box(x_out - half, py0, x_out + half, py0 + STRAP_WIDTH))
+
+    # Tie each bank's VSS pad to the VSS rail with a Metal5 strap
+    rail = driver.rails[pins["VSS"]] if pins["VSS"] in driver.rails else None
+    if rail is None:
+        raise ValueError(f"{netlist.name}: {driver.name} has no VSS rail to tie the banks to")
+    for net in exits:
+        pad = shifted(bank.port("VSS").box, *origins[net])
+        (ax0, ay0), (ax1, _) = pad
+        x_pad = (ax0 + ax1) / 2
+        half = GROUND_STRAP / 2
+        if ax1 - ax0 < GROUND_STRAP:
+            raise ValueError(f"{bank.name}: its VSS pad is narrower than the {GROUND_STRAP} um strap")
+
+        # The pad already carries Metal5 over its Via4 cuts, so the strap only overlaps it
+        strap = rect(cell, layers.METAL5, box(x_pad - half, ay0, x_pad + half, rail[1][1]))
+        landing(cell, "Via4", rail, strap)
+
+    # Label the driver's other ports again in the top cell
+    for port in driver.ports:
+        if port.name in EXITS:
+            continue
+        made.add_port(pins[port.name], port.metal, port.box)
+    return made

@@ -7,6 +7,7 @@ from pathlib import Path
 import gdstk
 
 from . import spice
+from .cap_array import CapArray
 from .guard_ring import GuardRing
 from .pcells import PCellLibrary
 from .tgate import TGatePair
@@ -22,6 +23,9 @@ CELLS = [
     TGatePair("tgate_pair_w2", 2.0),
     TGatePair("tgate_pair_w4", 4.0),
     TGatePair("tgate_pair_w8", 8.0),
+    CapArray("cap_array_2x2_u7", 2, 2, 7.0),
+    CapArray("cap_array_3x3_u7", 3, 3, 7.0),
+    CapArray("cap_array_4x4_u9p03", 4, 4, 9.03),
 ]
 
 
