@@ -8,9 +8,12 @@ from sg13layout.draw import box, rect
 from sg13layout.guard_ring import WIDTH as RING_WIDTH
 from sg13layout.guard_ring import draw_ring
 
-from .stage_layout import BODY, COLUMN_WIDTH, DEVICE_GAP, RING_MARGIN, SIGNAL_TRACK, STRIP_WIDTH, TRACK_SPACE, devices_of, gate_column, strip_columns
+from .stage_layout import COLUMN_WIDTH, RING_MARGIN, STRIP_WIDTH, devices_of, gate_column, strip_columns
 
 CHANNEL_MARGIN = 0.8   # from a ring to the nearest track
+DEVICE_GAP = 0.7       # between the Activ spans of two devices in a row
+TRACK = 0.3            # one Via2 or Via3 wide; the CMOS nets carry gate charge only
+TRACK_SPACE = 0.3
 SEGMENT_GAP = 0.5      # between two track segments in one row
 SEGMENT_REACH = 0.3    # from the outermost column of a net to the end of its segment
 LANDING_START = 1.2    # from the rightmost ring to the first landing column
@@ -77,7 +80,7 @@ def place_rows(cell, devices, groups, pcells, pmos_y):
                     continue
                 actives = [p.bounding_box() for p in pcells.cell(mos.variant).polygons if (p.layer, p.datatype) == layers.ACTIV]
                 span = max(b[1][0] for b in actives) - min(b[0][0] for b in actives)
-                slot = max(span, 1.5)
+                slot = span
                 placed = mos.place(cell, pcells, (draw.snap(cursor + (slot - span) / 2), y))
                 if kind == "nmos":
                     columns[kind] += strip_columns(cell, placed, terminals)
@@ -166,7 +169,7 @@ def draw_cmos(netlist, pcells):
     n_ring_top = n_high + RING_MARGIN + RING_WIDTH
     channel = n_ring_top + CHANNEL_MARGIN
     row_count = max(assigned.values()) + 1
-    channel_top = channel + row_count * (SIGNAL_TRACK + TRACK_SPACE) - TRACK_SPACE + CHANNEL_MARGIN
+    channel_top = channel + row_count * (TRACK + TRACK_SPACE) - TRACK_SPACE + CHANNEL_MARGIN
     pmos_y = draw.snap(channel_top + RING_WIDTH + RING_MARGIN - p_low)
 
     cell = gdstk.Cell(netlist.name)
@@ -190,8 +193,8 @@ def draw_cmos(netlist, pcells):
     # Draw the track segments
     tracks = {}
     for net, (x0, x1) in spans.items():
-        y = channel + assigned[net] * (SIGNAL_TRACK + TRACK_SPACE)
-        tracks[net] = rect(cell, layers.METAL3, box(x0, y, x1, y + SIGNAL_TRACK))
+        y = channel + assigned[net] * (TRACK + TRACK_SPACE)
+        tracks[net] = rect(cell, layers.METAL3, box(x0, y, x1, y + TRACK))
 
     # Run each column into its net's track
     enclosure = layers.RULES["Vn.c"]
@@ -199,8 +202,6 @@ def draw_cmos(netlist, pcells):
         for x, start, net in columns[kind]:
             (_, ty0), (_, ty1) = tracks[net]
             cuts = draw.cut_column(cell, via, x, ty0 + enclosure, ty1 - enclosure)
-            if len(cuts) < 2:
-                raise ValueError(f"{netlist.name}: the {net} track holds only one {via}")
             if kind == "nmos":
                 rect(cell, metal, box(x - COLUMN_WIDTH / 2, start, x + COLUMN_WIDTH / 2, cuts[-1][1][1] + layers.RULES["Vn.c1"]))
             else:

@@ -9,13 +9,16 @@ from sg13layout.draw import box, rect
 from .cmos_layout import assign_rows
 
 RAILS = ["PHI1", "PHI2", "PHI3", "PHI4", "VDD", "VSS"]
+# Stage 3 sits next to the CMOS part, because its reset nets R and RB switch every period
+ORDER = ["XCMOS", "XS3", "XS2", "XS1"]
+EXIT_OVER = "XS3"
 HEAVY = {"PHI1", "PHI2", "PHI3", "OT1", "OF1", "OT2", "OF2", "OUT", "OUTB"}
 EXITS = ["OUT", "OUTB"]
 CELL_GAP = 2.0
 RAIL_WIDTH = 2.0
 RAIL_SPACE = 0.6
 HEAVY_TRACK = 1.05
-SIGNAL_TRACK = 0.65
+SIGNAL_TRACK = 0.3
 TRACK_SPACE = 0.4
 HEAVY_RISER = 0.8      # Metal4 and Metal2 width of a riser on a load-current net
 SIGNAL_RISER = 0.3
@@ -54,7 +57,7 @@ def riser_places(port_box, count, width):
 
 
 def draw_adiabatic_driver(netlist, made_cells):
-    """Place the CMOS part and stages 1 to 3 in a row, run the local nets and full-width rails above them.
+    """Place the CMOS part and stages 3 to 1 in a row, run the local nets and full-width rails above them.
 
     Risers leave each cell's port track on Metal4. A riser to a local net lands on its Metal3 track; a riser to a
     rail changes to Metal2 in the transfer row, so that it can pass under the rails, which are Metal3 and Metal4
@@ -67,8 +70,11 @@ def draw_adiabatic_driver(netlist, made_cells):
         if device.model not in made_cells:
             raise ValueError(f"{netlist.name}: {device.name} is a {device.model}, which has no layout here")
         instances[device.name] = device
+    if sorted(instances) != sorted(ORDER):
+        raise ValueError(f"{netlist.name}: the placement lists {ORDER}, the schematic has {sorted(instances)}")
+    instances = {name: instances[name] for name in ORDER}
 
-    # Place the cells left to right in schematic order, bottoms at y = 0
+    # Place the cells left to right, bottoms at y = 0
     x = 0.0
     origins = {}
     for name, device in instances.items():
@@ -78,7 +84,6 @@ def draw_adiabatic_driver(netlist, made_cells):
         x += bx1 - bx0 + CELL_GAP
     width = x - CELL_GAP
     top = max(made_cells[device.model].bounding_box()[1][1] + origins[name][1] for name, device in instances.items())
-    last = list(instances)[-1]
 
     # Choose a riser for every port of every instance, and the exits over the last stage
     risers = []
@@ -87,7 +92,7 @@ def draw_adiabatic_driver(netlist, made_cells):
         child = made_cells[device.model]
         dx, dy = origins[name]
         pins = list(zip(child.netlist.ports, device.nets))
-        extra = [net for net in EXITS if name == last]
+        extra = [net for net in EXITS if name == EXIT_OVER]
         landings = getattr(child, "landing", None)
         if landings is None:
             shared = child.port(child.netlist.ports[0]).box
