@@ -26,20 +26,20 @@ open items in `signoff/pending`, which `make signoff` prints at the end.
 
 | Path | Contents |
 |---|---|
-| `src/sg13layout/` | layout primitives: kit PCell bridge, drawing helpers, guard ring, transmission-gate pair |
-| `src/adiabatic/` | SPICE reader, energy model, sizing, switch-resistance sweeps, rail symmetry check and the driver's layout generator |
+| `src/sg13layout/` | layout primitives: kit PCell bridge, drawing helpers, guard ring, transmission-gate pair, capacitor array |
+| `src/adiabatic/` | SPICE reader, energy model, sizing, switch-resistance sweeps, rail symmetry check and the driver's layout generators (stages, CMOS part, load bank, adiabatic_driver and driver_bit) |
 | `cells/` | golden schematics of the driver, one subcircuit each, with literal device sizes |
 | `benches/` | ngspice testbenches, one deck each |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `tests/` | unit tests, with own inputs in `tests/cases/` and outside files in `tests/fixtures/` |
-| `doc/` | design review and reports |
+| `doc/` | design review, reports and the driver layout (`doc/driver_layout.rst`) |
 
 The layout targets are separate, so that you can rebuild one configuration alone:
 
 | Target | Builds |
 |---|---|
 | `make primitives` | every size of every primitive into `build/primitives/` (GDS and generated netlists) |
-| `make driver` | the driver's cells from `cells/` into `build/driver/` |
+| `make driver` | the driver's cells from `cells/` into `build/driver/`, up to driver_bit |
 | `make layouts` | both |
 
 ## Sizing
