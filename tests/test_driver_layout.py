@@ -96,13 +96,17 @@ def test_cmos_part_places_every_device_once(cmos, drawn):
 def test_cmos_ports_reach_their_landing_columns(drawn):
     print("checking the landing column of each port")
     made = drawn["cmos_control"]
-    rings = max(p.bounding_box()[1][0] for p in flat_polygons(made, layers.ACTIV))
+    actives = [p.bounding_box() for p in flat_polygons(made, layers.ACTIV)]
+    left, right = min(b[0][0] for b in actives), max(b[1][0] for b in actives)
     landed = []
     for port in made.ports:
         (x0, _), (x1, _) = port.box
         x = made.landing[port.name]
         assert x0 < x < x1
-        assert x > rings
+        if port.name in cmos_layout.LEFT_LANDINGS:
+            assert x < left
+        else:
+            assert x > right
         landed.append(x)
     assert len(set(landed)) == len(landed)
 

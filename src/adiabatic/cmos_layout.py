@@ -16,8 +16,10 @@ TRACK = 0.3            # one Via2 or Via3 wide; the CMOS nets carry gate charge 
 TRACK_SPACE = 0.3
 SEGMENT_GAP = 0.5      # between two track segments in one row
 SEGMENT_REACH = 0.3    # from the outermost column of a net to the end of its segment
-LANDING_START = 1.2    # from the rightmost ring to the first landing column
+LANDING_START = 1.2    # from the outermost ring to the first landing column
 LANDING_PITCH = 0.8
+# Ports that land left of the rings, toward stage 1; the others land right, toward stage 3
+LEFT_LANDINGS = ("D", "CLK", "Q", "QB")
 PIECE_LENGTH = 0.75    # Metal2 and Metal3 pieces of a stack, long enough for the minimum area
 
 
@@ -126,7 +128,7 @@ def draw_cmos(netlist, pcells):
     """Draw a flat CMOS netlist: nMOS row at the bottom, pMOS row on top, net tracks on Metal3 in the channel between.
 
     nMOS terminals rise on Metal2 columns and pMOS terminals fall on Metal4 columns, so the two never meet. Each port's
-    track runs on to a landing column right of the rings, where a cell above can reach it on Metal4.
+    track runs on to a landing column beside the rings, where a cell above can reach it on Metal4.
     """
     devices = devices_of(netlist)
     order = []
@@ -155,7 +157,10 @@ def draw_cmos(netlist, pcells):
         xs.setdefault(net, []).append(x)
     for net, x in ring_columns.items():
         xs.setdefault(net, []).append(x)
-    landing = {net: draw.snap(ring_right + LANDING_START + index * LANDING_PITCH) for index, net in enumerate(netlist.ports)}
+    left_ports = [net for net in netlist.ports if net in LEFT_LANDINGS]
+    right_ports = [net for net in netlist.ports if net not in LEFT_LANDINGS]
+    landing = {net: draw.snap(ring_left - LANDING_START - index * LANDING_PITCH) for index, net in enumerate(reversed(left_ports))}
+    landing.update({net: draw.snap(ring_right + LANDING_START + index * LANDING_PITCH) for index, net in enumerate(right_ports)})
     spans = {}
     for net, places in xs.items():
         places = places + ([landing[net]] if net in landing else [])

@@ -9,8 +9,9 @@ from sg13layout.draw import box, rect
 from .cmos_layout import assign_rows
 
 RAILS = ["PHI1", "PHI2", "PHI3", "PHI4", "VDD", "VSS"]
-# Stage 3 sits next to the CMOS part, because its reset nets R and RB switch every period
-ORDER = ["XCMOS", "XS3", "XS2", "XS1"]
+# The CMOS part sits between stage 1, which takes Q and QB, and stage 3, which takes R and RB,
+# because those nets switch with the data and R or RB with every period
+ORDER = ["XS1", "XCMOS", "XS3", "XS2"]
 EXIT_OVER = "XS3"
 HEAVY = {"PHI1", "PHI2", "PHI3", "OT1", "OF1", "OT2", "OF2", "OUT", "OUTB"}
 EXITS = ["OUT", "OUTB"]
@@ -57,7 +58,7 @@ def riser_places(port_box, count, width):
 
 
 def draw_adiabatic_driver(netlist, made_cells):
-    """Place the CMOS part and stages 3 to 1 in a row, run the local nets and full-width rails above them.
+    """Place the CMOS part and the stages in a row, run the local nets and full-width rails above them.
 
     Risers leave each cell's port track on Metal4. A riser to a local net lands on its Metal3 track; a riser to a
     rail changes to Metal2 in the transfer row, so that it can pass under the rails, which are Metal3 and Metal4
