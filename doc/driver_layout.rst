@@ -19,12 +19,12 @@ Cells
 =================  ===================================================  ==========  =========
 Cell               Contents                                             Size (um)   Area (um2)
 =================  ===================================================  ==========  =========
-cmos_control       74 devices of the CMOS part, drawn flat               95 x 21     2004
+cmos_control       74 devices of the CMOS part, drawn flat               70 x 16     1152
 stage1, stage2     8 devices of a held stage in a p+ and an n+ ring      24 x 16     389
 stage3             6 devices of the last stage                           25 x 16     402
 load_bank          16 cap_cmim units of 9.03 um in a ring of 20 dummies  70 x 68     4758
-adiabatic_driver   the CMOS part, stages 1 to 3, tracks and rails        176 x 47    8365
-driver_bit         adiabatic_driver with a load bank on OUT and OUTB     176 x 123   21642
+adiabatic_driver   the CMOS part, stages 1 to 3, tracks and rails        150 x 45    6801
+driver_bit         adiabatic_driver with a load bank on OUT and OUTB     150 x 120   18133
 =================  ===================================================  ==========  =========
 
 The areas are those of ``signoff run signoff/driver.toml --only drc,lvs,pex``. The area row of the
@@ -41,8 +41,9 @@ an n+ ring. The devices of each gate share one x range in both rows, so that the
 Between the two rows lies a channel of Metal3 tracks. The nMOS terminals rise into it on Metal2 columns and
 the pMOS terminals fall into it on Metal4 columns, so the columns of the two rows never meet. Each net has one
 track segment from its leftmost to its rightmost column, and the segments are packed into rows left edge first
-(the 37 nets share 11 rows). The track of every port runs on past the rings to a landing column of its own, where the
-top cell reaches it on Metal4.
+(the 37 nets share 11 rows). The tracks are 0.3 um wide with one cut at each column, because these nets carry gate
+charge only. The track of every port runs on past the rings to a landing column of its own, where the top cell
+reaches it on Metal4. D, CLK, Q and QB land left of the rings, toward stage 1, and the other ports right of them.
 
 Stages
 ------
@@ -53,7 +54,9 @@ devices in a p+ ring and its clamp pMOS devices in an n+ ring, with one Metal3 t
 adiabatic_driver
 ----------------
 
-The CMOS part and the three stages sit in a row in schematic order. Above them lie the local tracks on
+The cells sit in a row in the order stage 1, CMOS part, stage 3, stage 2, so that Q and QB reach stage 1 and R and
+RB reach stage 3 next door. These nets switch with the data, and R or RB with every period, so their wiring
+capacitance is paid from VDD. Above the cells lie the local tracks on
 Metal3 (D, CLK, Q, QB, R, RB and the outputs of each stage), packed in rows like those of the CMOS part, and
 above those the six rails PHI1 to PHI4, VDD and VSS. Each rail is 2 um wide, runs across the full width of the
 cell, and is drawn on Metal3 and Metal4 tied by a Via3 array, so that bits placed side by side join their rails.
