@@ -3,8 +3,9 @@
 from dataclasses import dataclass
 
 WARM_UP = (0, 1)
-ALTERNATING = (1, 0, 1, 0, 1, 0, 1, 0)
-GROUP_LENGTH = 8
+ALTERNATING = (1, 0, 1, 0, 1, 0)
+GROUP_LENGTH = 4
+RUN_LENGTH = 4
 PRBS_LENGTH = 64
 DE_BRUIJN_ORDER = 4
 

@@ -38,8 +38,109 @@ CLK, clear of the falling edges. The driver's configuration shunts every node by
 breakpoint interval to 0.1 ps, without which the operating point failed at ss_cold and the transient stalled
 at ss and 50 MHz.
 
-At tt and 10 MHz the energy deck simulates 4.36 us, the PRBS deck 6.76 us and the charge deck 4.66 us.
-One run of each on one core took 77, 113 and 88 s, with other runs sharing the machine.
+The energy deck runs two warm-up bits, ``run_length`` ones and as many zeros (4 in CI, 40 for the
+datasheet), and six alternating bits. Its figures leave out the first two periods of each group. The charge
+deck runs groups of four ones and four zeros, the same six alternating bits, and B(2,4) with its first three
+bits, and the PRBS deck 64 bits of PRBS-7. At 10 MHz they simulate 1.76, 6.76 and 3.66 us.
+
+Bench cost
+----------
+
+The driver's benches must end within the 60 minutes of a two-core CI run, and they will run on the extracted
+netlist later, so they are kept short. The decks first held the largest time step at period/1000 with
+ngspice's default ``trtol`` of 7. At that setting only the largest step resolved the CMOS edges, and the
+energy ratio was not converged. At ff and 10 MHz it read 0.1344 at period/1000, 0.1318 at period/2000 and
+0.1304 at period/4000. The energy and charge decks now set ``trtol=1``, which refines the step at every edge
+by truncation error, and run with a largest step of period/250. Their figures then hold within 0.2% from
+period/250 to period/1000. The PRBS deck counts errors alone, so it keeps the default ``trtol`` at
+period/100. Note that it read two false errors at 1 MHz with period/50, so its step must not grow further.
+Every deck still writes its waveforms at period/500 for ``driver_post.py``.
+
+======  ===========  ===========  ===========  ===========  =============
+Deck    Bits before  Bits after   Step before  Step after   Options after
+======  ===========  ===========  ===========  ===========  =============
+energy  42           16           T/1000       T/250        ``trtol=1``
+prbs    66           66           T/1000       T/100
+charge  45           35           T/1000       T/250        ``trtol=1``
+======  ===========  ===========  ===========  ===========  =============
+
+The energy deck went from ``run_length`` 16 and eight alternating bits to ``run_length`` 4 and six, and the
+charge deck from groups of eight to groups of four and six alternating bits. The cost of one simulated
+period fell by about a factor of 2 for the energy and charge decks and 4 for the PRBS deck. The table gives
+the seconds of one core for each simulated period at tt, with three runs sharing an eight-core machine and
+one thread in each run.
+
+=======  =======  ==========  =========
+Deck     Clock    Before (s)  After (s)
+=======  =======  ==========  =========
+energy   1 MHz    1.91        0.82
+energy   10 MHz   1.66        0.88
+energy   50 MHz   1.68        0.93
+prbs     1 MHz    1.93        0.50
+prbs     3 MHz    2.12        0.45
+prbs     10 MHz   1.86        0.42
+prbs     30 MHz   1.68        0.41
+prbs     50 MHz   1.67        0.39
+charge   10 MHz   1.66        0.78
+=======  =======  ==========  =========
+
+Because the load of the machine changed between those runs, the old and new decks were also run side by
+side at tt and 10 MHz, with ``ngspice -b`` on each run's ``run.sp``, three at a time. One energy run took
+96.4 s before and 14.7 s after, a PRBS run 162.6 s and 37.8 s, and a charge run 105.7 s and 36.8 s. Over
+the 72 energy runs (12 corner runs and 60 mismatch samples), 20 PRBS runs and 4 charge runs of
+``signoff run``, that is about 10600 core-seconds before and 2000 after, a factor of 5.4.
+
+The figures of the new decks against the old ones follow. The bounds are 1% of the energy ratio, 1 mV of
+the logic-0 level, 0.001 of the logic-1 peak and 0.2 points of the charge spread, and the PRBS deck must
+read no error. The last column gives the energy ratio with ``trtol=1`` at period/1000.
+
+=======  =======  ===================  ===============  ===================  ===========
+Corner   Clock    Energy ratio,        Logic-0 level    Logic-1 peak,        Ratio at
+                  old / new            old / new (mV)   old / new            T/1000
+=======  =======  ===================  ===============  ===================  ===========
+tt       1 MHz    0.09004 / 0.08964    7.74 / 7.80      0.999996 / 0.999996  0.08960
+tt       10 MHz   0.11860 / 0.11743    7.99 / 7.76      0.999872 / 0.999843  0.11724
+tt       50 MHz   0.23354 / 0.23334    9.36 / 9.41      0.997088 / 0.997059
+ff       1 MHz    0.28673 / 0.27909    43.46 / 43.40    0.999997 / 0.999997  0.27905
+ff       10 MHz   0.13436 / 0.13003    12.85 / 12.47    0.999931 / 0.999902  0.12998
+ff       50 MHz   0.17228 / 0.17228    13.37 / 13.43    0.998542 / 0.998504
+ss_cold  1 MHz    0.10133 / 0.10135    6.26 / 5.95      0.999994 / 0.999994
+ss_cold  10 MHz   0.19970 / 0.19921    6.13 / 6.04      0.999778 / 0.999744
+ss_cold  50 MHz   0.41878 / 0.41869    8.41 / 8.57      0.992495 / 0.992462
+=======  =======  ===================  ===============  ===================  ===========
+
+The energy ratio at ff moved by -2.7% at 1 MHz and -3.2% at 10 MHz, outside the 1% bound, and at tt and
+10 MHz by -0.99%. These moves are the step error of the old decks, because the new figures agree with
+``trtol=1`` at period/1000 within 0.2%, and at ff and 10 MHz with period/4000 within 0.3%. The charge spread
+reads 2.569% before and 2.644% after at tt, and 4.138% and 4.021% at ff. With the new deck it reads 2.058% at
+ss and 2.553% at ss_cold. The PRBS deck reads no error at every corner and clock. Over 30 mismatch samples at
+tt the energy ratio reads 0.116 to 0.119 and the logic-0 level 7.6 to 8.0 mV, and at ff and 1 MHz the
+logic-0 level reads 42.4 to 48.2 mV.
+
+You can repeat the old runs at the parent commit of this change, and the new ones on the current decks:
+
+.. code-block:: text
+
+   signoff sim signoff/driver.toml energy --schematic --corner tt --samples 0 -j 3 --out build/cost_base/energy
+   signoff sim signoff/driver.toml prbs --schematic --corner tt --samples 0 -j 3 --out build/cost_base/prbs
+   signoff sim signoff/driver.toml charge --schematic --corner tt --samples 0 -j 3 --out build/cost_base/charge
+   signoff sim signoff/driver.toml energy --schematic --corner ff,ss_cold --samples 0 -j 3 \
+       --out build/cost_base_corners/energy
+   signoff sim signoff/driver.toml charge --schematic --corner ff --samples 0 -j 3 \
+       --out build/cost_base_corners/charge
+   signoff sim signoff/driver.toml energy --schematic --corner tt,ff,ss_cold --samples 0 -j 3 \
+       --out build/cost_final_energy
+   signoff sim signoff/driver.toml charge --schematic --corner tt,ff,ss,ss_cold --samples 0 -j 3 \
+       --out build/cost_final_charge
+   signoff sim signoff/driver.toml prbs --schematic --corner tt,ff,ss,ss_cold --samples 0 -j 3 --out build/cost_prbs
+
+The mismatch samples came from ``signoff sim signoff/driver.toml energy --schematic --samples 30 -j 3`` on an
+intermediate energy deck with ``run_length`` 6, eight alternating bits and the new step and options. At the
+nine points of the table that deck read the same energy ratio as the committed one, and a logic-0 level
+within 0.02 mV. The column at period/1000 came from that intermediate deck with the largest step set to
+period/1000, and the figures at period/2000 and period/4000 from the old energy deck with ``run_length`` 6 and
+the largest step changed. The old decks were not run at ss, the mismatch samples were compared only with the
+ranges of the CI run below, and nothing was run on the extracted netlist.
 
 Results on the schematic
 ------------------------

@@ -194,9 +194,34 @@ def test_step_and_stop_follow_the_period(name, freq):
     bits = len(driver_patterns.pattern(name, run_length=int(parameters.get("run_length", 0)) or None))
     period = 1 / freq
     print(f"{name} at {freq:g} Hz: {bits} bits, stop {stop * 1e6:.4g} us, largest step {largest * 1e12:.4g} ps")
-    assert largest == pytest.approx(period / 1000) and step == pytest.approx(period / 500) and start == 0
+    assert largest == pytest.approx(period / make_decks.LARGEST_STEPS[name]) and start == 0
+    assert step == pytest.approx(period / make_decks.OUTPUT_STEPS)
+    # The post script needs samples at most period/100 apart, and the simulator's steps must not be coarser
+    assert step <= period / 100 and largest <= period / 100
     # The last output bit ends at (bits + 1.5) T
     assert stop == pytest.approx((bits + 1.6) * period)
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_deck_options_precede_the_analysis(name):
+    """A deck sets its own options once, ahead of .tran, and leaves signoff's rshunt and minbreak alone."""
+    lines = deck_text(name).splitlines()
+    options = [line for line in lines if line.lower().startswith(".option")]
+    expected = make_decks.OPTIONS[name]
+    print(name, options, f"largest step period/{make_decks.LARGEST_STEPS[name]}")
+    assert options == ([f".options {expected}"] if expected else [])
+    if options:
+        assert lines.index(options[0]) < next(index for index, line in enumerate(lines) if line.startswith(".tran"))
+        assert "rshunt" not in expected and "minbreak" not in expected
+
+
+def test_coarse_steps_keep_a_tight_truncation_error():
+    """Energy and charge hold their figures at period/250 only with trtol=1; PRBS stays at period/100 or finer."""
+    for name in ("energy", "charge"):
+        settings = dict(option.split("=") for option in make_decks.OPTIONS[name].split())
+        print(name, settings, f"largest step period/{make_decks.LARGEST_STEPS[name]}")
+        assert float(settings["trtol"]) <= 1 and make_decks.LARGEST_STEPS[name] >= 250
+    assert make_decks.LARGEST_STEPS["prbs"] >= 100
 
 
 def test_simulated_time_at_10_mhz():
@@ -231,20 +256,21 @@ def test_de_bruijn_section_holds_every_window():
     assert len(driver_patterns.windows(section, 4)) == 16
     charge = driver_patterns.pattern("charge")
     assert charge[-19:] == section
-    assert charge == [0, 1] + [1] * 8 + [0] * 8 + [1, 0] * 4 + section
+    groups = driver_patterns.GROUP_LENGTH
+    assert charge == [0, 1] + [1] * groups + [0] * groups + list(driver_patterns.ALTERNATING) + section
 
 
 def test_energy_pattern_follows_run_length():
-    for run_length in (16, 40):
+    for run_length in (driver_patterns.RUN_LENGTH, 16, 40):
         bits = driver_patterns.pattern("energy", run_length)
         print(f"run_length {run_length}: {len(bits)} bits")
-        assert bits == [0, 1] + [1] * run_length + [0] * run_length + [1, 0] * 4
+        assert bits == [0, 1] + [1] * run_length + [0] * run_length + list(driver_patterns.ALTERNATING)
 
 
 @pytest.mark.parametrize("name", DECKS)
 def test_warm_up_is_zero_then_one(name):
     """R4: every deck starts with one 0 and one 1, read from its own D source at the capture edges."""
-    run_length = 16 if name == "energy" else None
+    run_length = driver_patterns.RUN_LENGTH if name == "energy" else None
     assert driver_patterns.pattern(name, run_length)[:2] == [0, 1]
     text, parameters = evaluated(name)
     points = pwl_points(text, parameters)
@@ -255,10 +281,13 @@ def test_warm_up_is_zero_then_one(name):
 
 
 @pytest.mark.parametrize("freq", [1e6, 1e7, 5e7])
-@pytest.mark.parametrize("name,run_length", [("energy", 16), ("energy", 40), ("prbs", None), ("charge", None)])
+@pytest.mark.parametrize("name,run_length", [("energy", None), ("energy", 16), ("energy", 40), ("prbs", None), ("charge", None)])
 def test_deck_pattern_is_captured_after_its_change(name, run_length, freq):
     given = {"freq": freq} if run_length is None else {"freq": freq, "run_length": run_length}
     text, parameters = evaluated(name, **given)
+    if name == "energy" and run_length is None:
+        run_length = int(parameters["run_length"])
+        assert run_length == driver_patterns.RUN_LENGTH
     period = 1 / freq
     points = pwl_points(text, parameters)
     times = [point[0] for point in points]
@@ -467,7 +496,7 @@ def test_ratio_takes_the_worst_counted_period(tmp_path, ones, alternating):
     assert figures["ratio"] == pytest.approx(0.55, rel=1e-3)
 
 
-@pytest.mark.parametrize("bit,position", [(5, 0.05), (18, 0.95), (37, 0.05), (42, 0.95)])
+@pytest.mark.parametrize("bit,position", [(5, 0.05), (18, 0.95), (37, 0.05), (40, 0.95)])
 def test_energy_window_is_phi3_minimum_to_minimum(tmp_path, bit, position):
     """A supply pulse of 0.2 C V^2 near one end of a counted period moves to an uncounted one if the window slips."""
     period = 1e-7
@@ -485,6 +514,21 @@ def test_datasheet_run_length_moves_the_groups(tmp_path):
     figures, output = figures_of("energy", tmp_path)
     assert "ones group, 38 periods" in output
     assert figures["ratio"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_ci_run_length_counts_the_settled_periods(tmp_path):
+    # Load the settling periods of both groups, the last counted one and the first counted alternating bit
+    run_length = driver_patterns.RUN_LENGTH
+    settling = driver_patterns.SETTLING_PERIODS
+    spans = driver_patterns.spans("energy", run_length)
+    assert list(spans["ones"]) == list(range(3, 3 + run_length)) and spans["alternating"][0] == 3 + 2 * run_length
+    changes = {spans[group][index]: 2 * LOAD * VDD for group in ("ones", "alternating") for index in range(settling)}
+    changes.update({spans["ones"][-1]: 1.10 * LOAD * VDD, spans["alternating"][settling]: 1.05 * LOAD * VDD})
+    write_run(tmp_path, "energy", run_length=run_length, charges={3: with_bits(LOAD * VDD, changes)})
+    figures, output = figures_of("energy", tmp_path)
+    assert f"ones group, {run_length - settling} periods" in output
+    assert f"alternating group, {len(driver_patterns.ALTERNATING) - settling} periods" in output
+    assert figures["ratio"] == pytest.approx(0.55, rel=1e-3)
 
 
 @pytest.mark.parametrize("low_rail", ["out", "outb"])
