@@ -30,7 +30,12 @@ PATTERN_NOTES = {
 # but it read two false errors at period/50 and 1 MHz, so its step must not grow past period/100.
 OUTPUT_STEPS = 500
 LARGEST_STEPS = {"energy": 250, "prbs": 100, "charge": 250}
-OPTIONS = {"energy": "trtol=1", "prbs": "", "charge": "trtol=1"}
+OPTIONS = {"energy": "trtol=1", "prbs": "method=gear", "charge": "trtol=1"}
+OPTION_NOTES = {
+    "trtol=1": "resolve the CMOS edges by truncation error, so that the largest step can be coarse",
+    # The trapezoidal rule stalled on the extracted CMOS clock nets at ff; the PRBS bench counts errors only
+    "method=gear": "integrate with Gear's method, which keeps the extracted clock nets from stalling the step",
+}
 
 # Supply, phases and outputs that driver_post.py reads
 VECTORS = (
@@ -148,7 +153,7 @@ def deck(bench):
     ]
     if OPTIONS[bench]:
         lines += [
-            "* resolve the CMOS edges by truncation error, so that the largest step can be coarse",
+            f"* {OPTION_NOTES[OPTIONS[bench]]}",
             f".options {OPTIONS[bench]}",
             "",
         ]
