@@ -15,6 +15,8 @@ ORDER = ["XS1", "XCMOS", "XS3", "XS2"]
 EXIT_OVER = "XS3"
 HEAVY = {"PHI1", "PHI2", "PHI3", "OT1", "OF1", "OT2", "OF2", "OUT", "OUTB"}
 EXITS = ["OUT", "OUTB"]
+PAIRS = {"Q": "QB", "R": "RB", "OT1": "OF1", "OT2": "OF2", "OUT": "OUTB"}
+PAIRS.update({second: first for first, second in list(PAIRS.items())})
 CELL_GAP = 2.0
 RAIL_WIDTH = 2.0
 RAIL_SPACE = 0.6
@@ -115,19 +117,29 @@ def draw_adiabatic_driver(netlist, made_cells):
     for net, x in exits.items():
         local.setdefault(net, []).append((x, EXIT_WIDTH))
     spans = {net: (min(x - w / 2 for x, w in places) - SEGMENT_REACH, max(x + w / 2 for x, w in places) + SEGMENT_REACH) for net, places in local.items()}
-    rows = assign_rows(spans)
+
+    # Give the two rails of each pair one span and two neighbouring rows, so that their wiring matches
+    groups = {}
+    for net in spans:
+        partner = PAIRS.get(net)
+        key = tuple(sorted((net, partner))) if partner in spans else (net,)
+        groups[key] = (min(spans[n][0] for n in key), max(spans[n][1] for n in key))
+    rows = assign_rows(groups)
     row_height = {}
-    for net, row in rows.items():
-        row_height[row] = max(row_height.get(row, 0), HEAVY_TRACK if net in HEAVY else SIGNAL_TRACK)
+    for key, row in rows.items():
+        height = max(HEAVY_TRACK if net in HEAVY else SIGNAL_TRACK for net in key)
+        row_height[row] = max(row_height.get(row, 0), len(key) * (height + TRACK_SPACE) - TRACK_SPACE)
     row_y = {}
     y = draw.snap(top + BAND_MARGIN)
     for row in sorted(row_height):
         row_y[row] = y
         y = draw.snap(y + row_height[row] + TRACK_SPACE)
     tracks = {}
-    for net, (x0, x1) in spans.items():
-        height = HEAVY_TRACK if net in HEAVY else SIGNAL_TRACK
-        tracks[net] = rect(cell, layers.METAL3, box(x0, row_y[rows[net]], x1, row_y[rows[net]] + height))
+    for key, (x0, x1) in groups.items():
+        height = max(HEAVY_TRACK if net in HEAVY else SIGNAL_TRACK for net in key)
+        for index, net in enumerate(sorted(key, key=lambda name: (len(name), name))):
+            y0 = draw.snap(row_y[rows[key]] + index * (height + TRACK_SPACE))
+            tracks[net] = rect(cell, layers.METAL3, box(x0, y0, x1, y0 + height))
 
     # Stack the rails above the transfer row, full width, on Metal3 and Metal4
     transfer = draw.snap(y + TRANSFER_ROW / 2 - 0.4)

@@ -35,10 +35,13 @@ class Placement:
     tracks: list
 
 
+# The tracks mirror about PHI, so that each rail of a pair sees the same neighbours and equal coupling
+SYMMETRIC_TRACKS = ["DT", "CT", "OT", "PHI", "OF", "CF", "DF", "VSS", "VDD"]
+
 HELD = Placement(
     nmos=["XNH_T", "XNC_T", "XND_T", "XND_F", "XNC_F", "XNH_F"],
     pmos=["XPC_T", "XPC_F"],
-    tracks=["OT", "PHI", "OF", "CT", "CF", "DT", "DF", "VSS", "VDD"],
+    tracks=SYMMETRIC_TRACKS,
 )
 
 PLACEMENTS = {
@@ -47,7 +50,7 @@ PLACEMENTS = {
     "stage3": Placement(
         nmos=["XNC_T", "XND_T", "XND_F", "XNC_F"],
         pmos=["XPC_T", "XPC_F"],
-        tracks=["OT", "PHI", "OF", "CT", "CF", "DT", "DF", "VSS", "VDD"],
+        tracks=SYMMETRIC_TRACKS,
     ),
 }
 
