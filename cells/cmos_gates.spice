@@ -14,11 +14,11 @@ XP Y A VDD VDD sg13_lv_pmos w=2.8u l=0.13u ng=2
 * crowbar current of a slow input.
 .subckt cmos_slow_rise_inv A Y VDD VSS
 XN Y A VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
-XP Y A VDD VDD sg13_lv_pmos w=0.7u l=1.6u ng=1
+XP Y A VDD VDD sg13_lv_pmos w=0.7u l=1.0u ng=1
 .ends cmos_slow_rise_inv
 
 .subckt cmos_slow_fall_inv A Y VDD VSS
-XN Y A VSS VSS sg13_lv_nmos w=0.7u l=1.6u ng=1
+XN Y A VSS VSS sg13_lv_nmos w=0.7u l=1.0u ng=1
 XP Y A VDD VDD sg13_lv_pmos w=1.4u l=0.13u ng=1
 .ends cmos_slow_fall_inv
 
