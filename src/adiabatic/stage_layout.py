@@ -35,8 +35,8 @@ class Placement:
     tracks: list
 
 
-# The tracks mirror about PHI, so that each rail of a pair sees the same neighbours and equal coupling
-SYMMETRIC_TRACKS = ["DT", "CT", "OT", "PHI", "OF", "CF", "DF", "VSS", "VDD"]
+# The tracks mirror about PHI, with VSS and VDD at the two ends, so that each rail of a pair sees alike neighbours
+SYMMETRIC_TRACKS = ["VSS", "DT", "CT", "OT", "PHI", "OF", "CF", "DF", "VDD"]
 
 HELD = Placement(
     nmos=["XNH_T", "XNC_T", "XND_T", "XND_F", "XNC_F", "XNH_F"],
