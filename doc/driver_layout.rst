@@ -3,7 +3,7 @@ Driver layout
 
 The layout of the driver bit is generated from the golden schematics in ``cells/`` by ``make driver``
 (``python -m adiabatic.build build/driver``). Every cell is drawn from the kit's device PCells and gdstk
-shapes, and nothing is drawn by hand. A change of size or wiring in a schematic therefore reaches the layout
+shapes, so every shape comes from a generator. A change of size or wiring in a schematic therefore reaches the layout
 on the next build.
 
 .. image:: adiabatic_driver.png

@@ -8,7 +8,7 @@ from sg13layout.draw import box, rect
 from sg13layout.guard_ring import WIDTH as RING_WIDTH
 from sg13layout.guard_ring import draw_ring
 
-from .stage_layout import COLUMN_WIDTH, RING_MARGIN, STRIP_WIDTH, devices_of, gate_column, strip_columns
+from .stage_layout import COLUMN_WIDTH, RING_MARGIN, STRIP_WIDTH, devices_of, gate_column, merge_implant, strip_columns
 
 CHANNEL_MARGIN = 0.8   # from a ring to the nearest track
 DEVICE_GAP = 0.7       # between the Activ spans of two devices in a row
@@ -94,18 +94,6 @@ def place_rows(cell, devices, groups, pcells, pmos_y):
             ends.append(cursor)
         x = max(ends)
     return rows, columns
-
-
-def merge_implant(cell, pcells, row):
-    """Cover a pMOS row with one pSD box, which would leave notches under 0.31 um between devices."""
-    implants = []
-    for placed in row:
-        ox, oy = placed.origin
-        for polygon in pcells.cell(placed.device.variant).polygons:
-            if (polygon.layer, polygon.datatype) == layers.PSD:
-                (x0, y0), (x1, y1) = polygon.bounding_box()
-                implants.append(((x0 + ox, y0 + oy), (x1 + ox, y1 + oy)))
-    rect(cell, layers.PSD, box(min(b[0][0] for b in implants), min(b[0][1] for b in implants), max(b[1][0] for b in implants), max(b[1][1] for b in implants)))
 
 
 def assign_rows(spans):

@@ -127,6 +127,18 @@ def ring_column(cell, outer, net):
     return (x, cuts[0][0][1] - end, net)
 
 
+def merge_implant(cell, pcells, row):
+    """Cover a pMOS row with one pSD box, which would leave notches under 0.31 um between devices."""
+    implants = []
+    for placed in row:
+        ox, oy = placed.origin
+        for polygon in pcells.cell(placed.device.variant).polygons:
+            if (polygon.layer, polygon.datatype) == layers.PSD:
+                (x0, y0), (x1, y1) = polygon.bounding_box()
+                implants.append(((x0 + ox, y0 + oy), (x1 + ox, y1 + oy)))
+    rect(cell, layers.PSD, box(min(b[0][0] for b in implants), min(b[0][1] for b in implants), max(b[1][0] for b in implants), max(b[1][1] for b in implants)))
+
+
 def draw_stage(netlist, pcells, placement=None):
     """Draw a stage: nMOS row in a p+ ring, pMOS row in an n+ ring beside it, net tracks on Metal4 above."""
     placement = placement or PLACEMENTS[netlist.name]
@@ -161,15 +173,7 @@ def draw_stage(netlist, pcells, placement=None):
             row.append(placed)
             x += slot + DEVICE_GAP
         if kind == "pmos":
-            # Merge the devices' pSD, which would leave notches under 0.31 um between them
-            implants = []
-            for placed in row:
-                ox, oy = placed.origin
-                for polygon in pcells.cell(placed.device.variant).polygons:
-                    if (polygon.layer, polygon.datatype) == layers.PSD:
-                        (x0, y0), (x1, y1) = polygon.bounding_box()
-                        implants.append(((x0 + ox, y0 + oy), (x1 + ox, y1 + oy)))
-            rect(cell, layers.PSD, box(min(b[0][0] for b in implants), min(b[0][1] for b in implants), max(b[1][0] for b in implants), max(b[1][1] for b in implants)))
+            merge_implant(cell, pcells, row)
         low = min(p.bbox[0][1] for p in row) - 0.6
         high = max(p.bbox[1][1] for p in row)
         inner = box(start - RING_MARGIN, low - RING_MARGIN, x - DEVICE_GAP + RING_MARGIN, high + RING_MARGIN)
