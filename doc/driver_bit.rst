@@ -1,10 +1,10 @@
-Driver bit on the schematic
-===========================
+Driver bit
+==========
 
 The driver bit is ``driver_bit`` (``cells/driver_bit.spice``): the driver ``adiabatic_driver`` with one load
 bank of 2.00 pF on each output rail. The driver holds the CMOS control (``cells/cmos.rst``) and the three
-adiabatic stages, each on its own phase. The whole bit is not laid out yet, so the specification's rows are
-measured on its golden schematic, and each row stays open until the extracted layout meets it.
+adiabatic stages, each on its own phase. The bit is laid out (``doc/driver_layout.rst``), and the
+specification's rows are measured on its extracted netlist with wire resistance and capacitance.
 
 Ports
 -----
@@ -36,7 +36,10 @@ energy of all sources on the simulator's own time steps, because the CMOS edges 
 their current spikes would alias on a resampled grid. D changes a quarter period after each rising edge of
 CLK, clear of the falling edges. The driver's configuration shunts every node by 1 Tohm and sets the least
 breakpoint interval to 0.1 ps, without which the operating point failed at ss_cold and the transient stalled
-at ss and 50 MHz.
+at ss and 50 MHz. It solves with KLU, which runs the extracted bit 2.2 times faster than the default solver
+to the same energy within 1e-6, and adds 1 aF to every node, because the step collapsed at ss_cold on an
+extracted drain node that held no capacitance of its own. The PRBS deck integrates with Gear's method, which
+kept its step from collapsing on the extracted clock nets at ff.
 
 The energy deck runs two warm-up bits, ``run_length`` ones and as many zeros (4 in CI, 40 for the
 datasheet), and six alternating bits. Its figures leave out the first two periods of each group. The charge
@@ -168,3 +171,48 @@ stage-2 discharge gates and the CMOS part add to the idle rail.
 
 The energy ratio is 0.12 at tt against the sizing's prediction of 0.081, because the CMOS part draws about
 236 fJ a period at tt (8.2% of C V^2, ``cells/cmos.rst``) where the sizing took 3%.
+
+Results after extraction
+------------------------
+
+These figures come from ``signoff run signoff/driver.toml`` on the extracted driver_bit (``parasitics =
+"rc"``) at commit 4135fe7, whose layout the later commits of this page do not change.
+
+==================================  ============  ============  ============  ============  ==========
+Row                                 tt            ss            ss_cold       ff            Limit
+==================================  ============  ============  ============  ============  ==========
+energy_ratio (10 MHz)               0.252         0.310         0.365         0.262         0.30
+logic1_peak                         0.9997        0.9994        0.9995        0.9998        0.95 min
+logic0_level, 10 MHz (mV)           21.9          18.4          17.7          28.8          60
+logic0_level_1mhz (mV)              21.9          18.4          17.7          49.6          60
+logic0_level_50mhz (mV)             23.7          34.1          23.7          29.4          60
+prbs_errors, 1 to 50 MHz            0             0             0             0             0
+phase_charge_spread (%)             5.29          5.21          3.74          4.58          5
+energy_ratio at 1 / 50 MHz          0.217/0.395   0.245/0.556   0.253/0.617   0.406/0.325   stretch
+==================================  ============  ============  ============  ============  ==========
+
+Over 30 mismatch samples at tt the energy ratio reads 0.2501 to 0.2528 and the logic-0 level 21.8 to
+22.0 mV. At ff and 1 MHz the logic-0 level reads 48.3 to 51.6 mV, 8.4 mV under the limit. The area of
+adiabatic_driver is 7657 um2 against 20000.
+
+The energy ratio misses its limit at ss and ss_cold. On the layout of the second attempt below, the phases
+took about the same energy as on the schematic (0.141 C V^2 a period at ss_cold on the alternating pattern
+against 0.119), but the VDD energy of the CMOS part rose from 0.078 to 0.217 C V^2, because the extracted CMOS nets that switch with every period
+or every data change carry about 280 fF of wiring. These per-source figures come from copies of the energy
+deck with a running integral for each source, run with ``ngspice -b`` on the netlists of ``signoff sim
+signoff/driver.toml energy --corner ss_cold``. Three layouts of the CMOS part were tried. The first, with
+the CMOS part at the left end and 2004 um2, read 0.306 at tt. A tighter CMOS part on single-cut tracks, with
+stage 3 next to it, read 0.270 at tt and 0.385 at ss_cold. Landing Q and QB toward stage 1, with the CMOS
+part between stage 1 and stage 3, read 0.257 at tt and 0.376 at ss_cold. Narrower gate tracks in the stages
+changed the switched wiring by less than 1 fF. To meet 0.30 at ss_cold, the VDD energy must fall to about
+0.16 C V^2, which calls for a CMOS part with less clock load rather than more layout work.
+
+The charge spread misses at tt and ss by about 0.3 points. It read 24.1% at ss_cold with the first layout,
+because the true and complement rails of stages 1 and 2 carried up to 10 fF of different wiring. Mirroring each
+stage's tracks about PHI, running the two rails of every pair over one span in neighbouring rows, and
+spacing the band's tracks 1 um apart brought it to the figures above, and stage 2's rails still differ by about
+3 fF.
+
+The reset window of the extracted CMOS part at ss closed 1.8 ns after the PHI3 minimum with the first
+delay chain, which left the idle output at 101.8 mV at 50 MHz. The two slow devices of the chain were
+shortened from 1.6 to 1.0 um (``cells/cmos.rst``), and the level now reads 34.1 mV.

@@ -19,12 +19,12 @@ Cells
 =================  ===================================================  ==========  =========
 Cell               Contents                                             Size (um)   Area (um2)
 =================  ===================================================  ==========  =========
-cmos_control       74 devices of the CMOS part, drawn flat               70 x 16     1152
+cmos_control       74 devices of the CMOS part, drawn flat               69 x 16     1132
 stage1, stage2     8 devices of a held stage in a p+ and an n+ ring      24 x 16     389
 stage3             6 devices of the last stage                           25 x 16     402
 load_bank          16 cap_cmim units of 9.03 um in a ring of 20 dummies  70 x 68     4758
-adiabatic_driver   the CMOS part, stages 1 to 3, tracks and rails        150 x 45    6801
-driver_bit         adiabatic_driver with a load bank on OUT and OUTB     150 x 120   18133
+adiabatic_driver   the CMOS part, stages 1 to 3, tracks and rails        149 x 51    7657
+driver_bit         adiabatic_driver with a load bank on OUT and OUTB     149 x 127   18899
 =================  ===================================================  ==========  =========
 
 The areas are those of ``signoff run signoff/driver.toml --only drc,lvs,pex``. The area row of the
@@ -50,6 +50,8 @@ Stages
 
 Stages 1 to 3 are drawn by the stage generator described in ``cells/stage3.rst``. Each stage has its nMOS
 devices in a p+ ring and its clamp pMOS devices in an n+ ring, with one Metal3 track per net over both rings.
+The tracks run VSS, DT, CT, OT, PHI, OF, CF, DF and VDD from the bottom, a mirror about PHI, so that the two
+rails of each pair see alike neighbours and carry equal wiring.
 
 adiabatic_driver
 ----------------
@@ -60,7 +62,10 @@ capacitance is paid from VDD. Above the cells lie the local tracks on
 Metal3 (D, CLK, Q, QB, R, RB and the outputs of each stage), packed in rows like those of the CMOS part, and
 above those the six rails PHI1 to PHI4, VDD and VSS. Each rail is 2 um wide, runs across the full width of the
 cell, and is drawn on Metal3 and Metal4 tied by a Via3 array, so that bits placed side by side join their rails.
-PHI4 reaches no device of the bit and passes through.
+PHI4 reaches no device of the bit and passes through. The two rails of each pair (Q and QB, R and RB, the
+outputs of each stage) share one span and lie in neighbouring rows, and the local tracks are spaced 1 um
+apart. A difference of a few fF between the two rails of a stage changes the charge that its phase draws
+with the data, which the charge-spread row limits to 5%.
 
 Each port of each cell rises on Metal4 from its track. A riser to a local net lands on that net's track. A riser
 to a rail changes to Metal2 in a transfer row under the rails, because the rails fill Metal3 and Metal4, and
