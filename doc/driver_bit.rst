@@ -216,3 +216,30 @@ spacing the band's tracks 1 um apart brought it to the figures above, and stage 
 The reset window of the extracted CMOS part at ss closed 1.8 ns after the PHI3 minimum with the first
 delay chain, which left the idle output at 101.8 mV at 50 MHz. The two slow devices of the chain were
 shortened from 1.6 to 1.0 um (``cells/cmos.rst``), and the level now reads 34.1 mV.
+
+CI time
+-------
+
+``.ci/run`` on a clean clone with an empty HOME, pinned to two cores with ``taskset -c 2,3``, passed in
+3057 s at commit e2c4a69. An earlier run at commit 4135fe7, pinned to two other cores at the same time,
+took 3258 s.
+
+==============================  ==============  ==============
+Step                            e2c4a69 (s)     4135fe7 (s)
+==============================  ==============  ==============
+install                         38              34
+unit tests                      221             221
+layouts and netlists            10              15
+signoff run primitives          22              33
+signoff run driver              2766            2955
+total                           3057            3258
+==============================  ==============  ==============
+
+The driver's run is the extracted bit's benches almost whole. Its 60 mismatch samples of the energy deck
+take about half of it and the 20 PRBS runs about a quarter, so the budget of 60 minutes leaves about 9 minutes
+for the four planted faults that are still to come.
+
+In the run at 4135fe7 the PRBS run at ss_cold and 1 MHz stopped with a time step too small on an extracted
+node of CLKB, which the run at e2c4a69 passed with a netlist whose only difference is the order of its shapes.
+The same stop came at two of the corner crossings. The step is therefore marginal on that node, and a change
+of the layout can bring the stop back.
