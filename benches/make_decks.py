@@ -30,11 +30,12 @@ PATTERN_NOTES = {
 # but it read two false errors at period/50 and 1 MHz, so its step must not grow past period/100.
 OUTPUT_STEPS = 500
 LARGEST_STEPS = {"energy": 250, "prbs": 100, "charge": 250}
-OPTIONS = {"energy": "trtol=1", "prbs": "method=gear", "charge": "trtol=1"}
+OPTIONS = {"energy": "trtol=1", "prbs": "method=gear trtol=1", "charge": "trtol=1"}
 OPTION_NOTES = {
     "trtol=1": "resolve the CMOS edges by truncation error, so that the largest step can be coarse",
-    # The trapezoidal rule stalled on the extracted CMOS clock nets at ff; the PRBS bench counts errors only
-    "method=gear": "integrate with Gear's method, which keeps the extracted clock nets from stalling the step",
+    # The step collapsed on an extracted CLKB node at ff with the trapezoidal rule, and at ss_cold in some
+    # extractions with Gear's method at the default trtol; the PRBS bench counts errors only
+    "method=gear trtol=1": "integrate with Gear's method at a tight truncation error, which keeps the extracted clock nets from stalling the step",
 }
 
 # Supply, phases and outputs that driver_post.py reads

@@ -38,8 +38,8 @@ CLK, clear of the falling edges. The driver's configuration shunts every node by
 breakpoint interval to 0.1 ps, without which the operating point failed at ss_cold and the transient stalled
 at ss and 50 MHz. It solves with KLU, which runs the extracted bit 2.2 times faster than the default solver
 to the same energy within 1e-6, and adds 1 aF to every node, because the step collapsed at ss_cold on an
-extracted drain node that held no capacitance of its own. The PRBS deck integrates with Gear's method, which
-kept its step from collapsing on the extracted clock nets at ff.
+extracted drain node that held no capacitance of its own. The PRBS deck integrates with Gear's method and
+``trtol=1``, which kept its step from collapsing on an extracted CLKB node at ff and at ss_cold.
 
 The energy deck runs two warm-up bits, ``run_length`` ones and as many zeros (4 in CI, 40 for the
 datasheet), and six alternating bits. Its figures leave out the first two periods of each group. The charge
@@ -240,6 +240,8 @@ take about half of it and the 20 PRBS runs about a quarter, so the budget of 60 
 for the four planted faults that are still to come.
 
 In the run at 4135fe7 the PRBS run at ss_cold and 1 MHz stopped with a time step too small on an extracted
-node of CLKB, which the run at e2c4a69 passed with a netlist whose only difference is the order of its shapes.
-The same stop came at two of the corner crossings. The step is therefore marginal on that node, and a change
-of the layout can bring the stop back.
+node of CLKB. The run at e2c4a69 passed it, and a run of the same commit on eight cores stopped again, because
+the extraction numbers the nodes of its resistor networks differently from run to run. The same stop came at
+two of the corner crossings. With ``trtol=1`` added to Gear's method, both netlists that had stopped ran
+through with no error (``ngspice -b`` on copies of their run folders), at about 1.5 times the PRBS deck's
+former cost.
