@@ -54,24 +54,28 @@ netlist later, so they are kept short. The decks first held the largest time ste
 ngspice's default ``trtol`` of 7. At that setting only the largest step resolved the CMOS edges, and the
 energy ratio was not converged. At ff and 10 MHz it read 0.1344 at period/1000, 0.1318 at period/2000 and
 0.1304 at period/4000. The energy and charge decks now set ``trtol=1``, which refines the step at every edge
-by truncation error, and run with a largest step of period/250. Their figures then hold within 0.2% from
-period/250 to period/1000. The PRBS deck counts errors alone, so it keeps the default ``trtol`` at
-period/100. Note that it read two false errors at 1 MHz with period/50, so its step must not grow further.
+by truncation error, and first ran with a largest step of period/250, where their figures held within 0.2% of
+period/1000. To make room in CI for the planted faults, both went to period/100: decks of the CI run at
+c047313 on the extracted bit, run again by hand at period/100, moved the energy ratio by at most 0.04%, the
+logic-0 level by at most 0.8 mV (34.1 to 34.9 mV at ss and 50 MHz) and the charge spread by 0.03 points
+(5.29 to 5.32% at tt), and took 25 to 45% less time. The PRBS deck counts errors alone at period/100. Note
+that it read two false errors at 1 MHz with period/50, so no deck's step may grow further.
 Every deck still writes its waveforms at period/500 for ``driver_post.py``.
 
 ======  ===========  ===========  ===========  ===========  =============
 Deck    Bits before  Bits after   Step before  Step after   Options after
 ======  ===========  ===========  ===========  ===========  =============
-energy  42           16           T/1000       T/250        ``trtol=1``
-prbs    66           66           T/1000       T/100
-charge  45           35           T/1000       T/250        ``trtol=1``
+energy  42           16           T/1000       T/100        ``trtol=1``
+prbs    66           66           T/1000       T/100        ``method=gear trtol=1``
+charge  45           35           T/1000       T/100        ``trtol=1``
 ======  ===========  ===========  ===========  ===========  =============
 
 The energy deck went from ``run_length`` 16 and eight alternating bits to ``run_length`` 4 and six, and the
 charge deck from groups of eight to groups of four and six alternating bits. The cost of one simulated
 period fell by about a factor of 2 for the energy and charge decks and 4 for the PRBS deck. The table gives
 the seconds of one core for each simulated period at tt, with three runs sharing an eight-core machine and
-one thread in each run.
+one thread in each run; it was measured on the schematic with the energy and charge decks at period/250 and
+the PRBS deck at the trapezoidal rule, before the later changes above.
 
 =======  =======  ==========  =========
 Deck     Clock    Before (s)  After (s)

@@ -216,12 +216,13 @@ def test_deck_options_precede_the_analysis(name):
 
 
 def test_coarse_steps_keep_a_tight_truncation_error():
-    """Energy and charge hold their figures at period/250 only with trtol=1; PRBS stays at period/100 or finer."""
+    """Energy and charge hold their figures at period/100 only with trtol=1; no deck steps coarser than period/100."""
     for name in ("energy", "charge"):
         settings = dict(option.split("=") for option in make_decks.OPTIONS[name].split())
         print(name, settings, f"largest step period/{make_decks.LARGEST_STEPS[name]}")
-        assert float(settings["trtol"]) <= 1 and make_decks.LARGEST_STEPS[name] >= 250
-    assert make_decks.LARGEST_STEPS["prbs"] >= 100
+        assert float(settings["trtol"]) <= 1
+    for name in make_decks.DECK_NAMES:
+        assert make_decks.LARGEST_STEPS[name] >= 100
 
 
 def test_simulated_time_at_10_mhz():

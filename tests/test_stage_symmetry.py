@@ -190,6 +190,26 @@ def test_gate_swap_is_isomorphic_only_at_equal_widths():
     assert symmetry.mirror_faults(swap_gates(clean)) == []
 
 
+@pytest.mark.parametrize("name", ["stage1", "stage2"])
+def test_gate_swap_of_the_equal_stages_is_isomorphic_as_drawn(name):
+    """Stages 1 and 2 draw their charge and discharge nMOS at one width, so the gate swap changes no circuit there."""
+    clean = spice_reader.read(ROOT / "cells" / f"{name}.spice")[name]
+    mapping = isomorphism(clean, swap_gates(clean))
+    print(f"{name}: gate-swapped copy maps by", mapping)
+    assert mapping is not None
+    assert {mapping[f"XNC_{rail}"] for rail in "TF"} == {"XND_T", "XND_F"}
+
+
+def test_isomorphism_refuses_a_moved_net():
+    """A copy with one drain moved to the other rail is no image of the stage."""
+    clean = spice_reader.read(ROOT / "cells" / "stage1.spice")["stage1"]
+    moved = copy.deepcopy(clean)
+    device = next(device for device in moved.devices if device.name == "XNH_T")
+    device.nets[0] = "OF"
+    print("XNH_T drain moved to OF:", isomorphism(clean, moved))
+    assert isomorphism(clean, moved) is None
+
+
 def test_every_golden_stage_is_symmetric():
     for path in sorted((ROOT / "cells").glob("stage*.spice")):
         for name, netlist in spice_reader.read(path).items():
