@@ -25,8 +25,12 @@ Findings of the first review
      - serious
      - The fault swap_phase_wiring puts the discharge nMOS of stage 1 on PHI3 and those of stage 3 on PHI1 instead.
      - The swap_phase_wiring fault (fails the energy row); a unit test showing the clean and gate-swapped schematics isomorphic.
-     - in part: tests/test_stage_symmetry.py shows the gate-swapped last stage isomorphic to the clean one at equal sizes and not at
-       the drawn sizes; the fault is not written yet
+     - yes: tests/test_stage_symmetry.py finds a device mapping from each golden stage onto its gate-swapped copy for stages 1 and 2
+       as drawn (charge and discharge nMOS both 1 um) and for stage 3 at equal sizes, and none for stage 3 as drawn (1 um against
+       8 um); a copy with one drain moved is refused. The fault tests/faults/swap_phase_wiring.patch is a [[fault]] of the driver
+       with fails = "spec:energy_ratio". On the schematic (signoff sim energy --schematic on a patched copy) it read an energy
+       ratio of 1.69 to 5.28 at the four corners against 0.30. After extraction it cannot be shown caught while the clean bit
+       misses energy_ratio at ss and ss_cold: it stays on the pending list
    * - R2
      - Sizing for energy alone drives the stage-3 clamp wide (optimum near 100 um), and its gate couples about 1 mV per um onto the
        floating logic-0 rail, 99 mV at 100 um.
@@ -44,7 +48,9 @@ Findings of the first review
      - Both stage-3 rails are reset once per period through their own discharge nMOS, with R and RB high together at each PHI3
        minimum. The energy bench runs 40 equal bits.
      - The energy bench at ff (logic0_level rows); a stage-3 case at ff, 125 C, 10 MHz and 1 MHz; the crossings.
-     - in part: the stage-3 bench applies the reset at each PHI3 minimum
+     - yes: the stage-3 bench applies the reset at each PHI3 minimum; tests/cases/stage3_r3_float.sp (run by
+       tests/test_stage3_float.py) holds the idle rail of stage 3 at 11.25 mV at 10 MHz and 35.0 mV at 1 MHz at ff, 1.32 V,
+       125 C over 30 periods; the extracted driver bit's logic0_level rows at ff and the crossings in doc/crossings.rst
    * - R4
      - After power-up the stage-3 rails sit at 0.25 to 0.45 V until the first reset, which read as a 440 mV logic 0 and a PRBS margin
        of 0.13.
@@ -63,7 +69,8 @@ Findings of the first review
      - The spread is taken over PHI1 to PHI3, each against its own mean. PHI4's charge is printed without a row. A zero-mean phase
        gives a failing figure.
      - The charge bench; a unit test of the spread with a zero-mean phase.
-     - no
+     - yes: benches/driver_post.py takes the spread over PHI1 to PHI3 and prints PHI4's charge without a row;
+       tests/test_driver_benches.py gives it a phase of zero and one of negative mean, and both fail with a message
    * - R6
      - A floating inductor between PHI1 (about 30 fF) and PHI3 (about 2.05 pF) would need PHI1 to swing about 80 V for PHI3 to swing
        1.2 V.
