@@ -23,6 +23,7 @@ CASES = {
     "stage_layout_labels_shifted": ["tests/test_stage_layout.py::test_port_labels_sit_on_their_own_tracks"],
     "stage3_wide_clamp": ["tests/test_stage3_schematic.py::test_clamp_meets_the_1mhz_bound"],
     "guard_ring_margin_dropped": ["tests/test_primitives.py::test_guard_ring_size_limit"],
+    "tgate_bench_half_step": ["tests/test_characterisation.py::test_ron_matches_a_plain_pair"],
     "pcell_cache_unchecked": [
         "tests/test_layout_core.py::test_cached_build_checks_kit",
         "tests/test_layout_core.py::test_cached_build_checks_klayout",

@@ -129,6 +129,24 @@ class CapArray:
     def netlist(self):
         return grid_netlist(self.name, self.rows, self.columns, self.side, self.plus, self.minus)
 
+    def capacitance(self, area, edge):
+        """Capacitance in F from the top plates to the minus net, summed over the drawn active units.
+
+        area is the model's plate coefficient in F/um2 and edge its perimeter coefficient in F/um.
+        """
+        for coefficient in (area, edge):
+            if isinstance(coefficient, bool) or not isinstance(coefficient, (int, float)) or not math.isfinite(coefficient):
+                raise ValueError(f"{self.name}: coefficients {area!r} and {edge!r} are not both finite numbers")
+        if area <= 0 or edge < 0:
+            raise ValueError(f"{self.name}: an area coefficient of {area:g} F/um2 and an edge of {edge:g} F/um give no capacitor")
+        active = [place for name, place in self.places.items() if name.startswith("XC_")]
+        if len(active) != self.rows * self.columns:
+            raise RuntimeError(f"{self.name}: {len(active)} active units are drawn, not {self.rows * self.columns}; draw the array first")
+        total = 0.0
+        for (x0, y0), (x1, y1) in active:
+            total += area * (x1 - x0) * (y1 - y0) + edge * 2 * ((x1 - x0) + (y1 - y0))
+        return total
+
     def draw(self, library):
         shapes = self.unit.shapes(library)
         variant = library.cell(self.unit.variant)
