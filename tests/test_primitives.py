@@ -60,7 +60,7 @@ def test_files_written(built):
         written = gdstk.read_gds(str(folder / "gds" / f"{name}.gds"))
         top = [cell.name for cell in written.top_level()]
         assert top == [name]
-        assert any(cell.name.startswith(("nmos_", "pmos_", "cmim_")) for cell in written.cells), "no PCell subcell"
+        assert any(cell.name.startswith(("nmos_", "pmos_", "cmim_", "npn13G2_")) for cell in written.cells), "no PCell subcell"
         text = (folder / "netlists" / f"{name}.spice").read_text()
         assert f".subckt {name} {' '.join(drawn.netlist.ports)}" in text
         assert " m=" not in text.lower()
