@@ -9,6 +9,7 @@ import gdstk
 from . import spice
 from .cap_array import CapArray
 from .guard_ring import GuardRing
+from .mirror import CurrentMirror
 from .pcells import PCellLibrary
 from .tgate import TGatePair
 
@@ -26,6 +27,9 @@ CELLS = [
     CapArray("cap_array_2x2_u7", 2, 2, 7.0),
     CapArray("cap_array_3x3_u7", 3, 3, 7.0),
     CapArray("cap_array_4x4_u9p03", 4, 4, 9.03),
+    CurrentMirror("mirror_1to1_u2", ("AB", "BA"), fingers=4),
+    CurrentMirror("mirror_1to2_u3", ("ABB", "BAB", "BBA"), fingers=2),
+    CurrentMirror("mirror_1to1_u8", ("ABBA", "BAAB", "ABBA", "BAAB"), fingers=2),
 ]
 
 
