@@ -12,6 +12,7 @@ from . import spice
 from .cap_array import CapArray
 from .guard_ring import GuardRing
 from .npn import Npn
+from .mirror import CurrentMirror
 from .pcells import PCellLibrary
 from .tgate import TGatePair
 
@@ -32,6 +33,9 @@ CELLS = [
     Npn("npn_nx1", 1),
     Npn("npn_nx2", 2),
     Npn("npn_nx4", 4),
+    CurrentMirror("mirror_1to1_u2", ("AB", "BA"), fingers=4),
+    CurrentMirror("mirror_1to2_u3", ("ABB", "BAB", "BBA"), fingers=2),
+    CurrentMirror("mirror_1to1_u8", ("ABBA", "BAAB", "ABBA", "BAAB"), fingers=2),
 ]
 
 CAP_VALUES = "cap_values.inc"
