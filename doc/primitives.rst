@@ -1,0 +1,243 @@
+Layout primitives
+=================
+
+The package ``sg13layout`` draws analog layout primitives on IHP SG13G2. Device geometry comes from the PDK's
+SG13_dev PCells, which one batch KLayout run per build writes into ``build/primitives/pcells``. Everything
+else (straps, vias, rings, labels and the top cells) is drawn with gdstk. Each primitive returns a
+``LayoutCell`` that holds its gdstk cell, its ports (name, metal and box) and its netlist, and the SPICE writer
+turns that netlist into the subcircuit that LVS compares with the layout.
+
+Every primitive that holds a device sits in a guard ring, and its body port is labelled on the ring alone. A
+missing ring therefore leaves the body open, and LVS fails (the planted fault ``deleted_guard_ring`` shows
+it).
+
+Building the library
+--------------------
+
+``make primitives`` draws every size listed in ``sg13layout.library.CELLS`` and writes one GDS and one netlist
+for each into ``build/primitives/gds`` and ``build/primitives/netlists``. It also writes
+``build/primitives/cap_values.inc``, the drawn capacitance of each capacitor array for the cap testbench.
+
+To draw your own size, create the primitive, request its PCell variants, build the PCell library once and then
+draw:
+
+.. code-block:: python
+
+   from sg13layout.pcells import PCellLibrary
+   from sg13layout.mirror import CurrentMirror
+   from sg13layout import spice
+
+   mirror = CurrentMirror("my_mirror", ("ABBA", "BAAB"), fingers=2)
+   pcells = PCellLibrary("build/my_pcells")
+   mirror.request(pcells)
+   pcells.build()
+   made = mirror.draw(pcells)
+   spice.write("build/my_mirror.spice", made.netlist)
+
+``sg13layout.library.build(folder, cells)`` does the same for a list of primitives and writes their GDS
+files. Each new size must also be listed as a cell of ``signoff/primitives.toml`` to be signed off.
+
+Primitives
+----------
+
+Guard ring
+~~~~~~~~~~
+
+``GuardRing(name, kind, width, height)`` draws a one-contact ring of Activ and Metal1 around a
+``width`` x ``height`` um box. Kind ``"p"`` is a p+ substrate ring on VSS, and kind ``"n"`` is an n+ ring in
+its own NWell on VDD. The library cell holds one 1 um probe MOS whose body is the ring, so that LVS can see
+the ring. Other generators call ``draw_ring(cell, kind, inner)``, which returns the ring's outer box.
+
+=====  ======  ========================================
+Port   Metal   Net
+=====  ======  ========================================
+D      Metal2  probe drain
+G      Metal2  probe gate
+S      Metal2  probe source
+VSS    Metal1  ring, kind p (VDD for kind n)
+=====  ======  ========================================
+
+Transmission-gate pair
+~~~~~~~~~~~~~~~~~~~~~~
+
+``TGatePair(name, width, finger=1.0, ratio=2.0, length=0.13)`` draws two matched transmission gates, A to Y
+and AB to YB, both enabled by EN (nMOS gates) and ENB (pMOS gates). ``width`` is the nMOS width of each gate in
+um, split into two mirrored units placed T C C T, and the pMOS is ``ratio`` times as wide. The nMOS row sits
+in a p+ ring and the pMOS row in an n+ ring, and each row ends in a one-finger dummy tied to its ring. The
+width must be an even number of fingers.
+
+=====  ======  ================================
+Port   Metal   Function
+=====  ======  ================================
+A, Y   Metal4  true gate
+AB, YB Metal4  complement gate
+EN     Metal2  nMOS gates
+ENB    Metal2  pMOS gates
+VDD    Metal1  n+ ring
+VSS    Metal1  p+ ring
+=====  ======  ================================
+
+Capacitor array
+~~~~~~~~~~~~~~~
+
+``CapArray(name, rows, columns, side)`` draws ``rows`` x ``columns`` cap_cmim units of ``side`` x ``side`` um
+inside a ring of dummy units whose plates both sit on VSS. ``CapArray.capacitance(area, edge)`` returns the
+drawn capacitance of the active units from the model's area (fF/um2) and edge (fF/um) coefficients, for
+example 16 x (1.5 x 81.54 + 0.04 x 36.12) = 1980.1 fF for the 4 x 4 array of 9.03 um units at cap_typ.
+
+=====  ======  ================================
+Port   Metal   Net
+=====  ======  ================================
+PLUS   Metal4  top plates of the active units
+VSS    Metal4  bottom plates and every dummy
+=====  ======  ================================
+
+Common-centroid current mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``CurrentMirror(name, pattern, fingers=2, finger=4.0, length=4.0)`` draws an nMOS mirror from IN (units A,
+diode-connected) to OUT (units B). ``pattern`` lists the rows from top to bottom, for example
+``("ABBA", "BAAB")``. The generator refuses a pattern whose A and B centroids do not coincide in both axes, or
+in which a row does not hold B and A in the drawn ratio. Each unit has ``fingers`` fingers of ``finger`` x
+``length`` um, every row ends in a one-finger dummy on each side, and each row's source bus is tapped into
+both sides of the p+ ring.
+
+=====  ======  ================================
+Port   Metal   Net
+=====  ======  ================================
+IN     Metal3  drains and gates of A, gates of B
+OUT    Metal3  drains of B
+VSS    Metal1  p+ ring, sources and dummies
+=====  ======  ================================
+
+The three library sizes are all built from 4 um x 4 um fingers, because the mismatch row judges every size.
+
+================  ================  ===========  =================  ===============
+Cell              Pattern           Ratio        Gate area A / B    Size (um)
+================  ================  ===========  =================  ===============
+mirror_1to1_u2    AB BA             1:1          128 / 128 um2      50.08 x 11.39
+mirror_1to2_u3    ABB BAB BBA       1:2          96 / 192 um2       41.92 x 16.39
+mirror_1to1_u8    ABBA BAAB x 2     1:1          256 / 256 um2      51.28 x 21.39
+================  ================  ===========  =================  ===============
+
+npn cell
+~~~~~~~~
+
+``Npn(name, emitters)`` places the PDK's npn13G2 PCell with 1 to 10 emitters of 0.07 um x 0.9 um and no
+deep trench, and lays a contacted p+ ring on the PCell's own substrate frame. C and B leave on 1 um Metal2
+columns and E on a Metal2 band. Its netlist is ``npn13G2`` with pins c b e bn and ``Nx`` equal to the emitter
+count.
+
+=====  ======  ================================
+Port   Metal   Net
+=====  ======  ================================
+C      Metal2  collector
+B      Metal2  base
+E      Metal2  emitter
+VSS    Metal1  p+ ring, substrate
+=====  ======  ================================
+
+Characterised figures
+---------------------
+
+Every figure below was made by ``signoff run signoff/primitives.toml`` at commit e850f15 on the extracted
+netlists (resistance and capacitance for the MOS primitives and the capacitor arrays, capacitance alone for
+the npn cells). That run passed DRC, LVS and PEX for all 18 cells, caught the planted fault, met both mirror
+rows and ended in SIGNOFF PASS. The corners are tt (27 C, 1.2 V), ss (125 C, 1.08 V, wcs), ss_cold
+(-40 C, 1.08 V, wcs) and ff (125 C, 1.32 V, bcs).
+
+Transmission-gate pair
+~~~~~~~~~~~~~~~~~~~~~~
+
+On-resistance from A to Y with both ends at VDD/2, from a 10 mV step either side (the ``tgate`` testbench).
+AB to YB reads the same value in every case.
+
+===============  ========  ========  =========  ========
+Cell             tt        ss        ss_cold    ff
+===============  ========  ========  =========  ========
+tgate_pair_w2    2550      5590      59800      836
+tgate_pair_w4    1275      2795      29900      418
+tgate_pair_w8    637       1397      14900      209
+===============  ========  ========  =========  ========
+
+All values are in ohm. At ss_cold and 1.08 V both devices sit near their thresholds at mid-supply, so the
+on-resistance rises about twentyfold. Note that a switch used at mid-supply at that corner must be sized for
+it.
+
+Capacitor array
+~~~~~~~~~~~~~~~
+
+Capacitance from PLUS to VSS at 10 MHz, wiring included (the ``cap`` testbench), and in parentheses its
+deviation from the drawn value at cap_typ. At ss and ss_cold the wcs plate coefficient is 10% higher, and at
+ff the bcs one 10% lower, so the deviation holds the corner as well as the wiring.
+
+====================  =============  ==============  ==============  =============  ==========
+Cell                  tt (fF)        ss (fF)         ss_cold (fF)    ff (fF)        Drawn (fF)
+====================  =============  ==============  ==============  =============  ==========
+cap_array_2x2_u7      311.1 (+4.2%)  340.6 (+14.1%)  340.4 (+14.1%)  281.8 (-5.6%)  298.5
+cap_array_3x3_u7      691.0 (+2.9%)  757.5 (+12.8%)  757.0 (+12.7%)  625.1 (-6.9%)  671.6
+cap_array_4x4_u9p03   2018.8 (+2.0%) 2215.3 (+11.9%) 2214.0 (+11.8%) 1823.7 (-7.9%) 1980.1
+====================  =============  ==============  ==============  =============  ==========
+
+Common-centroid current mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``mirror`` testbench feeds 32 uA into every reference finger and holds each OUT at its own IN voltage. It
+prints ``ratio_error_pct``, the deviation of I(OUT)/I(IN) from the drawn ratio, and the same deviation with
+its sign for the spread. Both locked rows allow 1%.
+
+================  ===================  ===========================  ===========================
+Cell              Error, worst corner  Worst of 30 samples          Sigma of 30 samples
+                                       (tt / ss_cold)               (tt / ss_cold)
+================  ===================  ===========================  ===========================
+mirror_1to1_u2    0.009% (ff)          0.51% / 0.62%                0.19% / 0.23%
+mirror_1to2_u3    0.017% (ff)          0.43% / 0.52%                0.23% / 0.27%
+mirror_1to1_u8    0.009% (ff)          0.34% / 0.41%                0.15% / 0.18%
+================  ===================  ===========================  ===========================
+
+Without mismatch the extracted mirror is almost exact, because its output is held at the diode voltage and
+the placement cancels the source-strap drops. The mismatch samples are what the rows measure. A 1:1 pair of
+one 1 um x 0.5 um unit a side (``tests/cases/mirror_single.sp``, 30 pairs in one ngspice run) reaches a
+worst deviation of 8.6% at tt and 9.8% at ss_cold, so the rows do catch a mirror that is not sized for
+matching.
+
+npn cell
+~~~~~~~~
+
+Forward current gain IC/IB at IC = 10 uA and VCE = 0.6 V (the ``npn`` testbench).
+
+========  ======  ======  =======  ======
+Cell      tt      ss      ss_cold  ff
+========  ======  ======  =======  ======
+npn_nx1   753     261     781      864
+npn_nx2   732     257     754      846
+npn_nx4   709     252     727      826
+========  ======  ======  =======  ======
+
+Area
+~~~~
+
+===================  ============  ===================  ============
+Cell                 Area (um2)    Cell                 Area (um2)
+===================  ============  ===================  ============
+guard_ring_p_4x3     18.1          cap_array_2x2_u7     1564.1
+guard_ring_p_6x4     32.4          cap_array_3x3_u7     2308.9
+guard_ring_p_10x6    73.1          cap_array_4x4_u9p03  4757.5
+guard_ring_n_4x3     21.8          mirror_1to1_u2       570.4
+guard_ring_n_6x4     37.4          mirror_1to2_u3       687.1
+guard_ring_n_10x6    80.6          mirror_1to1_u8       1096.9
+tgate_pair_w2        81.3          npn_nx1              47.6
+tgate_pair_w4        99.4          npn_nx2              60.8
+tgate_pair_w8        135.6         npn_nx4              87.1
+===================  ============  ===================  ============
+
+Checks by hand
+--------------
+
+One figure of each kind is compared with a hand calculation or a second simulation in the unit tests. The
+on-resistance of tgate_pair_w2 at tt (2549.5 ohm) agrees within 0.2% with one kit nMOS and pMOS of the same
+sizes in parallel (2544.8 ohm). The capacitor testbench reads the drawn value within 1e-3 on the schematic
+netlist, and the extracted value at tt equals the drawn value plus the PLUS wiring in the extracted netlist.
+The mirror testbench reads 2.000, 4.000 and 1.000% on stand-in mirrors whose ratios are set by finger count.
+The npn gain agrees within 0.1% with a DC sweep of the bare model and within 0.5% with IC/IB from the model
+card's parameters.

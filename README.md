@@ -32,7 +32,7 @@ open items in `signoff/pending`, which `make signoff` prints at the end.
 | `benches/` | ngspice testbenches, one deck each |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `tests/` | unit tests, with own inputs in `tests/cases/` and outside files in `tests/fixtures/` |
-| `doc/` | design review, reports and the driver layout (`doc/driver_layout.rst`) |
+| `doc/` | design review, reports, the driver layout (`doc/driver_layout.rst`) and the primitive library's user guide (`doc/primitives.rst`) |
 
 The layout targets are separate, so that you can rebuild one configuration alone:
 
