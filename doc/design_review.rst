@@ -29,7 +29,7 @@ Findings of the first review
        as drawn (charge and discharge nMOS both 1 um) and for stage 3 at equal sizes, and none for stage 3 as drawn (1 um against
        8 um); a copy with one drain moved is refused. The fault tests/faults/swap_phase_wiring.patch is a [[fault]] of the driver
        with fails = "spec:energy_ratio". On the schematic (signoff sim energy --schematic on a patched copy) it read an energy
-       ratio of 1.69 to 5.28 at the four corners against 0.30. After extraction it cannot be shown caught while the clean bit
+       ratio of 1.69 to 5.28 at the four corners against 0.30, and its extracted copy in CI 1.63 to 5.42. It cannot be shown caught while the clean bit
        misses energy_ratio at ss and ss_cold: it stays on the pending list
    * - R2
      - Sizing for energy alone drives the stage-3 clamp wide (optimum near 100 um), and its gate couples about 1 mV per um onto the

@@ -180,23 +180,25 @@ Results after extraction
 ------------------------
 
 These figures come from ``signoff run signoff/driver.toml`` on the extracted driver_bit (``parasitics =
-"rc"``) at commit 4135fe7, whose layout the later commits of this page do not change.
+"rc"``) in the two-core CI run of commit 828e3ad, with the energy and charge decks at a largest step of
+period/100. The layout is the one of commit 4135fe7.
 
 ==================================  ============  ============  ============  ============  ==========
 Row                                 tt            ss            ss_cold       ff            Limit
 ==================================  ============  ============  ============  ============  ==========
 energy_ratio (10 MHz)               0.252         0.310         0.365         0.262         0.30
-logic1_peak                         0.9997        0.9994        0.9995        0.9998        0.95 min
+logic1_peak                         0.9997        0.9994        0.9995        0.9997        0.95 min
 logic0_level, 10 MHz (mV)           21.9          18.4          17.7          28.8          60
-logic0_level_1mhz (mV)              21.9          18.4          17.7          49.6          60
-logic0_level_50mhz (mV)             23.7          34.1          23.7          29.4          60
+logic0_level_1mhz (mV)              22.0          18.4          17.7          49.6          60
+logic0_level_50mhz (mV)             23.7          34.9          23.6          29.4          60
 prbs_errors, 1 to 50 MHz            0             0             0             0             0
-phase_charge_spread (%)             5.29          5.21          3.74          4.58          5
-energy_ratio at 1 / 50 MHz          0.217/0.395   0.245/0.556   0.253/0.617   0.406/0.325   stretch
+phase_charge_spread (%)             5.32          5.22          3.74          4.57          5
+energy_ratio at 1 / 50 MHz          0.217/0.395   0.245/0.557   0.253/0.617   0.406/0.324   stretch
 ==================================  ============  ============  ============  ============  ==========
 
-Over 30 mismatch samples at tt the energy ratio reads 0.2501 to 0.2528 and the logic-0 level 21.8 to
-22.0 mV. At ff and 1 MHz the logic-0 level reads 48.3 to 51.6 mV, 8.4 mV under the limit. The area of
+Over 30 mismatch samples at tt the energy ratio reads 0.2501 to 0.2529 (standard deviation 0.0006, worst
+sample 1) and the logic-0 level 21.8 to 22.0 mV (worst sample 28). At ff and 1 MHz the logic-0 level reads
+48.3 to 51.6 mV (standard deviation 0.75 mV, worst sample 23), 8.4 mV under the limit. The area of
 adiabatic_driver is 7657 um2 against 20000.
 
 The energy ratio misses its limit at ss and ss_cold. On the layout of the second attempt below, the phases
@@ -211,7 +213,7 @@ part between stage 1 and stage 3, read 0.257 at tt and 0.376 at ss_cold. Narrowe
 changed the switched wiring by less than 1 fF. To meet 0.30 at ss_cold, the VDD energy must fall to about
 0.16 C V^2, which calls for a CMOS part with less clock load rather than more layout work.
 
-The charge spread misses at tt and ss by about 0.3 points. It read 24.1% at ss_cold with the first layout,
+The charge spread misses at tt and ss by about 0.3 points (5.29 and 5.21% at period/250). It read 24.1% at ss_cold with the first layout,
 because the true and complement rails of stages 1 and 2 carried up to 10 fF of different wiring. Mirroring each
 stage's tracks about PHI, running the two rails of every pair over one span in neighbouring rows, and
 spacing the band's tracks 1 um apart brought it to the figures above, and stage 2's rails still differ by about
@@ -224,24 +226,25 @@ shortened from 1.6 to 1.0 um (``cells/cmos.rst``), and the level now reads 34.1 
 CI time
 -------
 
-``.ci/run`` on a clean clone with an empty HOME, pinned to two cores with ``taskset -c 2,3``, passed in
-3057 s at commit e2c4a69. An earlier run at commit 4135fe7, pinned to two other cores at the same time,
-took 3258 s.
+``.ci/run`` on a clean clone with an empty HOME, pinned to two cores with ``taskset -c 0,1``, passed in
+2921 s at commit 828e3ad, which adds the four planted faults of the driver and runs the energy and charge
+decks at period/100. Earlier runs at e2c4a69 and 4135fe7, before the faults and at period/250, were pinned
+to two cores each while other work shared the machine.
 
-==============================  ==============  ==============
-Step                            e2c4a69 (s)     4135fe7 (s)
-==============================  ==============  ==============
-install                         38              34
-unit tests                      221             221
-layouts and netlists            10              15
-signoff run primitives          22              33
-signoff run driver              2766            2955
-total                           3057            3258
-==============================  ==============  ==============
+==============================  ==============  ==============  ==============
+Step                            828e3ad (s)     e2c4a69 (s)     4135fe7 (s)
+==============================  ==============  ==============  ==============
+install                         37              38              34
+unit tests                      269             221             221
+layouts and netlists            16              10              15
+signoff run primitives          38              22              33
+signoff run driver              2561            2766            2955
+total                           2921            3057            3258
+==============================  ==============  ==============  ==============
 
-The driver's run is the extracted bit's benches almost whole. Its 60 mismatch samples of the energy deck
-take about half of it and the 20 PRBS runs about a quarter, so the budget of 60 minutes leaves about 9 minutes
-for the four planted faults that are still to come.
+In the run at 828e3ad the driver's benches took 2377 s and its five planted faults 182 s. The 60 mismatch
+samples of the energy deck cost about 34 s of one core each and the 20 PRBS runs about 100 s each, so
+together they are about 80% of the driver's run.
 
 In the run at 4135fe7 the PRBS run at ss_cold and 1 MHz stopped with a time step too small on an extracted
 node of CLKB. The run at e2c4a69 passed it, and a run of the same commit on eight cores stopped again, because
