@@ -26,7 +26,7 @@ PATTERN_NOTES = {
 # Output step and largest time step, as parts of a period, and each deck's own options
 # At the default trtol of 7 only the largest step resolved the CMOS edges, and the energy ratio moved by up to
 # 3% between period/1000 and period/4000. With trtol=1 the truncation error resolves them. On the extracted
-# driver bit (decks of the CI run at c047313 run again by hand at a coarser step), going from period/250 to
+# driver bit (decks of the CI run at c047313 run again with ngspice -b at a coarser step), going from period/250 to
 # period/100 moved the energy ratio by at most 0.04% (tt, ss_cold, ff at 1 MHz, ss at 50 MHz), the logic-0
 # level by at most 0.8 mV (34.1 to 34.9 mV, ss at 50 MHz; under 0.05 mV elsewhere) and the charge spread by
 # 0.03 points (5.29 to 5.32% at tt, 5.21 to 5.22% at ss), and cut each run's time by 25 to 45%.

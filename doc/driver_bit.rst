@@ -56,7 +56,7 @@ energy ratio was not converged. At ff and 10 MHz it read 0.1344 at period/1000, 
 0.1304 at period/4000. The energy and charge decks now set ``trtol=1``, which refines the step at every edge
 by truncation error, and first ran with a largest step of period/250, where their figures held within 0.2% of
 period/1000. To make room in CI for the planted faults, both went to period/100: decks of the CI run at
-c047313 on the extracted bit, run again by hand at period/100, moved the energy ratio by at most 0.04%, the
+c047313 on the extracted bit, run again with ``ngspice -b`` at period/100, moved the energy ratio by at most 0.04%, the
 logic-0 level by at most 0.8 mV (34.1 to 34.9 mV at ss and 50 MHz) and the charge spread by 0.03 points
 (5.29 to 5.32% at tt), and took 25 to 45% less time. The PRBS deck counts errors alone at period/100. Note
 that it read two false errors at 1 MHz with period/50, so no deck's step may grow further.

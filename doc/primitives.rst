@@ -231,8 +231,8 @@ tgate_pair_w4        99.4          npn_nx2              60.8
 tgate_pair_w8        135.6         npn_nx4              87.1
 ===================  ============  ===================  ============
 
-Checks by hand
---------------
+Checks against hand calculations
+--------------------------------
 
 One figure of each kind is compared with a hand calculation or a second simulation in the unit tests. The
 on-resistance of tgate_pair_w2 at tt (2549.5 ohm) agrees within 0.2% with one kit nMOS and pMOS of the same

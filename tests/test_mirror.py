@@ -1,16 +1,12 @@
 # Common-centroid current mirror
 
 import math
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import gdstk
 import pytest
 
-from adiabatic.resistance import KIT, kit_models
+from adiabatic.resistance import printed_figures, run_batch
 from sg13layout import layers, library, spice
 from sg13layout.mirror import LEAST_FINGER, CurrentMirror, centroid
 
@@ -18,39 +14,12 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "mirror.sp"
 CASES = Path(__file__).resolve().parent / "cases"
 MIRRORS = [cell for cell in library.CELLS if isinstance(cell, CurrentMirror)]
-FIGURE = re.compile(r"ratio_error_pct\s*=(.*)")
 LIMIT_PCT = 1.0
 
 
 def ratio_errors(text, count):
     """The ratio_error_pct figures of an ngspice log, in the order printed; exactly count of them."""
-    values = []
-    for line in text.splitlines():
-        match = FIGURE.fullmatch(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match.group(1))
-        except ValueError:
-            raise ValueError(f"unparsed figure: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"figure is not finite: {line.strip()}")
-        values.append(value)
-    if len(values) != count:
-        raise ValueError(f"{len(values)} ratio_error_pct figures printed, not {count}")
-    return values
-
-
-def run_deck(folder, text):
-    """Run a deck in batch ngspice on one thread and return its output."""
-    root, ngspice = kit_models()
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
-    (folder / ".spiceinit").write_text((ngspice / ".spiceinit").read_text().rstrip("\n") + "\nset num_threads=1\n")
-    (folder / "deck.sp").write_text(text)
-    environment = {**os.environ, "PDK_ROOT": str(root), "PDK": KIT}
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=120)
-    return done.returncode, done.stdout + done.stderr
+    return printed_figures(text, "ratio_error_pct", count)
 
 
 def bench_with(cells):
@@ -196,9 +165,7 @@ def test_least_finger_drawn():
 
 
 def test_bench_against_width_ratios(tmp_path):
-    code, output = run_deck(tmp_path, bench_with((CASES / "mirror_standins.spice").read_text()))
-    assert code == 0, output[-2000:]
-    figures = ratio_errors(output, 3)
+    figures = ratio_errors(run_batch(tmp_path, bench_with((CASES / "mirror_standins.spice").read_text())), 3)
     # Same gate and drain voltage on both sides, so I(OUT)/I(IN) is the finger-count ratio
     hand = [100 * (51 / 50 - 1), 100 * (52 / (2 * 25) - 1), 100 * abs(99 / 100 - 1)]
     print(f"bench {figures}, by hand {hand}")
@@ -209,10 +176,9 @@ def test_bench_against_width_ratios(tmp_path):
 def test_bench_without_a_cell_fails(tmp_path):
     standins = (CASES / "mirror_standins.spice").read_text()
     start = standins.index(".subckt mirror_1to1_u8")
-    code, output = run_deck(tmp_path, bench_with(standins[:start]))
-    print(output[-600:])
-    with pytest.raises(ValueError, match="printed, not 3"):
-        ratio_errors(output, 3)
+    with pytest.raises(RuntimeError, match="ngspice") as refused:
+        ratio_errors(run_batch(tmp_path, bench_with(standins[:start])), 3)
+    print(str(refused.value)[-600:])
 
 
 @pytest.mark.parametrize(
@@ -240,8 +206,6 @@ def test_single_unit_mirror_misses_the_row(tmp_path, model, temp):
     deck = (CASES / "mirror_single.sp").read_text()
     assert "mos_tt_mismatch" in deck and ".temp 27" in deck
     deck = deck.replace("mos_tt_mismatch", model).replace(".temp 27", f".temp {temp}")
-    code, output = run_deck(tmp_path, deck)
-    assert code == 0, output[-2000:]
-    figures = ratio_errors(output, 30)
+    figures = ratio_errors(run_batch(tmp_path, deck), 30)
     print(f"{model} at {temp} C: worst {max(figures):.2f}%, rms {math.sqrt(sum(v * v for v in figures) / 30):.2f}%")
     assert max(figures) > LIMIT_PCT

@@ -6,9 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from adiabatic.resistance import kit_models
+from adiabatic.resistance import kit_models, printed_figures, run_batch
 from sg13layout import library
-from test_mirror import run_deck
 
 CASES = Path(__file__).resolve().parent / "cases"
 DECK = CASES / "mirror_spread.sp"
@@ -27,26 +26,6 @@ SCALING = {
     "dw": f"w='agauss(w, {PREFIX}_dw_mm,",
     "dl": f"l='agauss(l, {PREFIX}_dl_mm,",
 }
-
-
-def figures(text, name, count):
-    """The figures called name in an ngspice log, in the order printed; exactly count of them."""
-    pattern = re.compile(rf"{re.escape(name)}\s*=(.*)")
-    values = []
-    for line in text.splitlines():
-        match = pattern.fullmatch(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match.group(1))
-        except ValueError:
-            raise ValueError(f"unparsed figure: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"figure is not finite: {line.strip()}")
-        values.append(value)
-    if len(values) != count:
-        raise ValueError(f"{len(values)} {name} figures printed, not {count}")
-    return values
 
 
 def spread(values):
@@ -115,10 +94,9 @@ def test_spread_against_pelgrom(tmp_path, model, temp):
     # Run the hundred pairs at the corner
     deck = DECK.read_text()
     assert "mos_tt_mismatch" in deck and ".temp 27" in deck
-    code, output = run_deck(tmp_path, deck.replace("mos_tt_mismatch", model).replace(".temp 27", f".temp {temp}"))
-    assert code == 0, output[-2000:]
-    gm_over_id = figures(output, "gm_over_id", 1)[0]
-    measured = spread(figures(output, "deviation_pct", SAMPLES))
+    output = run_batch(tmp_path, deck.replace("mos_tt_mismatch", model).replace(".temp 27", f".temp {temp}"))
+    gm_over_id = printed_figures(output, "gm_over_id", 1)[0]
+    measured = spread(printed_figures(output, "deviation_pct", SAMPLES))
 
     # Compare with the hand value at the simulated gm/ID
     units = "".join(MIRROR.pattern).count("A")
@@ -157,17 +135,17 @@ def test_spread_by_hand():
 )
 def test_garbled_figures_refused(text, phrase):
     with pytest.raises(ValueError, match=phrase):
-        spread(figures(text, "deviation_pct", 2))
+        spread(printed_figures(text, "deviation_pct", 2))
 
 
 def test_one_figure_has_no_spread():
     with pytest.raises(ValueError, match="two figures or more"):
-        spread(figures("deviation_pct = 0.1\n", "deviation_pct", 1))
+        spread(printed_figures("deviation_pct = 0.1\n", "deviation_pct", 1))
 
 
 def test_missing_gm_over_id_refused():
     with pytest.raises(ValueError, match="0 gm_over_id figures"):
-        figures("deviation_pct = 0.1\n", "gm_over_id", 1)
+        printed_figures("deviation_pct = 0.1\n", "gm_over_id", 1)
 
 
 @pytest.mark.parametrize("drop, phrase", [("dl_mm", "dl_mm is not set"), ("delvto_mm/sqrt", "no longer applies delvto")])

@@ -1,9 +1,7 @@
 # npn13G2 cells and their current-gain bench
 
 import math
-import os
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -24,7 +22,6 @@ LIMIT = Npn("npn_nx10_limit", 10)
 DEV_TRENCH = (76, 0)
 COLLECTOR_CURRENT = 10e-6
 VCE = 0.6
-TIMEOUT = 120
 
 
 @pytest.fixture(scope="module")
@@ -161,19 +158,10 @@ def test_wrong_pcell_refused(built):
 
 
 def read_betas(text):
-    """Every 'beta = number' line in print order; a garbled or non-finite value is refused."""
-    found = []
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*beta\s*=(.*)", line)
-        if not match:
-            continue
-        try:
-            value = float(match.group(1))
-        except ValueError:
-            raise ValueError(f"unparsed figure: {line.strip()}") from None
-        if not math.isfinite(value) or value <= 0:
-            raise ValueError(f"beta is not a positive finite number: {line.strip()}")
-        found.append(value)
+    """Every 'beta = number' line in print order; a garbled, non-finite or non-positive value is refused."""
+    found = resistance.printed_figures(text, "beta")
+    if any(value <= 0 for value in found):
+        raise ValueError(f"beta is not a positive number: {found}")
     return found
 
 
@@ -188,24 +176,8 @@ def test_betas_read_strictly():
 
 def run_ngspice(folder, deck):
     """Run a deck in batch ngspice with one thread; a failed run or an error message fails."""
-    root, ngspice = resistance.kit_models()
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = (ngspice / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit.rstrip("\n") + "\nset num_threads=1\n")
-    (folder / "deck.sp").write_text(deck)
-    environment = {**os.environ, "PDK_ROOT": str(root), "PDK": resistance.KIT}
     print(f"running ngspice in {folder}", flush=True)
-    done = subprocess.run(
-        ["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=TIMEOUT
-    )
-    output = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(output)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed ({done.returncode}):\n{output[-3000:]}")
-    complaints = [line for line in output.splitlines() if resistance.ERROR.search(line)]
-    if complaints:
-        raise RuntimeError("ngspice reported errors:\n" + "\n".join(complaints))
-    return output
+    return resistance.run_batch(folder, deck)
 
 
 def bench_deck(netlists):

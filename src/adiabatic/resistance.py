@@ -272,17 +272,39 @@ def kit_models():
     return Path(root), ngspice
 
 
-def run_ngspice(folder, deck, output):
-    """Run one deck in batch ngspice in its own folder, with one thread, and return the output file's lines."""
+def printed_figures(text, name, count=None):
+    """Every 'name = number' line of an ngspice log in print order; a garbled or non-finite value is refused.
+
+    With count given, exactly that many figures must be printed.
+    """
+    pattern = re.compile(rf"{re.escape(name)}\s*=(.*)")
+    values = []
+    for line in text.splitlines():
+        match = pattern.fullmatch(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(1))
+        except ValueError:
+            raise ValueError(f"unparsed figure: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"figure is not finite: {line.strip()}")
+        values.append(value)
+    if count is not None and len(values) != count:
+        raise ValueError(f"{len(values)} {name} figures printed, not {count}")
+    return values
+
+
+def run_batch(folder, deck):
+    """Run one deck in batch ngspice in its own folder, with one thread, and return its output.
+
+    A non-zero exit, a time-out or an error message raises, and the output is kept in ngspice.log.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     root, ngspice = kit_models()
-
-    # Clear the previous results, so that a failed run cannot leave an old file to read
-    result = folder / output
     log = folder / "ngspice.log"
-    for stale in (result, log):
-        stale.unlink(missing_ok=True)
+    log.unlink(missing_ok=True)
 
     # Write the deck and a one-thread .spiceinit
     spiceinit = (ngspice / ".spiceinit").read_text()
@@ -299,14 +321,25 @@ def run_ngspice(folder, deck, output):
         raise RuntimeError(f"ngspice is not on the PATH, so the run in {folder} cannot start") from None
     except subprocess.TimeoutExpired:
         raise RuntimeError(f"ngspice ran past {TIMEOUT} s in {folder}") from None
-    log.write_text(done.stdout + done.stderr)
+    output = done.stdout + done.stderr
+    log.write_text(output)
 
     # Refuse a failed run or an error message
     if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed ({done.returncode}) in {folder}, see {log}:\n{done.stdout}\n{done.stderr}")
-    complaints = [line for line in (done.stdout + done.stderr).splitlines() if ERROR.search(line)]
+        raise RuntimeError(f"ngspice failed ({done.returncode}) in {folder}, see {log}:\n{output[-3000:]}")
+    complaints = [line for line in output.splitlines() if ERROR.search(line)]
     if complaints:
         raise RuntimeError(f"ngspice reported errors in {folder}:\n" + "\n".join(complaints))
+    return output
+
+
+def run_ngspice(folder, deck, output):
+    """Run one deck in batch ngspice in its own folder, with one thread, and return the output file's lines."""
+
+    # Clear the previous result, so that a failed run cannot leave an old file to read
+    result = Path(folder) / output
+    result.unlink(missing_ok=True)
+    run_batch(folder, deck)
     if not result.is_file():
         raise RuntimeError(f"ngspice wrote no {output} in {folder}")
     return result.read_text().splitlines()
