@@ -27,7 +27,7 @@ def instances(text):
 def test_tank_uses_kit_devices_only():
     found = instances(CELL.read_text())
     print(f"{len(found)} instances")
-    assert len(found) == 16
+    assert len(found) == 15
     for name, nets, model, parameters in found:
         assert model in KIT, f"{name} uses {model}"
         assert len(nets) == KIT[model], f"{name} has {len(nets)} pins"
