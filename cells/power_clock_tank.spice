@@ -14,7 +14,7 @@ XCN NB VSS cap_cmim w=60u l=60u
 
 * tank sink
 * Filter its gate apart from the npn mirror, because the emitter swing couples into NB through the
-* mirror's gate-drain capacitance and the sink turned it into about 70 uS of tank loss.
+* mirror's gate-drain capacitance and the sink turned it into about 120 uS of tank loss.
 XRF NB NS VSS rhigh w=0.5u l=20u
 XCS NS VSS cap_cmim w=60u l=60u
 XMS PHI NS VSS VSS sg13_lv_nmos w=48u l=4u ng=1

@@ -1,0 +1,283 @@
+Power-clock tank
+================
+
+The power clock is built as one tank per phase against an AC ground. The first tank drawn is the one for
+PHI3, in ``cells/power_clock_tank.spice``, and it is studied at schematic level only. It oscillates on its own
+at tt, but it does not oscillate at ss, ss_cold or ff, and at tt it swings 0.33 V peak to peak around
+0.6 V rather than 0 to VDD.
+
+Circuit
+-------
+
+The tank node is PHI. It carries the phase's load, which the testbench places as an ideal capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Role
+   * - Hara active inductor
+     - XMH (sg13_lv_nmos 80/4 um, ng=4), XRG (rhigh 0.5/6 um, about 18 kohm)
+     - drain on VDD, gate fed from VDD through XRG, source on PHI, body on PHI
+   * - Tank sink
+     - XMS (sg13_lv_nmos 48/4 um), gate filtered by XRF (rhigh 0.5/20 um) and XCS
+     - carries the DC current of XMH (0.73 mA), so that PHI sits at VDD - V_GS, 0.578 V
+   * - Bias reference
+     - XRREF (rppd 0.5/40 um), XMB (sg13_lv_nmos 2/4 um), XCN
+     - about 25 uA into the two mirrors
+   * - Sustaining device
+     - XQ1 (npn13G2), XME (sg13_lv_nmos 24/4 um)
+     - emitter follower, collector on VDD, about 0.28 mA
+   * - Colpitts divider
+     - XC1 PHI to E and XC2 E to VSS (cap_cmim 180 x 180 um, about 49 pF each)
+     - feeds the emitter current back into PHI
+   * - Base coupling
+     - XCC (cap_cmim 100 x 100 um), XRB1 and XRB2 (rhigh)
+     - AC-couples the base to PHI and holds it at 1.12 V
+
+The collector sits on VDD, so the npn never sees the 0 V end of a phase. The base follows PHI through XCC
+around its own bias, and the emitter works into the divider as in a common-collector Colpitts.
+
+The body of XMH is tied to PHI. The kit's LVS recognises an isolated p-well (isolbox, nBuLay under an
+n-well ring), so this can be drawn, but the isolbox junction capacitance is not in the schematic. With the
+body on VSS the body transconductance (about 0.1 g_m) loads PHI directly. In AC runs of a smaller inductor
+(20/4 um with its sink and 2.05 pF) the tank Q was about 0.75 with the body on VSS and about 1.9 with it tied.
+
+Sizing
+------
+
+The inductor is sized from an operating point of the kit nMOS with ``src/adiabatic/active_inductor.py``. At
+the tank's operating point you run:
+
+.. code-block:: none
+
+   .venv/bin/python -m adiabatic.active_inductor --width 80 --length 4 --vgs 0.622 --vds 0.622 --vsb 0 --load 12e-12 --check --folder build/ai_tank
+
+It gives g_m = 3.53 mS, C_gs = 2.53 pF (50.6 fF of it overlap), L = 21.1 uH, R = 29.7 kohm and Q = 3.86 for
+12 pF at 10 MHz. The tool models one finger, and at the same bias it gives 0.86 mA where XMH (four fingers)
+carries 0.73 mA in the tank. The drawn R (XRG, about 18 kohm) was chosen instead by AC runs of the whole
+tank, which put its small-signal resonance at 10.04 MHz.
+
+The tool's Q leaves out the losses that set the tank. Driven from a voltage source at 10 MHz, the inductor and
+its sink gave an admittance of 0.54 mS - j 0.81 mS, a parallel Q of 1.5. The losses are g_ds of XMH and
+XMS and the gate-drain capacitance of XMH, which lets PHI pull the gate by C_gd/(C_gs + C_gd) and turns
+that fraction of g_m into a conductance. Longer channels lower both but raise C_gs, and no run went past a
+parallel Q of about 1.6.
+
+A common-collector Colpitts gives at most about omega C_s / 2 of negative conductance, where C_s is C1 in
+series with C2, and adds about the same susceptance. With a tank Q near 1.5 it only starts when the divider
+holds most of the tank capacitance. Driven alone at 10 MHz, an npn part with 39 pF on each side and
+0.19 mA gave -0.48 mS and +0.58 mS. The whole tank at tt keeps a net negative conductance of only about
+40 uS at its small-signal resonance (Re Z = -25 kohm at 10.04 MHz).
+
+Two couplings cost margin and are designed out. The emitter swing reaches the mirror gate NB through the
+gate-drain capacitance of XME, and XMS turned it into tank loss. The net conductance of the tank at 10 MHz
+went from +115 uS with a bare NB to +73 uS with XCN and to -8 uS with the sink gate filtered as well (XRF, XCS).
+
+Measured figures
+----------------
+
+The testbench ``benches/clock.sp`` kicks PHI3 with 0.1 pC at t = 0, runs 20 us and writes the waveform.
+``benches/clock_post.py`` then prints the figures below. The frequency comes from the rising crossings of
+the midline over the last 10 cycles. Start-up is the end of the first cycle whose swing reaches 90% of the
+settled swing. The supply current is averaged over the same 10 cycles, and the energy is that current times
+VDD over one period. The npn's VBE and VCE are printed from the operating point before the transient.
+
+You run the corners with:
+
+.. code-block:: none
+
+   signoff sim signoff/driver.toml clock --schematic --corner tt,ss,ss_cold,ff --samples 0 -j 2 --out build/sim_clock
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - freq_mhz
+     - startup_us
+     - phi3_min (V)
+     - phi3_max (V)
+     - amp_phi3 (V peak to peak)
+     - supply_ua
+     - energy_pj
+     - npn_vbe (V)
+     - npn_vce (V)
+   * - tt
+     - 9.664
+     - 1.88
+     - 0.431
+     - 0.763
+     - 0.331
+     - 1037
+     - 128.7
+     - 0.823
+     - 0.903
+   * - ss
+     - none
+     - none
+     - none
+     - none
+     - 0.000
+     - 628 (op)
+     -
+     - 0.720
+     - 0.810
+   * - ss_cold
+     - none
+     - none
+     - none
+     - none
+     - 0.000
+     - 856 (op)
+     -
+     - 0.875
+     - 0.946
+   * - ff
+     - none
+     - none
+     - none
+     - none
+     - 0.000
+     - 1120 (op)
+     -
+     - 0.730
+     - 0.808
+
+At ss, ss_cold and ff the kick rings down and the post script stops with "the tank does not oscillate". The
+small-signal impedance at PHI3 (a hand-written AC deck per corner in ``build/clock_check``) shows why:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Resonance (MHz)
+     - Re Z at resonance (kohm)
+   * - tt
+     - 10.04
+     - -25.1
+   * - ss
+     - 6.92
+     - +2.4
+   * - ss_cold
+     - 8.37
+     - +12.7
+   * - ff
+     - 11.62
+     - +6.8
+
+The rhigh gate resistor and the rppd reference move with the corner, so f0 and the bias move with it.
+Only tt keeps a negative real part.
+
+At ss_cold the npn's emitter sits at 1.08 - 0.946 = 0.134 V, which leaves XME in triode, so the headroom
+problem of the design review is still there even with the collector on VDD.
+
+Checks of the figures
+---------------------
+
+Each kind of figure was compared once with a second method at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Second method
+   * - freq_mhz
+     - 9.6639
+     - ngspice ``meas`` over rising crossings 150 to 160 at 0.597 V, 9.6638
+   * - phi3_min, phi3_max
+     - 0.43128, 0.76266
+     - ngspice ``meas`` from 18 to 20 us, 0.43127 and 0.76269
+   * - supply_ua
+     - 1036.8
+     - ngspice ``meas avg`` over the same 10 cycles, 1036.8
+   * - energy_pj
+     - 128.74
+     - 1036.8 uA x 1.2 V / 9.6639 MHz = 128.74 pJ
+   * - startup_us
+     - 1.88
+     - a net 40 uS on 12.9 pF (the inductor's 0.81 mS at 10 MHz) grows the envelope with a time constant of
+       2 C / G = 0.65 us, and the 15.5 mV peak to peak from the kick needs ln(298/15.5) = 2.96 of them, 1.9 us
+
+The large-signal frequency sits 3.7% below the small-signal resonance of 10.04 MHz.
+
+The tests in ``tests/test_clock_post.py`` check the post script against synthetic sines with hand values,
+past each of its limits (10 mV of swing, 1% settling over 10 cycles, 21 crossings) and on missing or
+garbled files.
+
+Other phases
+------------
+
+No separate tanks are drawn for PHI1, PHI2 and PHI4 yet. The PHI3 tank run with their loads at tt gives:
+
+.. code-block:: none
+
+   signoff sim signoff/driver.toml clock --schematic --corner tt --samples 0 -j 2 --at cload=113f,136f,52f --out build/sim_clock_loads
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - freq_mhz
+     - startup_us
+     - phi3_min (V)
+     - phi3_max (V)
+     - amp_phi3 (V)
+     - energy_pj
+   * - 2.05 pF (PHI3)
+     - 9.664
+     - 1.88
+     - 0.431
+     - 0.763
+     - 0.331
+     - 128.7
+   * - 113 fF (PHI1)
+     - 9.744
+     - 1.05
+     - 0.403
+     - 0.816
+     - 0.413
+     - 127.4
+   * - 136 fF (PHI2)
+     - 9.743
+     - 1.05
+     - 0.403
+     - 0.815
+     - 0.412
+     - 127.4
+   * - 52 fF (PHI4)
+     - 9.746
+     - 1.05
+     - 0.402
+     - 0.817
+     - 0.415
+     - 127.4
+
+Tanks sized each for their own load would ideally swing alike (a hand ratio of 1). The same tank gives 1.25
+between the light loads and PHI3. Its own 49 pF divider swamps every load, so the load moves the
+small-signal resonance by only 4.6% (10.50 MHz at 52 fF).
+
+Limits of the design
+--------------------
+
+The swing is limited by the loop gain, not by headroom. At tt the net negative conductance is a few percent
+of the tank conductance, and the npn's large-signal gain falls to it at 0.33 V peak to peak. A larger emitter
+current helps up to about 0.38 mA (0.42 to 0.77 V in the scratch runs), and beyond that the small-signal
+negative conductance falls, because g_m passes omega (C1 + C2).
+
+A swing of 0 to VDD is out of reach for this inductor for two further reasons. XMH carries its DC current at
+every instant, and at the minimum of PHI that current must leave through a sink with almost no drain
+voltage. At the maximum, XMH itself has almost no drain-source voltage left. A class-A Hara inductor can
+therefore not reach either rail, and the sink limits the minimum to about its saturation voltage.
+
+The energy per period is 128.7 pJ at tt, against C VDD^2 = 2.95 pJ for the 2.05 pF load. The supply current
+is set by the Q of the inductor, not by the load.
+
+What does not work yet:
+
+- No oscillation at ss, ss_cold or ff, so the clock_frequency and clock_startup rows are met only at tt.
+- The swing is 0.43 to 0.76 V at tt, and the driver needs PHI3 within 20 mV of 0 V.
+- The npn emitter at ss_cold is 0.134 V, so XME is in triode.
+- The Colpitts divider needs about 100 pF of cap_cmim per tank, and the isolbox of XMH is not modelled.
+- No tanks are drawn for PHI1, PHI2 and PHI4, and no locking or phase_error_deg exists.
