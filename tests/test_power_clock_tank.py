@@ -48,3 +48,13 @@ def test_ports_match_the_configuration():
     assert header.split()[2:] == entry["ports"].split()
     assert "power_clock_tank" in configuration["library"]["cells"]
     assert any(bench["name"] == "clock" for bench in configuration["bench"])
+
+
+def test_reader_takes_the_tank():
+    from adiabatic import spice_reader
+
+    netlist = spice_reader.read(CELL)["power_clock_tank"]
+    models = sorted({device.model for device in netlist.devices})
+    print(netlist.ports, models)
+    assert netlist.ports == ["PHI", "VDD", "VSS"]
+    assert models == ["cap_cmim", "npn13G2", "rhigh", "rppd", "sg13_lv_nmos"]

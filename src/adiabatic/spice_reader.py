@@ -7,7 +7,7 @@ from pathlib import Path
 from sg13layout.cell import Device, Netlist
 
 # Kit devices and their pin counts
-KIT_MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "npn13G2": 4}
+KIT_MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "npn13G2": 4, "rhigh": 3, "rppd": 3}
 
 SCALE = {"t": "1e12", "g": "1e9", "meg": "1e6", "k": "1e3", "m": "1e-3", "u": "1e-6", "n": "1e-9", "p": "1e-12", "f": "1e-15"}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
