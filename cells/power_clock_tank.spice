@@ -2,8 +2,8 @@
 .subckt power_clock_tank PHI VDD VSS
 
 * Hara active inductor
-* The body is tied to PHI, which needs an isolated p-well (isolbox) in the layout. With the body on VSS
-* the body transconductance shunts the tank and the loop gain stays below one.
+* Tie the body to PHI, which needs an isolated p-well (isolbox) in the layout. With the body on VSS the
+* body transconductance shunts the tank, and the tt impedance at resonance turned from -25 to +2.3 kohm.
 XMH VDD G PHI PHI sg13_lv_nmos w=80u l=4u ng=4
 XRG VDD G VSS rhigh w=0.5u l=6u
 

@@ -43,6 +43,8 @@ The body of XMH is tied to PHI. The kit's LVS recognises an isolated p-well (iso
 n-well ring), so this can be drawn, but the isolbox junction capacitance is not in the schematic. With the
 body on VSS the body transconductance (about 0.1 g_m) loads PHI directly. In AC runs of a smaller inductor
 (20/4 um with its sink and 2.05 pF) the tank Q was about 0.75 with the body on VSS and about 1.9 with it tied.
+The drawn tank with the body of XMH on VSS has Re Z = +2.3 kohm at its resonance (10.72 MHz) at tt, so it
+does not oscillate.
 
 Sizing
 ------
@@ -145,7 +147,12 @@ You run the corners with:
      - 0.808
 
 At ss, ss_cold and ff the kick rings down and the post script stops with "the tank does not oscillate". The
-small-signal impedance at PHI3 (a hand-written AC deck per corner in ``build/clock_check``) shows why:
+small-signal impedance at PHI3 shows why. The testbench ``benches/clock_ac.sp`` drives a unit AC current into
+PHI3 and prints the frequency of the impedance peak and its real part:
+
+.. code-block:: none
+
+   signoff sim signoff/driver.toml clock_ac --schematic --corner tt,ss,ss_cold,ff --samples 0 -j 2 --out build/sim_clock_ac
 
 .. list-table::
    :header-rows: 1
