@@ -40,7 +40,7 @@ def test_ideal_element_is_refused():
 
 
 def test_ports_match_the_configuration():
-    with open(ROOT / "signoff" / "driver.toml", "rb") as handle:
+    with open(ROOT / "signoff" / "clock_study.toml", "rb") as handle:
         configuration = tomllib.load(handle)
     entry = next(cell for cell in configuration["cell"] if cell["name"] == "power_clock_tank")
     header = next(line for line in CELL.read_text().splitlines() if line.startswith(".subckt"))
@@ -48,6 +48,15 @@ def test_ports_match_the_configuration():
     assert header.split()[2:] == entry["ports"].split()
     assert "power_clock_tank" in configuration["library"]["cells"]
     assert any(bench["name"] == "clock" for bench in configuration["bench"])
+
+
+def test_tank_stays_out_of_the_driver_signoff():
+    with open(ROOT / "signoff" / "driver.toml", "rb") as handle:
+        configuration = tomllib.load(handle)
+    print(configuration["library"]["cells"])
+    assert "power_clock_tank" not in configuration["library"]["cells"]
+    assert all(cell["name"] != "power_clock_tank" for cell in configuration["cell"])
+    assert all(not bench["name"].startswith("clock") for bench in configuration["bench"])
 
 
 def test_reader_takes_the_tank():
