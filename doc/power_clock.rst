@@ -90,7 +90,7 @@ You run the corners with:
 
 .. code-block:: none
 
-   signoff sim signoff/driver.toml clock --schematic --corner tt,ss,ss_cold,ff --samples 0 -j 2 --out build/sim_clock
+   signoff sim signoff/clock_study.toml clock --schematic --corner tt,ss,ss_cold,ff --samples 0 -j 2 --out build/sim_clock
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +152,7 @@ PHI3 and prints the frequency of the impedance peak and its real part:
 
 .. code-block:: none
 
-   signoff sim signoff/driver.toml clock_ac --schematic --corner tt,ss,ss_cold,ff --samples 0 -j 2 --out build/sim_clock_ac
+   signoff sim signoff/clock_study.toml clock_ac --schematic --corner tt,ss,ss_cold,ff --samples 0 -j 2 --out build/sim_clock_ac
 
 .. list-table::
    :header-rows: 1
@@ -213,6 +213,188 @@ The tests in ``tests/test_clock_post.py`` check the post script against syntheti
 past each of its limits (10 mV of swing, 1% settling over 10 cycles, 21 crossings) and on missing or
 garbled files.
 
+Top-up from CLK
+---------------
+
+The cell ``power_clock_topup`` (``cells/power_clock_topup.spice``) keeps the Hara inductor, its sink and
+its bias as drawn in ``power_clock_tank``, drops the npn and its Colpitts divider, and adds two switches on
+PHI that are timed from CLK. The tank then no longer has to oscillate on its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Role
+   * - Delay line
+     - five clock_delay_inv (sg13_lv_nmos 0.5/1 um, sg13_lv_pmos 1/1 um)
+     - DLY, CLK inverted and delayed by about 2 ns
+   * - Low window
+     - cmos_nor2 of CLK and DLY, cmos_buf_inv, clock_driver_inv
+     - NG is high for about 2 ns after each falling edge of CLK
+   * - High window
+     - clock_nand2 of CLK and DLY, cmos_buf_inv, clock_driver_inv
+     - PG is low for about 2 ns after each rising edge of CLK
+   * - Switches
+     - XSN (sg13_lv_nmos 40/0.13 um, ng=8), XSP (sg13_lv_pmos 100/0.13 um, ng=20)
+     - pull PHI to VSS and to VDD during the windows
+
+The PHI3 minimum is due 1 ns after the falling edge of CLK, and a window cannot open before the edge that
+starts it, so each window runs from the edge to about 2 ns after it and is centred near the due time.
+
+The testbench ``benches/clock_topup.sp`` loads PHI3 with 2.05 pF and drives CLK at 10 MHz as in
+``benches/energy.sp``. It runs 4 us and ``benches/clock_topup_post.py`` prints the figures from the last
+10 periods of CLK. Each minimum is timed at the middle of the low lobe at 25% of the swing, because the
+switched minimum is flat and the waveform lingers near its midline. The phase error is that time less the
+falling edge of CLK plus 1 ns, in degrees of the CLK period. ``zero_mv`` is the highest minimum of the 10
+periods. ``step_2ns`` is the largest change of PHI3 within 2 ns over the swing, which is 0.063 for a sine.
+With ``hold=1`` CLK is held low, so both switches stay off and the tank runs free. You run both with:
+
+.. code-block:: none
+
+   signoff sim signoff/clock_study.toml clock_topup --schematic --corner tt,ss,ss_cold,ff --samples 0 -j 4 --at hold=0,1 --out build/sim_clock_topup
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - freq_mhz
+     - phi3_min (V)
+     - phi3_max (V)
+     - zero_mv
+     - phase_error_deg
+     - step_2ns
+     - energy_pj
+     - energy_pj, CLK held
+     - C VDD^2 (pJ)
+   * - tt
+     - 10.000
+     - 0.0124
+     - 1.187
+     - 12.5
+     - 4.6
+     - 0.52
+     - 93.5
+     - 90.9
+     - 2.95
+   * - ss
+     - 10.000
+     - 0.0115
+     - 1.067
+     - 11.5
+     - 8.4
+     - 0.58
+     - 51.8
+     - 50.2
+     - 2.39
+   * - ss_cold
+     - 10.000
+     - 0.0127
+     - 1.064
+     - 12.7
+     - 5.8
+     - 0.57
+     - 75.0
+     - 73.2
+     - 2.39
+   * - ff
+     - 10.000
+     - 0.0146
+     - 1.314
+     - 14.6
+     - 4.4
+     - 0.50
+     - 105.6
+     - 103.0
+     - 3.57
+
+The energy is taken from VDD over one period, and it includes the delay line and the switch drivers. CLK
+itself supplies at most 2.4 fJ a period (``clk_energy_pj``). With CLK held, PHI3 does not ring at any corner
+(``free_swing_mv`` below 2e-6 mV), so there is no free-running frequency.
+
+The lock and the level at the reset are met. PHI3 comes within 11.5 to 14.6 mV of 0 V at every corner, the
+phase error stays at 8.4 degrees or less, and the frequency equals CLK. The energy is not. Held and locked,
+the tank draws almost the same energy, because the bias of the Hara inductor and its sink takes 50 to 103 pJ a
+period on its own. The switches add 1.6 to 2.6 pJ a period (the locked figure less the held one), which is
+0.68 to 0.89 of C VDD^2 at the same corner. A plain CMOS driver of the same 2.05 pF costs C VDD^2 a period,
+2.95 pJ at tt, so this tank costs 32 times as much at tt. The architecture's bound of about C VDD^2 for one
+driven bit is missed by the same factor.
+
+The waveform is not a sine. PHI3 rests between about 0.42 and 0.77 V (tt) for most of the period and is
+pulled to a rail within a fraction of a nanosecond when a window opens (``step_2ns`` of 0.50 to 0.58 against
+0.063). The inductor recovers only part of the swing between windows because the parallel Q is about 1.5, so
+half of each edge is a switched step that a driver on PHI3 would see as a CMOS edge.
+
+The npn is not needed for sustaining. The bench ``benches/clock_topup_npn.sp`` places the same switches
+(the cell ``clock_window``) on the original ``power_clock_tank`` with its npn and 49 pF divider:
+
+.. code-block:: none
+
+   signoff sim signoff/clock_study.toml clock_topup_npn --schematic --corner tt,ss,ss_cold,ff --samples 0 -j 4 --at hold=0,1 --out build/sim_clock_topup_npn
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - phi3_min (V)
+     - phi3_max (V)
+     - phase_error_deg
+     - energy_pj
+     - energy_pj, CLK held
+   * - tt
+     - 0.0108
+     - 1.269
+     - 38.2
+     - 132.5
+     - 125.4 (rings at 9.66 MHz)
+   * - ss
+     - 0.0114
+     - 1.078
+     - 63.4
+     - 79.1
+     - 67.8
+   * - ss_cold
+     - 0.0157
+     - 1.066
+     - 53.1
+     - 102.9
+     - 92.4
+   * - ff
+     - 0.0138
+     - 1.362
+     - 26.1
+     - 154.5
+     - 147.9
+
+With the npn the tank still rings at its own resonance between the windows, which skews the low lobe by 26
+to 63 degrees and lifts PHI3 above VDD at tt and ff. It also costs 27 to 49 pJ a period more and about
+100 pF of cap_cmim. The cell ``power_clock_topup`` therefore leaves the npn out, so it does not follow the
+issue's npn13G2 sustaining device.
+
+Each kind of figure was checked once at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Second method
+   * - phase_error_deg
+     - 4.59
+     - by hand from the 0.1 ns samples of the last period, the 0.306 V level is crossed between 49.2 and
+       49.3 ns and between 53.2 and 53.3 ns, whose middle is about 1.25 ns after the due time of 50.0 ns,
+       4.5 degrees
+   * - energy_pj
+     - 93.52
+     - a separate integral of the VDD current over the last 10 periods of the run, 93.50
+   * - phi3_min, zero_mv
+     - 0.0124, 12.5 mV
+     - the lowest sample of each of the last 3 periods, 12.5 mV
+   * - freq_mhz, step_2ns, clk_energy_pj
+     - 10, 0.52, 0.0016
+     - the tests in ``tests/test_clock_topup_post.py`` (hand values on a sine, a square wave and a constant
+       current, and every limit of the script)
+
 Other phases
 ------------
 
@@ -220,7 +402,7 @@ No separate tanks are drawn for PHI1, PHI2 and PHI4 yet. The PHI3 tank run with 
 
 .. code-block:: none
 
-   signoff sim signoff/driver.toml clock --schematic --corner tt --samples 0 -j 2 --at cload=113f,136f,52f --out build/sim_clock_loads
+   signoff sim signoff/clock_study.toml clock --schematic --corner tt --samples 0 -j 2 --at cload=113f,136f,52f --out build/sim_clock_loads
 
 .. list-table::
    :header-rows: 1
@@ -287,4 +469,5 @@ What does not work yet:
 - The swing is 0.43 to 0.76 V at tt, and the driver needs PHI3 within 20 mV of 0 V.
 - The npn emitter at ss_cold is 0.134 V, so XME is in triode.
 - The Colpitts divider needs about 100 pF of cap_cmim per tank, and the isolbox of XMH is not modelled.
-- No tanks are drawn for PHI1, PHI2 and PHI4, and no locking or phase_error_deg exists.
+- No tanks are drawn for PHI1, PHI2 and PHI4. The locked tank with top-up from CLK (above) gives
+  phase_error_deg for PHI3 only, and its energy is 32 times C VDD^2 at tt.

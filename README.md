@@ -55,10 +55,11 @@ again with:
 
 ## Studies outside CI
 
-Three more configurations serve design work and are never run by CI. `signoff/crossings.toml` adds the
+Four more configurations serve design work and are never run by CI. `signoff/crossings.toml` adds the
 corner crossings of the operating range to the driver's configuration, `signoff/study.toml` holds study decks
 such as the terminal currents of the last stage, and `signoff/cmos_study.toml` holds the timing bench of the
-CMOS part (`cells/cmos.rst`). You run a bench of either with `signoff sim`, for example:
+CMOS part (`cells/cmos.rst`). `signoff/clock_study.toml` holds the power-clock tanks, which have no layout yet,
+and their benches (`doc/power_clock.rst`). You run a bench of any of them with `signoff sim`, for example:
 
 ```
 signoff sim signoff/crossings.toml stage3 --corner ff_hot_low,ff_cold_high,ss_bcs,ff_wcs --out build/crossings
