@@ -15,9 +15,11 @@ XMB NB NB VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 XCN NB VSS cap_cmim w=60u l=60u
 
 * tank sink
+* Split XMS into fingers as wide as XMB, because a single 20 um device carried 16.6 times the 2 um
+* reference in weak inversion rather than 10.
 XRF NB NS VSS rhigh w=0.5u l=20u
 XCS NS VSS cap_cmim w=60u l=60u
-XMS PHI NS VSS VSS sg13_lv_nmos w=20u l=4u ng=1
+XMS PHI NS VSS VSS sg13_lv_nmos w=20u l=4u ng=10
 
 * top-up switches timed from CLK
 XW PHI CLK VDD VSS clock_window
@@ -39,7 +41,7 @@ XCN NB VSS cap_cmim w=60u l=60u
 * tank sink
 XRF NB NS VSS rhigh w=0.5u l=20u
 XCS NS VSS cap_cmim w=60u l=60u
-XMS PHI NS VSS VSS sg13_lv_nmos w=40u l=4u ng=2
+XMS PHI NS VSS VSS sg13_lv_nmos w=40u l=4u ng=20
 
 * top-up switches timed from CLK
 XW PHI CLK VDD VSS clock_window
@@ -61,7 +63,7 @@ XCN NB VSS cap_cmim w=60u l=60u
 * tank sink
 XRF NB NS VSS rhigh w=0.5u l=20u
 XCS NS VSS cap_cmim w=60u l=60u
-XMS PHI NS VSS VSS sg13_lv_nmos w=80u l=4u ng=4
+XMS PHI NS VSS VSS sg13_lv_nmos w=80u l=4u ng=40
 
 * top-up switches timed from CLK
 XW PHI CLK VDD VSS clock_window
@@ -83,7 +85,7 @@ XCN NB VSS cap_cmim w=60u l=60u
 * tank sink
 XRF NB NS VSS rhigh w=0.5u l=20u
 XCS NS VSS cap_cmim w=60u l=60u
-XMS PHI NS VSS VSS sg13_lv_nmos w=160u l=4u ng=8
+XMS PHI NS VSS VSS sg13_lv_nmos w=160u l=4u ng=80
 
 * top-up switches timed from CLK
 XW PHI CLK VDD VSS clock_window

@@ -395,6 +395,358 @@ Each kind of figure was checked once at tt:
      - the tests in ``tests/test_clock_topup_post.py`` (hand values on a sine, a square wave and a constant
        current, and every limit of the script)
 
+Low-bias inductor
+-----------------
+
+The energy of a class-A inductor is about VDD I / f a period, so the cells in
+``cells/power_clock_lowbias.spice`` lower the bias of the Hara inductor in the topped-up tank to 25, 50, 100
+and 200 uA (``power_clock_lowbias25`` to ``power_clock_lowbias200``). Each keeps the ``clock_window``
+switches of ``power_clock_topup``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Role
+   * - Hara active inductor
+     - XMH (sg13_lv_nmos 160/2 um, ng=8)
+     - weak to moderate inversion, g_m/I_D of 14 to 25 /V
+   * - Gate divider
+     - XRT from VDD and XRB to VSS (rhigh, 0.5 um wide)
+     - sets the gate near 0.6 V + V_GS, and its Thevenin resistance is the gate resistor R
+   * - Bias reference
+     - XRREF (rhigh 0.5/100 um), XMB (sg13_lv_nmos 2/4 um), XCN
+     - 2.5 uA at tt
+   * - Tank sink
+     - XMS (sg13_lv_nmos, 2/4 um fingers, 10 to 80 of them), XRF, XCS
+     - 10 to 80 times the reference
+
+The gate of XMH cannot sit on VDD as in ``power_clock_topup``. In weak inversion V_GS is 0.13 to 0.24 V, so
+PHI would rest near 1 V rather than at the midline. The sink is split into fingers as wide as XMB, because
+a single 20 um device carried 16.6 times the reference in weak inversion rather than 10.
+
+The inductors are sized for 124 uH on the 2.05 pF load at 10 MHz, with V_DS = 0.6 V:
+
+.. code-block:: none
+
+   .venv/bin/python -m adiabatic.active_inductor --width 160 --length 2 --vgs 0.132 --vds 0.6 --vsb 0 --check --folder build/ai_lowbias_0.132
+
+and likewise with ``--vgs`` 0.162, 0.197 and 0.241. The tool's second method agrees to 0.01% in g_m and
+C_gs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias (uA)
+     - V_GS (V)
+     - I_D (uA)
+     - g_m (mS)
+     - g_m/I_D (/V)
+     - C_gs (fF)
+     - R (kohm)
+     - R_s (ohm)
+     - Q
+     - VDD I / f (pJ)
+   * - 25
+     - 0.132
+     - 24.9
+     - 0.631
+     - 25.3
+     - 758
+     - 104.9
+     - 2173
+     - 3.57
+     - 3.0
+   * - 50
+     - 0.162
+     - 50.3
+     - 1.089
+     - 21.6
+     - 1096
+     - 124.1
+     - 1410
+     - 5.51
+     - 6.0
+   * - 100
+     - 0.197
+     - 100.0
+     - 1.774
+     - 17.7
+     - 1447
+     - 152.4
+     - 962
+     - 8.07
+     - 12.0
+   * - 200
+     - 0.241
+     - 200.2
+     - 2.806
+     - 14.0
+     - 1768
+     - 196.7
+     - 664
+     - 11.70
+     - 24.0
+
+R_s here is the exact form, which grows with C_gs. A scan at W = 160 um with V_DS = V_GS gave Q of only 1.9
+to 5.6 at L = 4 um because of the larger C_gs, and 0.9 to 2.4 at L = 8 um.
+
+The testbench ``benches/clock_lowbias.sp`` is ``benches/clock_topup.sp`` with a ``bias`` parameter that
+picks the cell. With ``bias=0`` it places the switches alone, which is a plain CMOS driver of PHI3. The
+figures come from ``benches/clock_topup_post.py``:
+
+.. code-block:: none
+
+   signoff sim signoff/clock_study.toml clock_lowbias --schematic --corner tt,ss,ss_cold,ff --samples 0 -j 4 --at bias=0,25,50,100,200 --out build/sim_clock_lowbias
+   signoff sim signoff/clock_study.toml clock_lowbias --schematic --corner tt,ss,ss_cold,ff --samples 0 -j 4 --at bias=25,50,100,200 --at hold=1 --out build/sim_clock_lowbias_held
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bias (uA)
+     - phi3_min (mV)
+     - phi3_max (V)
+     - phase_error_deg
+     - step_2ns
+     - energy_pj
+     - energy_pj, CLK held
+     - energy / C VDD^2
+   * - tt
+     - 0 (switches only)
+     - -15.4
+     - 1.225
+     - 87.4
+     - 0.99
+     - 4.03
+     -
+     - 1.36
+   * - tt
+     - 25
+     - -9.5
+     - 1.222
+     - 44.4
+     - 0.50
+     - 5.97
+     - 3.79
+     - 2.02
+   * - tt
+     - 50
+     - -7.1
+     - 1.219
+     - 28.0
+     - 0.44
+     - 8.79
+     - 6.90
+     - 2.98
+   * - tt
+     - 100
+     - -3.4
+     - 1.215
+     - 19.2
+     - 0.46
+     - 15.33
+     - 13.15
+     - 5.20
+   * - tt
+     - 200
+     - 2.2
+     - 1.208
+     - 13.8
+     - 0.49
+     - 28.43
+     - 25.72
+     - 9.64
+   * - ss
+     - 0 (switches only)
+     - -13.7
+     - 1.103
+     - 88.0
+     - 0.99
+     - 3.06
+     -
+     - 1.28
+   * - ss
+     - 25
+     - -7.2
+     - 1.097
+     - 47.8
+     - 0.58
+     - 4.77
+     - 2.92
+     - 2.00
+   * - ss
+     - 50
+     - -4.5
+     - 1.095
+     - 37.1
+     - 0.46
+     - 6.86
+     - 5.29
+     - 2.87
+   * - ss
+     - 100
+     - -1.0
+     - 1.090
+     - 27.8
+     - 0.47
+     - 11.72
+     - 10.04
+     - 4.90
+   * - ss
+     - 200
+     - 4.3
+     - 1.082
+     - 21.0
+     - 0.50
+     - 21.41
+     - 19.55
+     - 8.96
+   * - ss_cold
+     - 0 (switches only)
+     - -13.6
+     - 1.103
+     - 87.9
+     - 0.99
+     - 3.07
+     -
+     - 1.29
+   * - ss_cold
+     - 25
+     - -10.4
+     - 1.100
+     - 85.6
+     - 0.74
+     - 3.88
+     - 1.92
+     - 1.62
+   * - ss_cold
+     - 50
+     - -8.7
+     - 1.097
+     - 63.5
+     - 0.64
+     - 4.83
+     - 3.47
+     - 2.02
+   * - ss_cold
+     - 100
+     - -3.5
+     - 1.094
+     - 36.7
+     - 0.58
+     - 7.91
+     - 6.62
+     - 3.31
+   * - ss_cold
+     - 200
+     - 0.8
+     - 1.089
+     - 22.1
+     - 0.57
+     - 14.60
+     - 12.96
+     - 6.11
+   * - ff
+     - 0 (switches only)
+     - -13.5
+     - 1.345
+     - 87.2
+     - 0.98
+     - 4.42
+     -
+     - 1.24
+   * - ff
+     - 25
+     - -6.0
+     - 1.343
+     - 20.2
+     - 0.37
+     - 9.88
+     - 7.88
+     - 2.77
+   * - ff
+     - 50
+     - -3.5
+     - 1.339
+     - 14.5
+     - 0.36
+     - 16.53
+     - 14.25
+     - 4.63
+   * - ff
+     - 100
+     - 0.6
+     - 1.331
+     - 12.1
+     - 0.41
+     - 29.65
+     - 27.04
+     - 8.30
+   * - ff
+     - 200
+     - 8.4
+     - 1.323
+     - 10.1
+     - 0.46
+     - 55.86
+     - 52.61
+     - 15.65
+
+The frequency is 10 MHz in every locked run. C VDD^2 is 2.95 pJ at tt, 2.39 pJ at ss and ss_cold and
+3.57 pJ at ff. With CLK held, PHI3 does not ring at any bias or corner (``free_swing_mv`` below 5e-6 mV),
+and the held energy is the bias alone. It is 31.6 uA at tt for 25 uA (the sink, the 2.5 uA reference and
+the 2.7 uA divider). The rhigh reference moves with the corner, so at ff the same cell draws 66 uA held.
+
+The energy falls with the bias, but the share of the swing that the switches do does not fall much below
+one half. At tt and 25 uA PHI3 ramps almost linearly between the windows, from 1.22 V down to 0.61 V and
+from 0 V up to 0.62 V, and the switches take the rest in a step (``step_2ns`` 0.50). The total is then
+5.97 pJ, 2.02 C VDD^2, against 4.03 pJ (1.36 C VDD^2) for the switches alone. Only ss_cold at 25 uA comes
+below 2 C VDD^2 (1.62), with ``step_2ns`` at 0.74, and ss at 25 uA sits at 2.00. No corner and bias is below
+2 C VDD^2 at all four corners, and none is below the 1.24 to 1.36 C VDD^2 of the switches alone.
+
+The phase error grows as the bias falls, from 10 to 22 degrees at 200 uA to 20 to 86 degrees at 25 uA,
+because the low lobe turns from a rounded minimum into a flat bottom after a step. PHI3 reaches within
+15.4 mV of 0 V in every run, and the minimum is slightly below 0 V at 25 to 100 uA.
+
+A bound explains the trend. The XMH current can never be negative, so during the fall PHI3 is discharged
+by the sink current I at most. If the sink returns a share k of the swing in half a period, I T is at least
+2 k C VDD. The charge from VDD in a period is I T plus the charge that the nMOS switch dumps,
+(1 - k) C VDD, so the energy is at least (1 + k) C VDD^2 plus the drivers. A class-A inductor can therefore
+never come below the C VDD^2 of a CMOS driver, and it comes below 2 C VDD^2 only as k falls toward 0,
+where the waveform is a CMOS square wave.
+
+What the adiabatic driver would gain was not simulated. Its ``energy_ratio`` is measured with ideal sine
+phases, and a phase that steps by a share s of VDD dissipates about s^2 of a CMOS edge in each load it
+charges. At the 25 uA point s is about 0.5 on both edges, so the driver would lose about a quarter of a CMOS
+edge on every step on top of its adiabatic loss, while the tank already costs 2.02 C VDD^2 at tt.
+
+Each new kind of figure was checked once at tt and 25 uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Second method
+   * - energy_pj
+     - 5.9699
+     - a rectangle sum of the VDD current from 2.9 to 3.9 us, 5.9701
+   * - energy_pj, CLK held
+     - 3.79 (31.6 uA)
+     - ngspice ``op`` of the held deck for the run before the sink was split gave 47.1 uA from VDD, with
+       41.9 uA in XMS and 2.53 uA in XMB, which matches that run's held 5.66 pJ
+   * - energy_pj, locked
+     - 5.97
+     - by hand, the held 3.79 pJ, plus VDD x 2.05 pF x 0.606 V dumped by the nMOS switch (1.49 pJ), plus the
+       drivers (4.03 pJ of the switches alone less 2.05 pF x 1.2 V x 1.24 V, 0.98 pJ), 6.26 pJ, 5% high
+       because the sink leaves saturation near 0 V
+
+The tests in ``tests/test_power_clock_lowbias.py`` check that the cells use kit devices only, that each gate
+divider gives the sized R within 2% and 0.6 V + V_GS within 5 mV (from rhigh at 3238 ohm/um plus 320 ohm),
+that the sink ratios follow the bias, and that the bench places each cell once.
+
 Other phases
 ------------
 
@@ -471,3 +823,5 @@ What does not work yet:
 - The Colpitts divider needs about 100 pF of cap_cmim per tank, and the isolbox of XMH is not modelled.
 - No tanks are drawn for PHI1, PHI2 and PHI4. The locked tank with top-up from CLK (above) gives
   phase_error_deg for PHI3 only, and its energy is 32 times C VDD^2 at tt.
+- The low-bias tanks reach 2.02 C VDD^2 at tt at best (25 uA), with half of each edge switched and a
+  phase error of 44 degrees. A class-A inductor cannot come below C VDD^2.
