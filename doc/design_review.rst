@@ -77,14 +77,18 @@ Findings of the first review
      - serious (stretch rows)
      - One tank per phase against an AC ground, each sized for its own extracted load.
      - A unit test of the inductor sizing (254 uH for 2.05 pF on each end of a floating inductor); the clock bench.
-     - no
+     - in part: tests/test_active_inductor.py holds 123.6 uH grounded and 247.1 uH floating for 2.05 pF on each end (the
+       review's 254 uH is 2.8% high, and belongs to 2.0 pF on each end); the PHI3 tank alone runs at schematic level in
+       signoff/clock_study.toml (doc/power_clock.rst), the other tanks are not built
    * - R7
      - The npn13G2 needs 0.84 V of VBE at 0.5 mA (0.91 V at -40 C), which leaves no headroom at 1.08 V for a mirror and a collector on
        a phase.
      - serious (stretch rows)
      - The npn is coupled to its tank through the Colpitts divider, and its bias is set at ss, -40 C and 1.08 V.
      - An operating-point run at ss, -40 C and 1.08 V; the clock rows at every corner.
-     - no
+     - in part: the clock bench of the PHI3 tank's schematic prints the npn's VBE and VCE (0.875 and 0.946 V at ss, -40 C and
+       1.08 V), where its emitter sits at 0.134 V and leaves the mirror sink in triode, and the tank does not oscillate there
+       (doc/power_clock.rst)
    * - m1
      - The minimum_clamp fault with ng left at 10 gives 15 nm fingers, which the kit PCell draws without contacts and without an
        error, so DRC or LVS would fail before the peak row.
