@@ -381,7 +381,7 @@ Each kind of figure was checked once at tt:
      - Second method
    * - phase_error_deg
      - 4.59
-     - by hand from the 0.1 ns samples of the last period, the 0.306 V level is crossed between 49.2 and
+     - read from the 0.1 ns samples of the last period in the bench's waveform file, the 0.306 V level is crossed between 49.2 and
        49.3 ns and between 53.2 and 53.3 ns, whose middle is about 1.25 ns after the due time of 50.0 ns,
        4.5 degrees
    * - energy_pj
@@ -739,7 +739,7 @@ Each new kind of figure was checked once at tt and 25 uA:
        41.9 uA in XMS and 2.53 uA in XMB, which matches that run's held 5.66 pJ
    * - energy_pj, locked
      - 5.97
-     - by hand, the held 3.79 pJ, plus VDD x 2.05 pF x 0.606 V dumped by the nMOS switch (1.49 pJ), plus the
+     - a hand sum of the held 3.79 pJ, VDD x 2.05 pF x 0.606 V dumped by the nMOS switch (1.49 pJ) and the
        drivers (4.03 pJ of the switches alone less 2.05 pF x 1.2 V x 1.24 V, 0.98 pJ), 6.26 pJ, 5% high
        because the sink leaves saturation near 0 V
 

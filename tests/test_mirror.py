@@ -6,7 +6,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from adiabatic.resistance import printed_figures, run_batch
+from adiabatic.ngspice_output import read_repeated
+from adiabatic.resistance import run_batch
 from sg13layout import layers, library, spice
 from sg13layout.mirror import LEAST_FINGER, CurrentMirror, centroid
 
@@ -19,7 +20,7 @@ LIMIT_PCT = 1.0
 
 def ratio_errors(text, count):
     """The ratio_error_pct figures of an ngspice log, in the order printed; exactly count of them."""
-    return printed_figures(text, "ratio_error_pct", count)
+    return read_repeated(text, "ratio_error_pct", count)
 
 
 def bench_with(cells):

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from adiabatic.resistance import kit_models, printed_figures, run_batch
+from adiabatic.ngspice_output import read_repeated
+from adiabatic.resistance import kit_models, run_batch
 from sg13layout import library
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -95,8 +96,8 @@ def test_spread_against_pelgrom(tmp_path, model, temp):
     deck = DECK.read_text()
     assert "mos_tt_mismatch" in deck and ".temp 27" in deck
     output = run_batch(tmp_path, deck.replace("mos_tt_mismatch", model).replace(".temp 27", f".temp {temp}"))
-    gm_over_id = printed_figures(output, "gm_over_id", 1)[0]
-    measured = spread(printed_figures(output, "deviation_pct", SAMPLES))
+    gm_over_id = read_repeated(output, "gm_over_id", 1)[0]
+    measured = spread(read_repeated(output, "deviation_pct", SAMPLES))
 
     # Compare with the hand value at the simulated gm/ID
     units = "".join(MIRROR.pattern).count("A")
@@ -135,17 +136,17 @@ def test_spread_by_hand():
 )
 def test_garbled_figures_refused(text, phrase):
     with pytest.raises(ValueError, match=phrase):
-        spread(printed_figures(text, "deviation_pct", 2))
+        spread(read_repeated(text, "deviation_pct", 2))
 
 
 def test_one_figure_has_no_spread():
     with pytest.raises(ValueError, match="two figures or more"):
-        spread(printed_figures("deviation_pct = 0.1\n", "deviation_pct", 1))
+        spread(read_repeated("deviation_pct = 0.1\n", "deviation_pct", 1))
 
 
 def test_missing_gm_over_id_refused():
     with pytest.raises(ValueError, match="0 gm_over_id figures"):
-        printed_figures("deviation_pct = 0.1\n", "gm_over_id", 1)
+        read_repeated("deviation_pct = 0.1\n", "gm_over_id", 1)
 
 
 @pytest.mark.parametrize("drop, phrase", [("dl_mm", "dl_mm is not set"), ("delvto_mm/sqrt", "no longer applies delvto")])

@@ -8,7 +8,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from adiabatic import resistance
+from adiabatic import ngspice_output, resistance
 from sg13layout import layers, library
 from sg13layout.guard_ring import WIDTH
 from sg13layout.npn import EMITTER_LENGTH, EMITTER_WIDTH, EMITTER_WINDOW, PORTS, Npn
@@ -159,7 +159,7 @@ def test_wrong_pcell_refused(built):
 
 def read_betas(text):
     """Every 'beta = number' line in print order; a garbled, non-finite or non-positive value is refused."""
-    found = resistance.printed_figures(text, "beta")
+    found = ngspice_output.read_repeated(text, "beta")
     if any(value <= 0 for value in found):
         raise ValueError(f"beta is not a positive number: {found}")
     return found

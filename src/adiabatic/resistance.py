@@ -272,29 +272,6 @@ def kit_models():
     return Path(root), ngspice
 
 
-def printed_figures(text, name, count=None):
-    """Every 'name = number' line of an ngspice log in print order; a garbled or non-finite value is refused.
-
-    With count given, exactly that many figures must be printed.
-    """
-    pattern = re.compile(rf"{re.escape(name)}\s*=(.*)")
-    values = []
-    for line in text.splitlines():
-        match = pattern.fullmatch(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match.group(1))
-        except ValueError:
-            raise ValueError(f"unparsed figure: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"figure is not finite: {line.strip()}")
-        values.append(value)
-    if count is not None and len(values) != count:
-        raise ValueError(f"{len(values)} {name} figures printed, not {count}")
-    return values
-
-
 def run_batch(folder, deck):
     """Run one deck in batch ngspice in its own folder, with one thread, and return its output.
 
