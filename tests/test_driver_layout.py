@@ -93,37 +93,88 @@ def test_cmos_part_places_every_device_once(cmos, drawn):
     assert names == sorted(cmos.ports)
 
 
-def test_cmos_ports_reach_their_landing_columns(drawn):
-    print("checking the landing column of each port")
+def test_cmos_ports_land_toward_their_stages(drawn):
+    print("checking the landing of each port")
     made = drawn["cmos_control"]
-    actives = [p.bounding_box() for p in flat_polygons(made, layers.ACTIV)]
-    left, right = min(b[0][0] for b in actives), max(b[1][0] for b in actives)
-    landed = []
+    landed = {}
     for port in made.ports:
         (x0, _), (x1, _) = port.box
         x = made.landing[port.name]
         assert x0 < x < x1
-        if port.name in cmos_layout.LEFT_LANDINGS:
-            assert x < left
-        else:
-            assert x > right
-        landed.append(x)
-    assert len(set(landed)) == len(landed)
+        assert port.metal == "Metal3"
+        landed[port.name] = x
+    assert len(set(landed.values())) == len(landed)
+    for left in cmos_layout.LEFT_LANDINGS:
+        for right in cmos_layout.RIGHT_LANDINGS:
+            assert landed[left] < landed[right]
+    assert max(landed[name] for name in cmos_layout.LEFT_LANDINGS) < min(landed["D"], landed["CLK"])
+    assert min(landed[name] for name in ("R", "RB")) > max(landed["D"], landed["CLK"])
 
 
-def test_nmos_and_pmos_columns_stay_on_their_own_metals(drawn):
-    print("checking that no Metal4 reaches the nMOS row and no Metal2 the pMOS row")
+def test_cmos_gates_stand_on_one_line(drawn):
+    print("checking that each gate's nMOS sits under its pMOS on one gate line")
     made = drawn["cmos_control"]
-    wells = [p.bounding_box() for p in flat_polygons(made, layers.NWELL)]
-    well_bottom = min(b[0][1] for b in wells)
-    nmos_top = max(b[1][1] for b in (p.bounding_box() for p in flat_polygons(made, layers.ACTIV)) if b[1][1] < well_bottom)
-    for polygon in flat_polygons(made, layers.METAL4):
-        assert polygon.bounding_box()[0][1] > nmos_top
+    assert [column.group for column in made.columns][:2] == cmos_layout.PLACEMENT[:2]
+    for column in made.columns:
+        assert column.nmos.gates == column.pmos.gates, column.group
+        n_ref = [ref for ref in made.cell.references if abs(ref.origin[1] - (made.row.nmos_bottom + column.nmos.origin[1])) < 1e-6]
+        assert n_ref
+    xs = [column.x for column in made.columns]
+    assert xs == sorted(xs) and len(set(xs)) == len(xs)
+
+
+def test_cmos_row_keeps_its_wiring_in_the_gap(drawn):
+    print("checking that tracks run on Metal2 in the gap and only port pads use Metal3")
+    made = drawn["cmos_control"]
+    row = made.row
     for polygon in flat_polygons(made, layers.METAL2):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        if y0 > well_bottom:
-            # Metal2 in the pMOS row belongs to a via stack, never a column
-            assert y1 - y0 < 3.0
+        (_, y0), (_, y1) = polygon.bounding_box()
+        in_gap = y0 >= row.nmos_top and y1 <= row.pmos_bottom
+        on_rail = y1 <= cmos_layout.RAIL + 0.1 or y0 >= row.vdd_rail[0] - 0.1
+        assert in_gap or on_rail
+    pads = flat_polygons(made, layers.METAL3)
+    assert len(pads) == len(made.ports)
+    assert not flat_polygons(made, layers.METAL4)
+
+
+def test_cmos_pads_move_outside_taken_places():
+    print("placing gate contacts beside lines that take the inner places")
+    side = cmos_layout.Side
+    nmos = side("XN", None, {"G": "EN", "S": "Y", "D": "A"}, ["A", "Y"], "n", offsets=[-0.255, 0.255], gates=[0.0])
+    pmos = side("XP", None, {"G": "ENB", "S": "Y", "D": "A"}, ["A", "Y"], "p", offsets=[-0.255, 0.255], gates=[0.0])
+    column = cmos_layout.Column("XT", nmos, pmos, lines=[(-0.255, "A", "full"), (0.255, "Y", "full")])
+    cmos_layout.place_pads(column)
+    assert column.pads == [(-0.665, "lower", "EN"), (0.665, "upper", "ENB")]
+
+    # Joined gates take the free inner place first, on either side
+    nmos = side("XN", None, {"G": "A", "S": "VSS", "D": "Y"}, ["VSS", "Y"], "n", offsets=[-0.255, 0.255], gates=[0.0])
+    pmos = side("XP", None, {"G": "A", "S": "VDD", "D": "Y"}, ["VDD", "Y"], "p", offsets=[-0.255, 0.255], gates=[0.0])
+    for taken, expected in ((0.255, -0.255), (-0.255, 0.255)):
+        column = cmos_layout.Column("XI", nmos, pmos, lines=[(taken, "Y", "full")])
+        cmos_layout.place_pads(column)
+        assert column.pads == [(expected, "lower", "A")]
+
+
+def test_cmos_lines_refuse_a_crowded_column():
+    print("planning lines of two nets on strips too close together")
+    side = cmos_layout.Side
+    nmos = side("XN", None, {"G": "G", "S": "B", "D": "A"}, ["A", "B"], "n", offsets=[-0.2, 0.2], gates=[0.0])
+    pmos = side("XP", None, {"G": "G", "S": "B", "D": "A"}, ["A", "B"], "p", offsets=[-0.2, 0.2], gates=[0.0])
+    column = cmos_layout.Column("XC", nmos, pmos)
+    with pytest.raises(ValueError, match="apart"):
+        cmos_layout.plan_lines([column], {"A": True, "B": True})
+    roomy = cmos_layout.Column("XC", side("XN", None, nmos.terminals, ["A", "B"], "n", offsets=[-0.21, 0.21], gates=[0.0]),
+                               side("XP", None, pmos.terminals, ["A", "B"], "p", offsets=[-0.21, 0.21], gates=[0.0]))
+    cmos_layout.plan_lines([roomy], {"A": True, "B": True})
+    assert sorted(line[0] for line in roomy.lines) == [-0.21, 0.21]
+
+
+def test_cmos_placement_refuses_an_unplaced_gate(cmos, pcells):
+    print("drawing the CMOS part with one gate the placement does not list")
+    extra = spice_reader.Netlist(cmos.name, list(cmos.ports), list(cmos.devices))
+    extra.devices = extra.devices + [spice_reader.Device("XSPARE_XN", "sg13_lv_nmos", ["VSS", "VSS", "VSS", "VSS"], {"w": "0.7u", "l": "0.13u", "ng": "1"})]
+    with pytest.raises(ValueError, match="placement"):
+        cmos_layout.draw_cmos(extra, pcells)
 
 
 def test_adiabatic_driver_labels_every_port(schematics, drawn):

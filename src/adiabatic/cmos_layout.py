@@ -494,7 +494,8 @@ def draw_cmos(netlist, pcells):
         pad = rect(cell, layers.METAL3, box(x - width / 2, y - height / 2, x + width / 2, y + height / 2))
         made.add_port(net, "Metal3", pad)
     made.landing = landing
-    made.track_rows = row.tracks
+    made.columns = columns
+    made.row = row
     return made
 
 
