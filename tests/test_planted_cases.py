@@ -28,11 +28,13 @@ CASES = {
         "tests/test_layout_core.py::test_cached_build_checks_kit",
         "tests/test_layout_core.py::test_cached_build_checks_klayout",
     ],
+    "wiring_coupling_once": ["tests/test_wiring.py::test_total_matches_a_plain_sum_of_the_extracted_file"],
+    "wiring_double_count": ["tests/test_wiring.py::test_total_matches_a_plain_sum_of_the_extracted_file"],
 }
 
 
 def project_copy(folder):
-    for name in ("src", "tests", "cells", "benches", "pyproject.toml"):
+    for name in ("src", "tests", "cells", "benches", "signoff", "pyproject.toml"):
         source = ROOT / name
         if source.is_dir():
             shutil.copytree(source, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
