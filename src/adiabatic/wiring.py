@@ -274,7 +274,8 @@ def report(wiring, cell, verdicts):
         budget = verdict.budget
         state = "met" if verdict.met else "MISSED"
         where = f" on {verdict.worst}" if verdict.worst else ""
-        detail = f", {len(verdict.over)} nets over" if verdict.over else ""
+        count = len(verdict.over)
+        detail = f", {count} net{'s' if count > 1 else ''} over" if count else ""
         lines.append(f"budget {budget.about}, at most {budget.limit_ff:g} fF: {verdict.value_ff:.3f} fF{where}{detail}, {state}")
     lines += [f"{verdict.budget.figure} = {verdict.value_ff:.9g}" for verdict in verdicts]
     return lines
