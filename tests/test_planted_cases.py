@@ -28,8 +28,8 @@ CASES = {
         "tests/test_layout_core.py::test_cached_build_checks_kit",
         "tests/test_layout_core.py::test_cached_build_checks_klayout",
     ],
-    "wiring_coupling_once": ["tests/test_wiring.py::test_total_matches_a_plain_sum_of_the_extracted_file"],
-    "wiring_double_count": ["tests/test_wiring.py::test_total_matches_a_plain_sum_of_the_extracted_file"],
+    "wiring_coupling_once": ["tests/test_wiring.py::test_total_matches_a_plain_sum_of_the_base_case"],
+    "wiring_double_count": ["tests/test_wiring.py::test_total_matches_a_plain_sum_of_the_base_case"],
 }
 
 

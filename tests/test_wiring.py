@@ -12,7 +12,6 @@ from adiabatic.wiring import WiringError, cmos_nets, judge, main, net_wiring, sc
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BASE = CASES / "wiring_base.spice"
-EXTRACTED = ROOT / "tests" / "fixtures" / "cmos_control_extracted.spice"
 FIGURES = ("wiring_worst_switching_ff", "wiring_worst_pulse_ff", "wiring_total_ff")
 SUPPLIES = ("vdd", "vss")
 
@@ -270,7 +269,7 @@ def test_cell_without_the_cmos_part_is_refused():
         cmos_nets("stage1", schematic_files("stage1"))
 
 
-# Hand values on the extracted cmos_control
+# Hand values on the base case, written like an extracted netlist
 def plain_sums(path):
     """Capacitors of the file summed by a plain reading: all of them, and each weighted by its ends off the supplies."""
     everything, counted, clkb = 0.0, 0.0, 0.0
@@ -278,7 +277,7 @@ def plain_sums(path):
         if not line.startswith("C"):
             continue
         _, first, second, farad = line.split()
-        farad = float(farad) * 1e15
+        farad = float(farad[:-1]) if farad.endswith("f") else float(farad) * 1e15
         ends = [node.split("__")[0].lower() for node in (first, second)]
         everything += farad
         counted += farad * sum(end not in SUPPLIES for end in ends)
@@ -287,12 +286,12 @@ def plain_sums(path):
     return everything, counted, clkb
 
 
-def test_total_matches_a_plain_sum_of_the_extracted_file(capsys):
-    everything, counted, clkb = plain_sums(EXTRACTED)
-    status, out, _ = run(capsys, EXTRACTED)
+def test_total_matches_a_plain_sum_of_the_base_case(capsys):
+    everything, counted, clkb = plain_sums(BASE)
+    status, out, _ = run(capsys, BASE)
     assert status == 0
     total = read_figures(out, FIGURES)["wiring_total_ff"]
-    found, _ = net_wiring(EXTRACTED)
+    found, _ = net_wiring(BASE)
     print(f"all capacitors {everything:.3f} fF, counted on each CMOS end {counted:.3f} fF, module {total:.3f} fF")
 
     # Check the module against the plain sums; counting coupling once would give far less than counted
