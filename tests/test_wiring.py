@@ -271,8 +271,8 @@ def test_cell_without_the_cmos_part_is_refused():
 
 # Hand values on the base case, written like an extracted netlist
 def plain_sums(path):
-    """Capacitors of the file summed by a plain reading: all of them, and each weighted by its ends off the supplies."""
-    everything, counted, clkb = 0.0, 0.0, 0.0
+    """Capacitors of the file by a plain reading: all, each weighted by its distinct nets off the supplies, CLKB's, and each counted once."""
+    everything, counted, clkb, once = 0.0, 0.0, 0.0, 0.0
     for line in path.read_text().splitlines():
         if not line.startswith("C"):
             continue
@@ -280,25 +280,37 @@ def plain_sums(path):
         farad = float(farad[:-1]) if farad.endswith("f") else float(farad) * 1e15
         ends = [node.split("__")[0].lower() for node in (first, second)]
         everything += farad
-        counted += farad * sum(end not in SUPPLIES for end in ends)
+        counted += farad * sum(end not in SUPPLIES for end in set(ends))
+        once += farad * any(end not in SUPPLIES for end in ends)
         if "clkb" in ends:
             clkb += farad
-    return everything, counted, clkb
+    return everything, counted, clkb, once
 
 
-def test_total_matches_a_plain_sum_of_the_base_case(capsys):
-    everything, counted, clkb = plain_sums(BASE)
-    status, out, _ = run(capsys, BASE)
+def coupled_case(folder):
+    """The base case with strong coupling between CMOS nets, as an extraction of a dense row shows."""
+    lines = BASE.read_text().splitlines()
+    end = lines.index(".ends cmos_control")
+    extra = ["Ck1 clkb xinput_m 5f", "Ck2 Q xinput_s 6f", "Ck3 clkd__2 xregister_m 4f", "Ck4 CLK__1 clkb 3f"]
+    path = folder / "coupled.spice"
+    path.write_text("\n".join(lines[:end] + extra + lines[end:]) + "\n")
+    return path
+
+
+def test_total_matches_a_plain_sum_of_the_base_case(capsys, tmp_path):
+    case = coupled_case(tmp_path)
+    everything, counted, clkb, once = plain_sums(case)
+    status, out, _ = run(capsys, case)
     assert status == 0
     total = read_figures(out, FIGURES)["wiring_total_ff"]
-    found, _ = net_wiring(BASE)
+    found, _ = net_wiring(case)
     print(f"all capacitors {everything:.3f} fF, counted on each CMOS end {counted:.3f} fF, module {total:.3f} fF")
 
     # Check the module against the plain sums; counting coupling once would give far less than counted
     assert total == pytest.approx(counted, rel=1e-8)
     assert sum(item[1] for item in found.values()) == pytest.approx(counted, rel=1e-9)
     assert found["CLKB"][1] == pytest.approx(clkb, rel=1e-9)
-    assert abs(counted - everything) > 0.1 * everything
+    assert counted - once > 0.1 * counted
 
 
 # Sign-off rows
