@@ -14,13 +14,14 @@ POWER = ("VDD", "VSS")
 
 # Hand placement, left to right: Q and QB face stage 1, the clock inverters sit between the flip-flops with
 # the transmission gates of both gathered round them, the pulse chain sits beside the register buffers, and the
-# R and RB drivers face stage 3
+# R and RB drivers face stage 3. Neighbouring transmission gates are ordered so that the pMOS gate of one and
+# the nMOS gate of the next take the same clock, and share one contact line.
 PLACEMENT = [
     "XINPUT_XQ", "XINPUT_XQB",
     "XINPUT_XSLAVE_BACK", "XINPUT_XSLAVE", "XINPUT_XMASTER_BACK", "XINPUT_XMASTER",
-    "XINPUT_XSLAVE_KEEP", "XINPUT_XSLAVE_IN", "XINPUT_XMASTER_KEEP", "XINPUT_XMASTER_IN",
+    "XINPUT_XSLAVE_KEEP", "XINPUT_XSLAVE_IN", "XINPUT_XMASTER_IN", "XINPUT_XMASTER_KEEP",
     "XCLKB", "XCLKD",
-    "XREGISTER_XMASTER_IN", "XREGISTER_XMASTER_KEEP", "XREGISTER_XSLAVE_IN", "XREGISTER_XSLAVE_KEEP",
+    "XREGISTER_XMASTER_IN", "XREGISTER_XMASTER_KEEP", "XREGISTER_XSLAVE_KEEP", "XREGISTER_XSLAVE_IN",
     "XREGISTER_XMASTER", "XREGISTER_XMASTER_BACK", "XREGISTER_XSLAVE", "XREGISTER_XSLAVE_BACK",
     "XREGISTER_XQ", "XREGISTER_XQB",
     "XDELAY1", "XDELAY2", "XDELAY3", "XPULSE",
@@ -108,6 +109,7 @@ class Column:
     pads: list = field(default_factory=list)      # (x, level, net, gate x list)
     jogs: list = field(default_factory=list)      # (x_inner, x_outer, level)
     extents: dict = field(default_factory=dict)
+    shared_left: bool = False                     # its lower gate contact is the upper one of the column before
 
 
 def measure(side, pcells):
@@ -228,8 +230,12 @@ def plan_lines(columns, nets_outside):
     return bars
 
 
-def place_pads(column):
-    """Choose a free place for each gate contact: inside beside the gate, else outside the column's lines."""
+def place_pads(column, before=None):
+    """Choose a free place for each gate contact: inside beside the gate, else outside the column's lines.
+
+    A lower contact with no inside place takes the line of the column before, where that column's upper contact
+    on the same net stands outside its right line.
+    """
     n_gate, p_gate = column.nmos.terminals["G"], column.pmos.terminals["G"]
     n_fingers, p_fingers = column.nmos.gates, column.pmos.gates
     if n_fingers != p_fingers and n_gate == p_gate and len(n_fingers) > 1:
@@ -249,6 +255,14 @@ def place_pads(column):
     wanted = [(n_gate, "lower")] if n_gate == p_gate else [(n_gate, "lower"), (p_gate, "upper")]
     for net, level in wanted:
         order = [inner_left, inner_right] if level == "lower" else [inner_right, inner_left]
+        if level == "lower" and n_gate != p_gate and before is not None and not any(free(x) for x in order):
+            shared = [pad for pad in before.pads if pad[1] == "upper" and pad[2] == net and pad[0] > 0 and before.group != column.group]
+            if shared and not before.nmos.terminals["G"] == before.pmos.terminals["G"]:
+                column.shared_left = True
+                x = outside(True)
+                column.pads.append((x, level, net))
+                column.lines.append((x, net, "pad"))
+                continue
         for x in order + [outside(level == "lower"), outside(level != "lower")]:
             if free(x):
                 break
@@ -258,18 +272,21 @@ def place_pads(column):
         column.lines.append((x, net, "pad"))
 
 
-def column_extents(column):
-    """Left and right reach of a column on each layer, relative to its gate centre."""
+def column_extents(column, without=()):
+    """Left and right reach of a column on each layer, relative to its gate centre, leaving out the given pads."""
     extents = {}
     activ = [column.nmos.activ, column.pmos.activ]
     extents["activ"] = (min(a[0] for a in activ), max(a[1] for a in activ))
-    metal = [(x - LINE / 2, x + LINE / 2) for x, _, _ in column.lines]
+    shared = set(without) | ({column.pads[0][0]} if column.shared_left else set())
+    metal = [(x - LINE / 2, x + LINE / 2) for x, _, _ in column.lines if x not in shared]
     metal += [(min(a, b) - LINE / 2, max(a, b) + LINE / 2) for a, b, _ in column.jogs]
     metal += [(column.nmos.activ[0], column.nmos.activ[1]), (column.pmos.activ[0], column.pmos.activ[1])]
     extents["metal1"] = (min(m[0] for m in metal), max(m[1] for m in metal))
-    poly = [column.nmos.poly, column.pmos.poly] + [(x - POLY_PAD / 2, x + POLY_PAD / 2) for x, _, _ in column.pads]
+    poly = [column.nmos.poly, column.pmos.poly] + [(x - POLY_PAD / 2, x + POLY_PAD / 2) for x, _, _ in column.pads if x not in shared]
     extents["poly"] = (min(p[0] for p in poly), max(p[1] for p in poly))
-    column.extents = extents
+    if not without:
+        column.extents = extents
+    return extents
 
 
 def place_columns(columns):
@@ -279,6 +296,14 @@ def place_columns(columns):
         if index:
             before = columns[index - 1]
             pitch = max(before.extents[layer][1] - column.extents[layer][0] + space for layer, space in SPACES.items())
+            if column.shared_left:
+                upper = [pad[0] for pad in before.pads if pad[1] == "upper"][0]
+                core = column_extents(before, without=(upper,))
+                pitch = max(core[layer][1] - column.extents[layer][0] + space for layer, space in SPACES.items())
+                joined = upper - column.pads[0][0]
+                if joined < pitch - 1e-6:
+                    raise ValueError(f"{column.group}: a shared gate contact needs {pitch:.3f} um of pitch, the contacts give {joined:.3f}")
+                pitch = joined
             x = draw.snap(before.x + pitch)
         column.x = x
 
@@ -353,8 +378,8 @@ def draw_cmos(netlist, pcells):
 
     # Plan the gap lines and the gate contacts, then space the columns
     bars = plan_lines(columns, outside)
-    for column in columns:
-        place_pads(column)
+    for index, column in enumerate(columns):
+        place_pads(column, columns[index - 1] if index else None)
         column_extents(column)
     place_columns(columns)
 
