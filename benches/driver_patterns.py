@@ -11,6 +11,7 @@ DE_BRUIJN_ORDER = 4
 
 # The energy figure leaves out the first two periods of each group
 SETTLING_PERIODS = 2
+ENERGY_GROUPS = ("ones", "alternating")
 
 
 @dataclass(frozen=True)
@@ -132,3 +133,80 @@ def spans(bench, run_length=None):
         result[group.name] = range(first, first + length)
         first += length
     return result
+
+
+def measured_bits(run_length):
+    """The bits whose energy counts, by group: the ones and alternating groups past their settling periods."""
+    groups = spans("energy", run_length)
+    return {name: list(groups[name])[SETTLING_PERIODS:] for name in ENERGY_GROUPS}
+
+
+# Windows of bit n
+def output_window(number, period, offset=0.0):
+    """Bit n's output cycle [nT + T/2, nT + 3T/2], PHI3 minimum to minimum."""
+    start = number * period + period / 2 + offset
+    return start, start + period
+
+
+def energy_window(number, period, offset=0.0):
+    """Bit n's energy window [nT + 3T/4, nT + 7T/4], PHI4 minimum to minimum.
+
+    Every CMOS edge follows a CLK edge within a few ns, so the window's edges lie clear of them. The window holds
+    the second half of bit n's output pulse and the capture and register edges of bit n + 1.
+    """
+    start = number * period + 3 * period / 4 + offset
+    return start, start + period
+
+
+# Latest switching of the CMOS part after each CLK edge, in seconds
+# The slowest schematic figures in the timing table of the CMOS control page are a Q delay of 0.37 ns (ss_cold)
+# and an R delay and reset window end of 1.22 ns (ss). The bounds lie well past them because wiring slows the
+# part. On the first extracted layout RQB switched 1.2 ns after the falling edge at ss_cold (third review, E2),
+# and with 8 fF on each switching net the reset window closed 2.27 ns after it (review of the CMOS plan, F2).
+CMOS_TRANSITIONS = (
+    ("rising", "clock inverters, input flip-flop, Q and QB", 1.0e-9),
+    ("rising", "register master and pulse-chain recovery", 1.5e-9),
+    ("falling", "register, RQ and RQB", 1.5e-9),
+    ("falling", "reset window, R and RB, slow pulse-chain stages", 3.0e-9),
+)
+WINDOW_MARGIN = 0.5e-9
+
+
+def clock_edges(period, clock_lead, stop):
+    """CLK edges up to stop, as (time, "rising" or "falling"): rising at nT - clock_lead, falling T/2 later."""
+    edges = []
+    cycle = 0
+    while cycle * period - clock_lead <= stop:
+        for time, kind in ((cycle * period - clock_lead, "rising"), (cycle * period + period / 2 - clock_lead, "falling")):
+            if 0 <= time <= stop:
+                edges.append((time, kind))
+        cycle += 1
+    return edges
+
+
+def switching_intervals(period, clock_lead, edge, stop, transitions=CMOS_TRANSITIONS):
+    """Each span [t - edge/2, t + bound] in which a transition may follow a CLK edge at t, as (start, end, name)."""
+    intervals = []
+    for time, kind in clock_edges(period, clock_lead, stop + period):
+        for after, name, bound in transitions:
+            if after == kind:
+                intervals.append((time - edge / 2, time + bound, name))
+    return intervals
+
+
+def window_clashes(times, period, clock_lead, edge, margin=WINDOW_MARGIN, transitions=CMOS_TRANSITIONS):
+    """Window edges that lie within margin of a switching interval, as (time, name, distance), nearest first.
+
+    A distance of zero or less means that the edge lies inside the interval itself.
+    """
+    if not times:
+        raise ValueError("no window edge to check")
+    if period <= 0 or margin < 0 or edge < 0:
+        raise ValueError(f"period {period:g} must be positive, and margin {margin:g} and edge {edge:g} not negative")
+    clashes = []
+    for start, end, name in switching_intervals(period, clock_lead, edge, max(times), transitions):
+        for time in times:
+            distance = max(start - time, time - end)
+            if distance < margin:
+                clashes.append((time, name, distance))
+    return sorted(clashes, key=lambda clash: clash[2])

@@ -11,7 +11,7 @@ import os
 import sys
 from pathlib import Path
 
-from driver_patterns import SETTLING_PERIODS, pattern, spans
+from driver_patterns import SETTLING_PERIODS, energy_window, measured_bits, output_window, pattern, spans
 
 LOAD = 2.00e-12
 PHASES = (1, 2, 3, 4)
@@ -21,6 +21,9 @@ WARM_UP_BITS = 2
 
 # A whole or half period resampled at period/500 holds 500 or 250 samples
 MINIMUM_SAMPLES = 100
+
+# The supply and phase integrals must add up to the total within this part of C V^2 in every window
+SOURCE_TOLERANCE = 1e-4
 
 COLUMNS = (
     "time",
@@ -38,6 +41,7 @@ COLUMNS = (
     "charge_phi4",
     "energy",
 )
+SOURCE_COLUMNS = {"energy": ("energy_vdd", "energy_phases")}
 PARAMETERS = {
     "energy": ("freq", "vdd", "run_length", "clock_lead", "phase_offset"),
     "prbs": ("freq", "vdd", "clock_lead", "phase_offset"),
@@ -77,7 +81,7 @@ def read_parameters(path, names):
     return values
 
 
-def read_waveforms(path):
+def read_waveforms(path, names=COLUMNS):
     """The wrdata columns by name, each a list of floats, with time rising."""
     if not path.is_file():
         raise BenchError(f"{path} is missing; the deck writes it after its run")
@@ -85,11 +89,11 @@ def read_waveforms(path):
     if len(lines) < 2:
         raise BenchError(f"{path} holds no data rows")
     header = [name.lower() for name in lines[0]]
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in names if name not in header]
     if missing:
         raise BenchError(f"{path} lacks the columns {', '.join(missing)}")
-    positions = {name: header.index(name) for name in COLUMNS}
-    columns = {name: [] for name in COLUMNS}
+    positions = {name: header.index(name) for name in names}
+    columns = {name: [] for name in names}
     for number, fields in enumerate(lines[1:], 2):
         if len(fields) != len(header):
             raise BenchError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
@@ -175,12 +179,6 @@ def check_stimulus(waves, bits, parameters):
         raise BenchError(f"{waves.label}: D differs from the pattern at {len(wrong)} bits ({shown})")
 
 
-def bit_window(number, period, offset):
-    """Bit n's output cycle [nT + T/2, nT + 3T/2], PHI3 minimum to minimum."""
-    start = number * period + period / 2 + offset
-    return start, start + period
-
-
 # Benches
 def energy(waves, parameters):
     run_length = parameters["run_length"]
@@ -188,30 +186,47 @@ def energy(waves, parameters):
         raise BenchError(f"energy: run_length {run_length:g} is not a whole number above {SETTLING_PERIODS}")
     run_length = int(run_length)
     bits = pattern("energy", run_length)
-    groups = spans("energy", run_length)
     check_stimulus(waves, bits, parameters)
     period, vdd, offset = 1 / parameters["freq"], parameters["vdd"], parameters["phase_offset"]
 
-    # Take the energy of whole periods past the settling of each group, from the deck's running integral
+    # Take the energy of whole periods past the settling of each group, PHI4 minimum to minimum
     cv2 = LOAD * vdd**2
-    worst = {}
-    for name in ("ones", "alternating"):
-        measured = list(groups[name])[SETTLING_PERIODS:]
-        ratios = [(waves.change("energy", *bit_window(number, period, offset), f"energy of bit {number}") / cv2, number) for number in measured]
-        worst[name] = max(ratios)
-        print(f"energy: {name} group, {len(measured)} periods, worst {worst[name][0]:.6g} C V^2 at bit {worst[name][1]}")
+    windows = []
+    for name, measured in measured_bits(run_length).items():
+        for number in measured:
+            window = energy_window(number, period, offset)
+            what = f"energy of bit {number}"
+            total, supply, phases = (waves.change(column, *window, what) / cv2 for column in ("energy", *SOURCE_COLUMNS["energy"]))
+            if abs(supply + phases - total) > SOURCE_TOLERANCE:
+                raise BenchError(
+                    f"energy: bit {number}: VDD {supply:.6g} and phases {phases:.6g} C V^2 do not add up to the total {total:.6g}"
+                )
+            windows.append((total, number, name, supply, phases))
+        group = [window for window in windows if window[2] == name]
+        worst = max(group)
+        print(
+            f"energy: {name} group, {len(group)} periods, worst {worst[0]:.6g} C V^2 at bit {worst[1]}, "
+            f"mean {sum(window[0] for window in group) / len(group):.6g}"
+        )
+    for total, number, name, supply, phases in windows:
+        print(f"energy: bit {number} ({name}) {total:.6g} C V^2, VDD {supply:.6g}, phases {phases:.6g}")
+    worst = max(windows)
+    print(f"energy: ratio from bit {worst[1]} of the {worst[2]} group")
 
     # Read the rail levels of every bit past the warm-up
     lowest_peak, highest_zero = (math.inf, 0), (-math.inf, 0)
     for number in range(WARM_UP_BITS + 1, len(bits) + 1):
         carrying, idle = ("v(out)", "v(outb)") if bits[number - 1] else ("v(outb)", "v(out)")
-        window = bit_window(number, period, offset)
+        window = output_window(number, period, offset)
         lowest_peak = min(lowest_peak, (waves.maximum(carrying, *window, f"{carrying} of bit {number}"), number))
         highest_zero = max(highest_zero, (waves.maximum(idle, *window, f"{idle} of bit {number}"), number))
     print(f"energy: lowest logic-1 peak at bit {lowest_peak[1]}, highest logic-0 level at bit {highest_zero[1]}")
 
     return {
-        "ratio": max(worst["ones"][0], worst["alternating"][0]),
+        "ratio": worst[0],
+        "vdd_share": worst[3],
+        "phase_share": worst[4],
+        "ratio_mean": sum(window[0] for window in windows) / len(windows),
         "peak_ratio": lowest_peak[0] / vdd,
         "zero_mv": highest_zero[0] * 1e3,
     }
@@ -226,7 +241,7 @@ def prbs(waves, parameters):
     errors = 0
     margin = math.inf
     for number in spans("prbs")["prbs"]:
-        waves.span(*bit_window(number, period, offset), f"output cycle of bit {number}")
+        waves.span(*output_window(number, period, offset), f"output cycle of bit {number}")
         when = number * period + period + offset
         carrying, idle = ("v(out)", "v(outb)") if bits[number - 1] else ("v(outb)", "v(out)")
         high = waves.value_at(carrying, when, f"{carrying} of bit {number}")
@@ -286,7 +301,7 @@ def main(arguments):
     folder = Path(folder)
     try:
         parameters = read_parameters(folder / f"{bench}_parameters.txt", PARAMETERS[bench])
-        columns = read_waveforms(folder / f"{bench}.txt")
+        columns = read_waveforms(folder / f"{bench}.txt", COLUMNS + SOURCE_COLUMNS.get(bench, ()))
         print(f"{bench}: read {len(columns['time'])} samples to {columns['time'][-1]:.6g} s at {parameters['freq']:g} Hz")
         waves = Waveforms(columns, 1 / parameters["freq"], bench)
         figures = BENCHES[bench](waves, parameters)

@@ -198,8 +198,11 @@ def test_step_and_stop_follow_the_period(name, freq):
     assert step == pytest.approx(period / make_decks.OUTPUT_STEPS)
     # The post script needs samples at most period/100 apart, and the simulator's steps must not be coarser
     assert step <= period / 100 and largest <= period / 100
-    # The last output bit ends at (bits + 1.5) T
-    assert stop == pytest.approx((bits + 1.6) * period)
+    # The last output bit ends at (bits + 1.5) T, and its energy window at (bits + 1.75) T
+    assert stop == pytest.approx((bits + make_decks.STOP_PERIODS[name]) * period)
+    assert make_decks.STOP_PERIODS[name] >= 1.6
+    if name == "energy":
+        assert stop > driver_patterns.energy_window(bits, period, 0.9e-9)[1]
 
 
 @pytest.mark.parametrize("name", DECKS)
@@ -231,6 +234,150 @@ def test_simulated_time_at_10_mhz():
         _, stop, _, _ = stop_time(text, parameters)
         print(f"{name}: {stop * 1e6:.4g} us at {parameters['freq'] / 1e6:g} MHz")
         assert parameters["freq"] == 10e6
+
+
+# E2: energy windows clear of the CMOS transitions
+RISING_BOUND = max(bound for after, _, bound in driver_patterns.CMOS_TRANSITIONS if after == "rising")
+FALLING_BOUND = max(bound for after, _, bound in driver_patterns.CMOS_TRANSITIONS if after == "falling")
+MARGIN = driver_patterns.WINDOW_MARGIN
+FAST_PERIOD = 1 / 5e7
+
+
+def counted_windows(run_length, period, offset):
+    numbers = [number for group in driver_patterns.measured_bits(run_length).values() for number in group]
+    return [driver_patterns.energy_window(number, period, offset) for number in numbers]
+
+
+def window_edges(windows):
+    return sorted({time for window in windows for time in window})
+
+
+def clashes_at(*times):
+    return driver_patterns.window_clashes(list(times), FAST_PERIOD, make_decks.CLOCK_LEAD, make_decks.EDGE)
+
+
+@pytest.mark.parametrize("offset", make_decks.CHECKED_OFFSETS)
+@pytest.mark.parametrize("freq", [1e6, 1e7, 5e7])
+@pytest.mark.parametrize("run_length", [driver_patterns.RUN_LENGTH, 40])
+def test_energy_windows_clear_the_cmos_part(run_length, freq, offset):
+    """Every counted window edge lies on a PHI4 minimum, outside each CLK edge's switching span by the margin."""
+    text, parameters = evaluated("energy", freq=freq, run_length=run_length, phase_offset=offset)
+    period = 1 / freq
+    _, stop, _, _ = stop_time(text, parameters)
+    windows = counted_windows(run_length, period, offset)
+    edges = window_edges(windows)
+
+    # Place every window edge on a PHI4 minimum of the deck, and the last window inside the run
+    minima = phase_minima(text, parameters, 4, stop)
+    for time in edges:
+        assert min(abs(minimum - time) for minimum in minima) < 1e-13, f"window edge at {time:g} s"
+    assert edges[-1] < stop
+
+    # Take the CLK edges from the deck and match those of the checker
+    clock = clock_edges(text, parameters, stop + period)
+    own = driver_patterns.clock_edges(period, parameters["clock_lead"], stop + period)
+    assert len(own) == len(clock)
+    for (time, rising), (own_time, kind) in zip(clock, own):
+        assert own_time == pytest.approx(time, abs=1e-13) and kind == ("rising" if rising else "falling")
+
+    # Keep every window edge out of the span after each CLK edge, widened by the margin
+    nearest = math.inf
+    for time, rising in clock:
+        start = time - parameters["edge"] / 2 - MARGIN
+        end = time + (RISING_BOUND if rising else FALLING_BOUND) + MARGIN
+        for edge in edges:
+            assert not start < edge < end, f"window edge at {edge:g} s within the span of the CLK edge at {time:g} s"
+            nearest = min(nearest, start - edge if edge <= start else edge - end)
+    print(f"run_length {run_length} at {freq:g} Hz, offset {offset:g} s: {len(windows)} windows, {nearest * 1e9:.3f} ns to spare")
+    assert driver_patterns.window_clashes(edges, period, parameters["clock_lead"], parameters["edge"]) == []
+    assert make_decks.energy_window_problems(freq, run_length, offset) == []
+
+
+@pytest.mark.parametrize("freq", [1e6, 1e7, 5e7])
+def test_windows_on_the_phi3_minima_clash(freq):
+    """The former windows put every edge 1 ns after a falling CLK edge, inside the reset window and the register's span."""
+    period = 1 / freq
+    windows = [driver_patterns.output_window(number, period) for number in (5, 7)]
+    problems = make_decks.window_problems(windows, 10 * period, period)
+    print("\n".join(problems))
+    assert len(problems) == 8
+    assert "reset window" in problems[0] and "-1.025 ns" in problems[0]
+    assert any("RQ and RQB" in problem for problem in problems)
+
+
+@pytest.mark.parametrize(
+    "place,step,clash",
+    [
+        ("after_falling", -0.01e-9, True),
+        ("after_falling", 0.01e-9, False),
+        ("before_rising", 0.01e-9, True),
+        ("before_rising", -0.01e-9, False),
+        ("after_rising", -0.01e-9, True),
+        ("after_rising", 0.01e-9, False),
+    ],
+)
+def test_window_edge_at_the_margin(place, step, clash):
+    """An edge 10 ps inside the margin clashes, and one 10 ps outside it is clear; step is toward the open side."""
+    rising = 3 * FAST_PERIOD - make_decks.CLOCK_LEAD
+    falling = rising - FAST_PERIOD / 2
+    time = {
+        "after_falling": falling + FALLING_BOUND + MARGIN + step,
+        "before_rising": rising - make_decks.EDGE / 2 - MARGIN + step,
+        "after_rising": rising + RISING_BOUND + MARGIN + step,
+    }[place]
+    clashes = clashes_at(time)
+    print(place, f"{time * 1e9:.3f} ns", clashes)
+    assert bool(clashes) == clash
+    if clash:
+        assert 0 < clashes[0][2] < MARGIN
+
+
+@pytest.mark.parametrize("order", ["deep_first", "shallow_first"])
+def test_nearest_clash_comes_first(order):
+    falling = 2.5 * FAST_PERIOD - make_decks.CLOCK_LEAD
+    deep, shallow = falling + 1.0e-9, falling + FALLING_BOUND + MARGIN - 0.1e-9
+    times = (deep, shallow) if order == "deep_first" else (shallow, deep)
+    clashes = clashes_at(*times)
+    print(clashes)
+    assert clashes[0][0] == deep and clashes[0][2] < 0
+    assert clashes[-1][0] == shallow and clashes[-1][2] == pytest.approx(MARGIN - 0.1e-9)
+
+
+def test_window_past_the_stop_is_a_problem():
+    period = 1e-7
+    windows = counted_windows(driver_patterns.RUN_LENGTH, period, 0.0)
+    last = max(window[1] for window in windows)
+    assert make_decks.window_problems(windows, last + 1e-12, period) == []
+    problems = make_decks.window_problems(windows, last - 1e-12, period)
+    print(problems)
+    assert len(problems) == 1 and "after the stop time" in problems[0]
+    # The former stop, 0.6 period past the last output peak, ends inside the last energy window
+    bits = len(driver_patterns.pattern("energy", driver_patterns.RUN_LENGTH))
+    assert make_decks.window_problems(windows, (bits + 1.6) * period, period)
+
+
+@pytest.mark.parametrize(
+    "times,margin,edge",
+    [([], MARGIN, make_decks.EDGE), ([1e-7], -1e-12, make_decks.EDGE), ([1e-7], MARGIN, -1e-12)],
+    ids=["no_edge", "negative_margin", "negative_edge"],
+)
+def test_garbled_window_check_fails(times, margin, edge):
+    with pytest.raises(ValueError):
+        driver_patterns.window_clashes(times, FAST_PERIOD, make_decks.CLOCK_LEAD, edge, margin)
+
+
+def test_energy_deck_integrates_each_source():
+    """energy_vdd takes the supply alone and energy_phases the four phases, which together make the total."""
+    control = deck_text("energy").split(".control", 1)[1]
+    integrals = dict(re.findall(r"^let (\w+) = integ\((.*)\)$", control, re.MULTILINE))
+    terms = {name: set(re.findall(r"-v\((\w+)\)\*i\(v(\w+)\)", integrals[name])) for name in ("energy", "energy_vdd", "energy_phases")}
+    print(terms)
+    assert terms["energy_vdd"] == {("vdd", "vdd")}
+    assert terms["energy_phases"] == {(f"phi{phase}", f"phi{phase}") for phase in (1, 2, 3, 4)}
+    assert terms["energy"] == terms["energy_vdd"] | terms["energy_phases"]
+    assert re.search(r"^wrdata energy\.txt .* energy energy_vdd energy_phases$", control, re.MULTILINE)
+    for name in ("prbs", "charge"):
+        assert "energy_vdd" not in deck_text(name)
 
 
 # Patterns
@@ -357,7 +504,7 @@ def write_run(
         bits = list(bits)
         bits[flipped - 1] ^= 1
     step = step or period / 500
-    stop = stop if stop is not None else (len(bits) + 1.6) * period
+    stop = stop if stop is not None else (len(bits) + make_decks.STOP_PERIODS[bench]) * period
     time = np.arange(0, stop + step / 2, step)
     charges = charges or {}
     modes = modes or {}
@@ -404,15 +551,18 @@ def write_run(
     for centre, width, charge in supply_pulses:
         supply -= charge / (width * np.sqrt(np.pi)) * np.exp(-(((time - centre) / width) ** 2))
 
-    # Integrate as the deck does: each phase's charge and the energy of all sources
-    power = -vdd * supply
+    # Integrate as the deck does: each phase's charge, the energy of all sources and of the supply and phases apart
+    supply_power = -vdd * supply
+    phase_power = np.zeros_like(time)
     for phase in (1, 2, 3, 4):
         current = currents[f"i(vphi{phase})"]
         columns[f"charge_phi{phase}"] = running_integral(-current, time)
-        power = power - columns[f"v(phi{phase})"] * current
-    columns["energy"] = running_integral(power, time)
+        phase_power = phase_power - columns[f"v(phi{phase})"] * current
+    columns["energy"] = running_integral(supply_power + phase_power, time)
+    columns["energy_vdd"] = running_integral(supply_power, time)
+    columns["energy_phases"] = running_integral(phase_power, time)
 
-    names = [name for name in make_decks.VECTORS.split()]
+    names = make_decks.vectors(bench).split()
     names = ["time"] + [name for name in names if name != drop]
     table = np.column_stack([columns[name] for name in names])
     np.savetxt(folder / f"{bench}.txt", table, fmt="%.8e", header=" ".join(names), comments=" ")
@@ -492,16 +642,16 @@ def test_ratio_takes_the_worst_counted_period(tmp_path, ones, alternating):
     assert spans["ones"][0] == 3 and spans["alternating"][0] == 35 and 25 in spans["zeros"]
     changes = {10: ones * LOAD * VDD, 40: alternating * LOAD * VDD}
     changes.update({bit: 2 * LOAD * VDD for bit in (2, 3, 4, 25, 35, 36)})
-    write_run(tmp_path, "energy", charges={3: with_bits(LOAD * VDD, changes)})
+    write_run(tmp_path, "energy", charges={4: with_bits(LOAD * VDD, changes)})
     figures, _ = figures_of("energy", tmp_path)
     assert figures["ratio"] == pytest.approx(0.55, rel=1e-3)
 
 
 @pytest.mark.parametrize("bit,position", [(5, 0.05), (18, 0.95), (37, 0.05), (40, 0.95)])
-def test_energy_window_is_phi3_minimum_to_minimum(tmp_path, bit, position):
+def test_energy_window_is_phi4_minimum_to_minimum(tmp_path, bit, position):
     """A supply pulse of 0.2 C V^2 near one end of a counted period moves to an uncounted one if the window slips."""
     period = 1e-7
-    centre = (bit + 0.5 + position) * period
+    centre = (bit + 0.75 + position) * period
     pulse = (centre, period / 200, 0.2 * LOAD * VDD)
     write_run(tmp_path, "energy", charges={3: constant(LOAD * VDD)}, supply_pulses=[pulse])
     figures, output = figures_of("energy", tmp_path)
@@ -511,7 +661,7 @@ def test_energy_window_is_phi3_minimum_to_minimum(tmp_path, bit, position):
 
 def test_datasheet_run_length_moves_the_groups(tmp_path):
     # Bit 30 is a one at run_length 40 and a zero at 16
-    write_run(tmp_path, "energy", run_length=40, charges={3: with_bits(LOAD * VDD, {30: 1.2 * LOAD * VDD})})
+    write_run(tmp_path, "energy", run_length=40, charges={4: with_bits(LOAD * VDD, {30: 1.2 * LOAD * VDD})})
     figures, output = figures_of("energy", tmp_path)
     assert "ones group, 38 periods" in output
     assert figures["ratio"] == pytest.approx(0.6, rel=1e-3)
@@ -525,7 +675,7 @@ def test_ci_run_length_counts_the_settled_periods(tmp_path):
     assert list(spans["ones"]) == list(range(3, 3 + run_length)) and spans["alternating"][0] == 3 + 2 * run_length
     changes = {spans[group][index]: 2 * LOAD * VDD for group in ("ones", "alternating") for index in range(settling)}
     changes.update({spans["ones"][-1]: 1.10 * LOAD * VDD, spans["alternating"][settling]: 1.05 * LOAD * VDD})
-    write_run(tmp_path, "energy", run_length=run_length, charges={3: with_bits(LOAD * VDD, changes)})
+    write_run(tmp_path, "energy", run_length=run_length, charges={4: with_bits(LOAD * VDD, changes)})
     figures, output = figures_of("energy", tmp_path)
     assert f"ones group, {run_length - settling} periods" in output
     assert f"alternating group, {len(driver_patterns.ALTERNATING) - settling} periods" in output
@@ -542,6 +692,64 @@ def test_levels_take_the_worst_rail(tmp_path, low_rail):
     figures, _ = figures_of("energy", tmp_path)
     assert figures["peak_ratio"] == pytest.approx(1.10 / VDD, rel=1e-4)
     assert figures["zero_mv"] == pytest.approx(45.0, rel=1e-4)
+
+
+# VDD and phase shares of the ratio
+@pytest.mark.parametrize("freq,offset", [(1e7, 0.0), (1e6, 0.0), (5e7, 0.9e-9), (5e7, -0.5e-9)])
+def test_shares_of_the_supply_and_the_phases(tmp_path, freq, offset):
+    # Take 0.1 C V^2 from VDD and 0.5 + 0.05 + 0.025 + 0.0125 from the phases, so a swap or a factor of 2 misses
+    current = 0.1 * LOAD * VDD * freq
+    charges = {1: constant(240e-15), 2: constant(120e-15), 3: constant(LOAD * VDD), 4: constant(60e-15)}
+    write_run(tmp_path, "energy", freq=freq, offset=offset, charges=charges, supply_current=current)
+    figures, _ = figures_of("energy", tmp_path)
+    assert figures["vdd_share"] == pytest.approx(0.1, rel=1e-3)
+    assert figures["phase_share"] == pytest.approx(0.5875, rel=1e-3)
+    assert figures["vdd_share"] + figures["phase_share"] == pytest.approx(figures["ratio"], abs=2e-6)
+    assert figures["ratio_mean"] == pytest.approx(0.6875, rel=1e-3)
+
+
+@pytest.mark.parametrize("larger", ["ones", "alternating"])
+def test_shares_follow_the_worst_window(tmp_path, larger):
+    """Bit 10 takes extra energy from VDD and bit 38 from PHI4; the larger window sets ratio and both shares."""
+    period = 1e-7
+    spans = driver_patterns.spans("energy", 16)
+    assert 10 in spans["ones"] and 38 in spans["alternating"]
+    supply = 0.25 if larger == "ones" else 0.15
+    pulse = (11.25 * period, period / 200, supply * LOAD * VDD)
+    write_run(tmp_path, "energy", charges={4: with_bits(LOAD * VDD, {38: 1.4 * LOAD * VDD})}, supply_pulses=[pulse])
+    figures, output = figures_of("energy", tmp_path)
+    expected = (0.5 + supply, supply, 0.5) if larger == "ones" else (0.7, 0.0, 0.7)
+    assert f"ratio from bit {10 if larger == 'ones' else 38} of the {larger} group" in output
+    assert figures["ratio"] == pytest.approx(expected[0], rel=1e-3)
+    assert figures["vdd_share"] == pytest.approx(expected[1], abs=1e-4)
+    assert figures["phase_share"] == pytest.approx(expected[2], rel=1e-3)
+    # Average the 14 ones and 4 alternating windows, two of them raised
+    assert figures["ratio_mean"] == pytest.approx((16 * 0.5 + 0.5 + supply + 0.7) / 18, rel=1e-3)
+
+
+@pytest.mark.parametrize("column", ["energy_vdd", "energy_phases"])
+def test_missing_source_column_is_refused(tmp_path, column):
+    write_run(tmp_path, "energy", drop=column)
+    refused("energy", tmp_path, column)
+
+
+@pytest.mark.parametrize("column,factor", [("energy_vdd", 2.0), ("energy_phases", 0.5)])
+def test_sources_that_miss_the_total_are_refused(tmp_path, column, factor):
+    write_run(tmp_path, "energy", charges={3: constant(LOAD * VDD)}, supply_current=0.1 * LOAD * VDD * 1e7)
+    path = tmp_path / "energy.txt"
+    lines = path.read_text().splitlines()
+    position = lines[0].split().index(column)
+    table = np.loadtxt(path, skiprows=1)
+    table[:, position] *= factor
+    np.savetxt(path, table, fmt="%.8e", header=lines[0].strip(), comments=" ")
+    refused("energy", tmp_path, "do not add up")
+
+
+def test_energy_run_to_the_former_stop_is_refused(tmp_path):
+    # The last energy window ends at (bits + 1.75) T, past the former stop of (bits + 1.6) T
+    bits = len(driver_patterns.pattern("energy", 16))
+    write_run(tmp_path, "energy", stop=(bits + 1.6) * 1e-7)
+    refused("energy", tmp_path, "outside the simulated time")
 
 
 # PRBS
@@ -746,9 +954,18 @@ def test_deck_runs_with_a_stand_in(tmp_path, name):
     figures, _ = figures_of(name, tmp_path)
     # Stage 3 alone through 100 ohm: 2 x 1.23 x RC/Tr = 1.0% of C V^2, and 0.5% from the 10 Mohm supply load
     expected = {
-        "energy": {"ratio": (0.012, 0.018), "peak_ratio": (0.999, 1.0), "zero_mv": (0, 30)},
+        "energy": {
+            "ratio": (0.012, 0.018),
+            "vdd_share": (0.0049, 0.0051),
+            "phase_share": (0.007, 0.013),
+            "ratio_mean": (0.012, 0.018),
+            "peak_ratio": (0.999, 1.0),
+            "zero_mv": (0, 30),
+        },
         "prbs": {"errors": (0, 0), "margin": (0.45, 0.5)},
         "charge": {"spread_pct": (0, 0.1), "phi4_fc": (11.9, 12.1)},
     }[name]
     for figure, (low, high) in expected.items():
         assert low <= figures[figure] <= high, f"{figure} = {figures[figure]}"
+    if name == "energy":
+        assert figures["vdd_share"] + figures["phase_share"] == pytest.approx(figures["ratio"], abs=2e-6)
