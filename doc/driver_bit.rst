@@ -44,7 +44,73 @@ extracted drain node that held no capacitance of its own. The PRBS deck integrat
 The energy deck runs two warm-up bits, ``run_length`` ones and as many zeros (4 in CI, 40 for the
 datasheet), and six alternating bits. Its figures leave out the first two periods of each group. The charge
 deck runs groups of four ones and four zeros, the same six alternating bits, and B(2,4) with its first three
-bits, and the PRBS deck 64 bits of PRBS-7. At 10 MHz they simulate 1.76, 6.76 and 3.66 us.
+bits, and the PRBS deck 64 bits of PRBS-7. At 10 MHz they simulate 1.785, 6.76 and 3.66 us.
+
+Energy windows and shares
+-------------------------
+
+The energy of bit n is taken over one period from a PHI4 minimum to the next, [nT + 3T/4, nT + 7T/4]. Every
+transition of the CMOS part follows a CLK edge within a few ns, and CLK leads the PHI1 and PHI3 minima, so
+these window edges lie a quarter period away from every CLK edge. The logic-1 peak and the logic-0 level are
+still read over bit n's output cycle, from one PHI3 minimum to the next. The energy deck stops 0.1 period
+past the last energy window, because the post script refuses a window that the run does not cover.
+
+Windows bounded at the PHI3 minima sat in the register's transitions. On the first extracted bit at ss_cold,
+RQ switched 0.4 ns before the minimum and RQB 0.2 ns after it, so one window took both and read about
+0.03 C V^2 above windows clear of them. ``make_decks.py`` therefore checks each counted window edge against
+the span after every CLK edge in which the CMOS part may switch, widened by 0.5 ns on each side, and writes no
+deck if an edge falls inside. The spans are given in the table below. They lie well past the slowest
+schematic figures in the timing table of the CMOS control page (Q 0.37 ns, reset window end 1.22 ns), because
+wiring slows the part. The reset window closed 2.27 ns after the falling edge with 8 fF on each switching
+net. The check runs at 1, 10 and 50 MHz, at ``run_length`` 4 and 40, and with the PHI3 minimum at both ends
+of the lead window (0.5 and 1.9 ns after the falling edge). The nearest window edge then lies 2.0 ns outside
+a widened span, at 50 MHz with the lead at 0.5 ns.
+
+==============  ====================================================  ============
+CLK edge        Transitions                                           Span (ns)
+==============  ====================================================  ============
+rising          clock inverters, input flip-flop, Q and QB            0 to 1.0
+rising          register master, recovery of the pulse chain          0 to 1.5
+falling         register, RQ and RQB                                  0 to 1.5
+falling         reset window, R and RB, slow pulse-chain stages       0 to 3.0
+==============  ====================================================  ============
+
+The deck integrates the energy of VDD (``energy_vdd``) and of the four phases (``energy_phases``) apart,
+beside the total. The post script prints ``vdd_share`` and ``phase_share``, the energy of each over C V^2 in the
+period that sets ``ratio``, and refuses a run whose two parts differ from the total by more than 1e-4 C V^2 in
+any window. It also prints ``ratio_mean``, the mean over the same counted periods of the ones and alternating
+groups. The stretch rows energy_vdd_share and energy_phase_share show the shares at every corner.
+
+The schematic runs below read the same waveforms with both windows. With the windows on the PHI3 minima,
+``ratio`` equals that of the deck at commit 2d7518a, run with the same command, to six digits. On the
+schematic the shift moves each figure by at most 0.00013. In the same runs the VDD power, taken as the slope of
+``energy_vdd`` at period/500, was at most 0.64% of its peak within 0.5 ns of a PHI4 minimum (ss_cold,
+50 MHz). Within 0.5 ns of a PHI3 minimum it reached 29 to 36% of its peak at 10 and 50 MHz, and the peak
+itself at 1 MHz, where the 2 ns step of the written waveforms merges the CMOS edges with the minimum.
+
+========  =====  ===================  ===================  ===================  ===================
+Corner    Clock  ratio,               vdd_share,           phase_share,         ratio_mean,
+                 PHI3 / PHI4          PHI3 / PHI4          PHI3 / PHI4          PHI3 / PHI4
+========  =====  ===================  ===================  ===================  ===================
+tt        1      0.08511 / 0.08499    0.08146 / 0.08148    0.00364 / 0.00352    0.07455 / 0.07460
+tt        10     0.11312 / 0.11323    0.08050 / 0.08051    0.03262 / 0.03272    0.10251 / 0.10253
+tt        50     0.23097 / 0.23094    0.08028 / 0.08027    0.15069 / 0.15067    0.22031 / 0.22033
+ss_cold   1      0.09789 / 0.09784    0.07716 / 0.07716    0.02074 / 0.02068    0.08739 / 0.08740
+ss_cold   10     0.19607 / 0.19606    0.07679 / 0.07680    0.11928 / 0.11927    0.18571 / 0.18570
+ss_cold   50     0.41615 / 0.41619    0.07668 / 0.07673    0.33946 / 0.33947    0.40538 / 0.40538
+========  =====  ===================  ===================  ===================  ===================
+
+Clocks are in MHz. The runs were ``signoff sim signoff/driver.toml energy --schematic --corner C --samples 0
+-j 1 --out build/sim_C`` at commit 9f9c7cc for tt and ss_cold. The PHI3 columns come from a copy of
+``driver_post.py`` with the energy windows set back to the output cycle, run on the same folders. Nothing was
+run on the extracted bit.
+
+Note that ``ratio_mean`` lies 2.6 to 12% under ``ratio``, with either window, because the counted periods
+differ in data activity. A window holds the capture and register edges of the next bit, so the first counted
+period of the ones group (bit 5, a 1 after a 1) and the last of the alternating group (bit 16, followed by a 0
+after the pattern ends) hold no data change. At tt and 10 MHz they read 0.090 and 0.085 C V^2 against 0.109 to
+0.113 for the others. The alternating periods also alternate with the direction of the change, 0.1096,
+0.1132 and 0.1089 at tt and 0.1926, 0.1961 and 0.1918 at ss_cold.
 
 Bench cost
 ----------
