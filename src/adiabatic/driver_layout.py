@@ -77,12 +77,13 @@ def draw_adiabatic_driver(netlist, made_cells):
         raise ValueError(f"{netlist.name}: the placement lists {ORDER}, the schematic has {sorted(instances)}")
     instances = {name: instances[name] for name in ORDER}
 
-    # Place the cells left to right, bottoms at y = 0
+    # Place the cells left to right with their tops on one line, so that a short cell's risers stay short
     x = 0.0
     origins = {}
+    tallest = max(made_cells[device.model].bounding_box()[1][1] - made_cells[device.model].bounding_box()[0][1] for device in instances.values())
     for name, device in instances.items():
-        (bx0, by0), (bx1, _) = made_cells[device.model].bounding_box()
-        origins[name] = (draw.snap(x - bx0), draw.snap(-by0))
+        (bx0, by0), (bx1, by1) = made_cells[device.model].bounding_box()
+        origins[name] = (draw.snap(x - bx0), draw.snap(tallest - by1))
         cell.add(gdstk.Reference(made_cells[device.model].cell, origins[name]))
         x += bx1 - bx0 + CELL_GAP
     width = x - CELL_GAP
