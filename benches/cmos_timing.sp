@@ -45,6 +45,8 @@ let clock_energy = integ(-v(clk)*i(vclk))
 let pulse_start_ns = 99
 let pulse_width_ns = 0
 let pulse_width_max_ns = 99
+let pulse_end_ns = 99
+let overlap_ns = 99
 let q_delay_ns = 99
 let r_delay_ns = 99
 let r_edge_ns = 99
@@ -59,6 +61,8 @@ let r_edge = 0
 let pulse_start = 0
 let pulse_width = 1
 let pulse_width_max = 0
+let pulse_end = 0
+let overlap = 0
 let q_changes = 0
 let r_changes = 0
 
@@ -69,6 +73,16 @@ foreach node q qb r rb
   let flips_$node = abs(above[1,length(above)-1] - above[0,length(above)-2])
 end
 let sim_end = time[length(time)-1]
+
+* mark where R and RB are both above VDD/2
+let both = (v(r)+v(rb)-abs(v(r)-v(rb)))/2
+let both_high = both gt half
+let both_opens = (both_high[1,length(both_high)-1] - both_high[0,length(both_high)-2]) gt 0
+let both_closes = (both_high[0,length(both_high)-2] - both_high[1,length(both_high)-1]) gt 0
+
+* Time at most this many windows a period, because a cell that chatters could open thousands. A period
+* with more counts as unmeasured.
+let most_windows = 20
 
 let bit_index = 0
 while bit_index < 8
@@ -96,31 +110,14 @@ while bit_index < 8
     let errors = errors+1
   end
 
-  * time a change of Q and QB, and count their extra crossings
-  if simulated and (bit_index gt 0)
-    let window = (sample_time gt rise_time) and (sample_time le fall_time)
-    let expected = q_bit ne q_before
-    let q_flips = flips_q*window
-    let qb_flips = flips_qb*window
-    let q_count = floor(mean(q_flips)*length(q_flips)+0.5)
-    let qb_count = floor(mean(qb_flips)*length(qb_flips)+0.5)
-    let glitches = glitches+abs(q_count-expected)+abs(qb_count-expected)
-    if expected
-      meas tran q_cross when v(q)=$&half cross=1 from=$&rise_time
-      meas tran qb_cross when v(qb)=$&half cross=1 from=$&rise_time
-      let q_delay = max(q_delay, max(q_cross, qb_cross)-rise_time)
-      let q_changes = q_changes+1
-    end
-  end
-
   * check R and RB against Q after the reset pulse
   let r_bit = -1
   let rb_bit = -1
   let q_held = -2
   if simulated
     meas tran q_at_fall find v(q) at=$&fall_time
-    meas tran r_start find v(r) at=$&fall_time
-    meas tran rb_start find v(rb) at=$&fall_time
+    meas tran r_start find v(r) at=$&rise_time
+    meas tran rb_start find v(rb) at=$&rise_time
     meas tran r_level find v(r) at=$&next_rise
     meas tran rb_level find v(rb) at=$&next_rise
     let q_held = q_at_fall gt half
@@ -131,9 +128,33 @@ while bit_index < 8
     let errors = errors+1
   end
 
-  * time the reset pulse, where R and RB are both high
   if simulated and (bit_index gt 0)
-    let both = (v(r)+v(rb)-abs(v(r)-v(rb)))/2
+    let period_window = (sample_time gt rise_time) and (sample_time le next_rise)
+
+    * count crossings of Q and QB over the whole period, one for a new bit and none otherwise
+    let expected = q_bit ne q_before
+    let q_count = floor(mean(flips_q*period_window)*length(period_window)+0.5)
+    let qb_count = floor(mean(flips_qb*period_window)*length(period_window)+0.5)
+    let glitches = glitches+abs(q_count-expected)+abs(qb_count-expected)
+
+    * Expect one crossing on a rail that changes, two on a rail that pulses and none on one held high.
+    let r_expected = (r_start gt half) ne r_bit
+    let rb_expected = (rb_start gt half) ne rb_bit
+    let r_expected = r_expected+2*((r_start lt half) and (r_bit eq 0))
+    let rb_expected = rb_expected+2*((rb_start lt half) and (rb_bit eq 0))
+    let r_count = floor(mean(flips_r*period_window)*length(period_window)+0.5)
+    let rb_count = floor(mean(flips_rb*period_window)*length(period_window)+0.5)
+    let glitches = glitches+abs(r_count-r_expected)+abs(rb_count-rb_expected)
+
+    * time a change of Q and QB
+    if expected
+      meas tran q_cross when v(q)=$&half cross=1 from=$&rise_time
+      meas tran qb_cross when v(qb)=$&half cross=1 from=$&rise_time
+      let q_delay = max(q_delay, max(q_cross, qb_cross)-rise_time)
+      let q_changes = q_changes+1
+    end
+
+    * time the reset pulse, where R and RB are both high
     meas tran both_start find both at=$&fall_time
     meas tran both_end find both at=$&next_rise
     meas tran both_peak max both from=$&fall_time to=$&next_rise
@@ -143,21 +164,48 @@ while bit_index < 8
       let pulse_start = max(pulse_start, open_time-fall_time)
       let pulse_width = min(pulse_width, close_time-open_time)
       let pulse_width_max = max(pulse_width_max, close_time-open_time)
+      let pulse_end = max(pulse_end, close_time-fall_time)
     else
       let unmeasured = unmeasured+1
     end
 
-    * Expect one crossing on a rail that changes, two on a rail that pulses and none on one held high.
-    let window = (sample_time gt fall_time) and (sample_time le next_rise)
-    let r_expected = (r_start gt half) ne r_bit
-    let rb_expected = (rb_start gt half) ne rb_bit
-    let r_expected = r_expected+2*((r_start lt half) and (r_bit eq 0))
-    let rb_expected = rb_expected+2*((rb_start lt half) and (rb_bit eq 0))
-    let r_flips = flips_r*window
-    let rb_flips = flips_rb*window
-    let r_count = floor(mean(r_flips)*length(r_flips)+0.5)
-    let rb_count = floor(mean(rb_flips)*length(rb_flips)+0.5)
-    let glitches = glitches+abs(r_count-r_expected)+abs(rb_count-rb_expected)
+    * Time every window of R and RB both high in the period. The first that opens after the
+    * falling edge is the reset window, and any other adds to the overlap of the period.
+    let spare = 0
+    let reset_found = 0
+    let window_count = floor(mean(both_opens*period_window)*length(period_window)+0.5)
+    meas tran both_at_rise find both at=$&rise_time
+    if both_at_rise gt half
+      let close_count = floor(mean(both_closes*period_window)*length(period_window)+0.5)
+      if close_count gt 0
+        meas tran early_close when both=$&half fall=1 from=$&rise_time
+        let spare = spare+early_close-rise_time
+      else
+        let spare = spare+next_rise-rise_time
+      end
+    end
+    if window_count gt most_windows
+      echo "cmos_timing: R and RB open $&window_count windows in period $&bit_index, more than are timed"
+      let unmeasured = unmeasured+1
+      let window_count = most_windows
+    end
+    let window_index = 1
+    while window_index le window_count
+      meas tran window_open when both=$&half rise=$&window_index from=$&rise_time
+      let after_open = (sample_time gt window_open) and (sample_time le next_rise)
+      let close_count = floor(mean(both_closes*after_open)*length(after_open)+0.5)
+      let window_close = next_rise
+      if close_count gt 0
+        meas tran window_close when both=$&half fall=1 from=$&window_open
+      end
+      if (reset_found eq 0) and (window_open ge fall_time)
+        let reset_found = 1
+      else
+        let spare = spare+window_close-window_open
+      end
+      let window_index = window_index+1
+    end
+    let overlap = max(overlap, spare)
 
     * time a data change on R and RB
     if (r_bit ne (r_start gt half)) and (rb_bit ne (rb_start gt half))
@@ -217,13 +265,15 @@ if unmeasured eq 0
   let pulse_start_ns = 1e9*pulse_start
   let pulse_width_ns = 1e9*pulse_width
   let pulse_width_max_ns = 1e9*pulse_width_max
+  let pulse_end_ns = 1e9*pulse_end
+  let overlap_ns = 1e9*overlap
   let q_delay_ns = 1e9*q_delay
   let r_delay_ns = 1e9*r_delay
   let r_edge_ns = 1e9*r_edge
 else
   echo "cmos_timing: $&unmeasured measures did not run, so the timing figures are set to fail"
 end
-print pulse_start_ns pulse_width_ns pulse_width_max_ns q_delay_ns r_delay_ns r_edge_ns errors glitches energy_fj clock_energy_fj unmeasured
+print pulse_start_ns pulse_width_ns pulse_width_max_ns pulse_end_ns overlap_ns q_delay_ns r_delay_ns r_edge_ns errors glitches energy_fj clock_energy_fj unmeasured
 .endc
 
 .end
