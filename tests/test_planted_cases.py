@@ -24,6 +24,7 @@ CASES = {
     "stage3_wide_clamp": ["tests/test_stage3_schematic.py::test_clamp_meets_the_1mhz_bound"],
     "guard_ring_margin_dropped": ["tests/test_primitives.py::test_guard_ring_size_limit"],
     "tgate_bench_half_step": ["tests/test_characterisation.py::test_ron_matches_a_plain_pair"],
+    "cmos_timing_every_window_resets": ["tests/test_cmos_timing.py::test_worst_period_either_order[cmos_uneven_low.spice]"],
     "pcell_cache_unchecked": [
         "tests/test_layout_core.py::test_cached_build_checks_kit",
         "tests/test_layout_core.py::test_cached_build_checks_klayout",
