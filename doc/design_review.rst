@@ -29,8 +29,8 @@ Findings of the first review
        as drawn (charge and discharge nMOS both 1 um) and for stage 3 at equal sizes, and none for stage 3 as drawn (1 um against
        8 um); a copy with one drain moved is refused. The fault tests/faults/swap_phase_wiring.patch is a [[fault]] of the driver
        with fails = "spec:energy_ratio". On the schematic (signoff sim energy --schematic on a patched copy) it read an energy
-       ratio of 1.69 to 5.28 at the four corners against 0.30, and its extracted copy in CI 1.63 to 5.42. It cannot be shown caught while the clean bit
-       misses energy_ratio at ss and ss_cold: it stays on the pending list
+       ratio of 1.69 to 5.28 at the four corners against 0.30, and its extracted copy in CI 1.63 to 5.42. In the driver's sign-off of commit 83db12b, with the CMOS part drawn as a row of gates, the clean bit met
+       energy_ratio (0.265 at ss_cold) and the fault was caught by spec:energy_ratio
    * - R2
      - Sizing for energy alone drives the stage-3 clamp wide (optimum near 100 um), and its gate couples about 1 mV per um onto the
        floating logic-0 rail, 99 mV at 100 um.
@@ -244,4 +244,75 @@ already show, with the runs of the project that cover them.
      - 16-bit equal groups in CI and 40 for the datasheet.
      - The measured step times of CI.
      - in part: CI prints each step's time
+
+Cases of the reviews of the first drawn bit
+-------------------------------------------
+
+The first drawn driver bit and the changed plan of its CMOS part were reviewed with runs on the extracted bit. The figures in the
+last column come from ``signoff run signoff/driver.toml`` at commit 83db12b unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 24 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - E1
+     - The CMOS part was routed as one Metal3 track per net across a 69 um channel. Its 35 nets carried 466 fF of wiring, and the
+       bit read an energy ratio of 0.310 at ss and 0.365 at ss_cold.
+     - serious
+     - The CMOS part is drawn as one row of gates (doc/driver_layout.rst), with wiring budgets of 8 fF on each net that switches
+       every period, 3 fF on each pulse-chain net and 120 fF over all CMOS nets.
+     - The energy rows after extraction; the own wiring check ``python -m adiabatic.wiring`` on the extracted cmos_control and
+       adiabatic_driver with its stretch rows; the VDD share printed in every run.
+     - yes: energy_ratio 0.172, 0.214, 0.265 and 0.178 at tt, ss, ss_cold and ff, energy_ratio_mismatch 0.171 to 0.174; the
+       swap_phase_wiring fault is caught. The budgets are still missed: 142.9 fF over the CMOS nets of cmos_control (424.4 fF on
+       the old layout), CLKD 11.4 and CLKB 11.1 fF, PULSE 4.2 fF, and R and RB about 18 fF in adiabatic_driver, where the gate
+       tracks of stage 3 add to them
+   * - E2
+     - Energy windows bounded at the PHI3 minima took two register transitions at ss_cold and read 0.03 C V^2 high.
+     - serious
+     - The energy windows run from one PHI4 minimum to the next, clear of every CMOS transition at 1, 10 and 50 MHz; the peak and
+       logic-0 windows stay on the PHI3 minima.
+     - The window check of benches/driver_patterns.py and its tests in tests/test_driver_benches.py, with edges just inside and
+       outside the margin.
+     - yes: at ss_cold the alternating windows of one data direction read 0.249 and 0.247, the other direction 0.265, so the
+       largest window and ratio_mean (0.239) differ by the data direction, not by a window edge
+   * - E3
+     - The timing bench of the CMOS part counted glitches over half periods and passed a stand-in whose R dropped for 2 ns and one
+       with a second reset window after each rising edge.
+     - serious
+     - Glitches are counted over whole periods, and any time with R and RB both high outside the reset window is printed as
+       overlap_ns.
+     - tests/test_cmos_timing.py on the stand-ins of tests/cases; the cmos_timing bench on the extracted cmos_control with the
+       rows cmos_errors, cmos_glitches and cmos_overlap.
+     - yes: both stand-ins fail the bench; the extracted cell reads no error, glitch or overlap at the four corners
+   * - F1
+     - The CMOS energy budget did not add up at ss_cold, where the phases take 0.14 C V^2 after extraction.
+     - serious
+     - The VDD allowance is 0.24 less the corner's phase share, 0.095 C V^2 at ss_cold.
+     - The stretch rows energy_vdd_share and energy_phase_share in every run.
+     - in part: the VDD share reads 0.132, 0.132, 0.129 and 0.156 at tt, ss, ss_cold and ff, over the allowance at ss_cold
+       (phase share 0.136); the ratio holds the locked 0.30 but not the aim of 0.24 there
+   * - F2
+     - Wiring on the pulse chain moved the reset window: with 8 fF on each switching net it closed 2.27 ns after the falling edge at
+       ss and left the idle output at 62.5 mV at ss, 50 MHz and a 0.5 ns lead.
+     - serious
+     - The window closes within 1.6 ns at ss on the extracted cmos_control; the slow devices stay at L = 1.0 um on the new layout;
+       the energy bench runs at both lead edges at ss and ff at 50 MHz.
+     - The stretch rows cmos_pulse_end_ss, logic0_level_50mhz_lead_early and logic0_level_50mhz_lead_late.
+     - in part: the window closes 1.448 ns after the edge at ss and 50 MHz, and at 0.92, 1.46, 1.18 and 0.88 ns at tt, ss, ss_cold
+       and ff at 10 MHz. At 50 MHz (signoff sim, outside CI) the idle output reads 29.3 and 45.2 mV at ss for leads of 0.5 and
+       1.9 ns, and 29.5 mV at ff for 0.5 ns, but 44.8, 54.8, 68.3 and 83.9 mV at ff for 1.3, 1.5, 1.7 and 1.9 ns. The window at
+       ff now closes too early for the late edge of the lead window, which holds at ff only up to about 1.55 ns
+   * - F3
+     - A 45 minute cap on a quiet two-core CI run does not keep a busy run under 60 minutes.
+     - serious
+     - The quiet two-core run stays under about 2000 s.
+     - The step times of a two-core CI run.
+     - in part: .ci/run prints the time of each step and the total, which each issue's two-core run reads
 

@@ -11,7 +11,8 @@ on the next build.
 .. image:: driver_bit.png
 
 The pictures are written by ``doc/render_layout.py`` from the GDS of ``make driver``. The upper one shows
-adiabatic_driver, the lower one driver_bit with its two load banks.
+adiabatic_driver, the lower one driver_bit with its two load banks. The picture under the heading CMOS part shows
+cmos_control alone.
 
 Cells
 -----
@@ -19,12 +20,12 @@ Cells
 =================  ===================================================  ==========  =========
 Cell               Contents                                             Size (um)   Area (um2)
 =================  ===================================================  ==========  =========
-cmos_control       74 devices of the CMOS part, drawn flat               69 x 16     1132
+cmos_control       74 devices of the CMOS part in one row of gates       46 x 8      367
 stage1, stage2     8 devices of a held stage in a p+ and an n+ ring      24 x 16     389
 stage3             6 devices of the last stage                           25 x 16     402
 load_bank          16 cap_cmim units of 9.03 um in a ring of 20 dummies  70 x 68     4758
-adiabatic_driver   the CMOS part, stages 1 to 3, tracks and rails        149 x 51    7657
-driver_bit         adiabatic_driver with a load bank on OUT and OUTB     149 x 127   18899
+adiabatic_driver   the CMOS part, stages 1 to 3, tracks and rails        127 x 50    6295
+driver_bit         adiabatic_driver with a load bank on OUT and OUTB     143 x 125   17925
 =================  ===================================================  ==========  =========
 
 The areas are those of ``signoff run signoff/driver.toml --only drc,lvs,pex``. The area row of the
@@ -33,17 +34,30 @@ specification counts adiabatic_driver alone.
 CMOS part
 ---------
 
+.. image:: cmos_control.png
+
 The schematic of the CMOS part is hierarchical (flip-flops, gates and inverters of ``cells/cmos_gates.spice``).
 The generator flattens it, prefixing each device and each inner net with its instance path, and draws it as one
-cell. The nMOS devices sit in a row at the bottom inside a p+ ring, and the pMOS devices in a row at the top inside
-an n+ ring. The devices of each gate share one x range in both rows, so that the nets of a gate stay short.
+row of gates, as a standard-cell row is drawn. The VSS rail runs along the bottom on Metal1 over a p+ tap, and the
+VDD rail along the top on Metal1 over an n+ tap in the well. Each gate's nMOS stands under its pMOS on one gate
+line. Where both devices take the same gate net, their gates are joined on GatPoly across the gap between the two
+device rows, with one contact. The sources on a rail run straight into it on Metal1, and a NOR2's two columns share
+their inner strips through Metal1 bars at the device level.
 
-Between the two rows lies a channel of Metal3 tracks. The nMOS terminals rise into it on Metal2 columns and
-the pMOS terminals fall into it on Metal4 columns, so the columns of the two rows never meet. Each net has one
-track segment from its leftmost to its rightmost column, and the segments are packed into rows left edge first
-(the 37 nets share 11 rows). The tracks are 0.3 um wide with one cut at each column, because these nets carry gate
-charge only. The track of every port runs on past the rings to a landing column of its own, where the top cell
-reaches it on Metal4. D, CLK, Q and QB land left of the rings, toward stage 1, and the other ports right of them.
+The other nets leave the devices on vertical Metal1 lines into the gap, and Metal2 tracks in the gap join the lines
+of each net. Each net has one track segment from its first to its last line, and the segments are packed into rows
+left edge first (32 nets share 8 rows). A transmission gate's two gates take different clocks, so each has its own
+contact outside the gate's two lines. Neighbouring transmission gates are ordered so that the pMOS gate of one and
+the nMOS gate of the next take the same clock, and those two contacts share one line. Each port ends on a Metal3
+pad over its track, where the top cell lands a Metal4 riser: Q and QB at the left end, toward stage 1, R, RB and
+the rails at the right end, toward stage 3, and D and CLK over their own gates.
+
+The placement is written in ``src/adiabatic/cmos_layout.py`` and follows the signal. From the left, the input
+flip-flop's output buffers come first, then its latches and its four transmission gates, then the two clock
+inverters, then the register's transmission gates, latches and buffers, the reset pulse chain, the two merge NOR2
+gates and the start inverters, and last the R and RB drivers. The clock nets therefore reach only the eight
+transmission gates that gather round the clock inverters. The generator refuses a schematic whose gates differ from
+the placement, so a new gate must be placed by hand.
 
 Stages
 ------
@@ -57,7 +71,7 @@ adiabatic_driver
 ----------------
 
 The cells sit in a row in the order stage 1, CMOS part, stage 3, stage 2, so that Q and QB reach stage 1 and R and
-RB reach stage 3 next door. These nets switch with the data, and R or RB with every period, so their wiring
+RB reach stage 3 next door. Their tops lie on one line, so that the risers of the short CMOS row stay short. These nets switch with the data, and R or RB with every period, so their wiring
 capacitance is paid from VDD. Above the cells lie the local tracks on
 Metal3 (D, CLK, Q, QB, R, RB and the outputs of each stage), packed in rows like those of the CMOS part, and
 above those the six rails PHI1 to PHI4, VDD and VSS. Each rail is 2 um wide, runs across the full width of the
@@ -88,3 +102,41 @@ the top dummy row to the RAIL pad, and every bottom plate and both plates of eve
 Metal5. The extracted bank reads 2018.8 fF from RAIL to VSS at tt (an ngspice AC run at 10 MHz on the netlist of
 ``signoff run`` with ``parasitics = "rc"``), 0.94% above 2.00 pF. The wiring adds 38.7 fF, against the 20 fF that
 the generator allows for the strap.
+
+Wiring of the CMOS nets
+-----------------------
+
+``python -m adiabatic.wiring NETLIST --cell cmos_control`` sums the wiring capacitance of each CMOS net of an
+extracted netlist, with every coupling capacitor counted on both of its nets, and holds the nets against the
+budgets of the architecture. The sign-off runs it on the extracted cmos_control and adiabatic_driver as stretch
+rows. The table gives the 15 largest nets of the extracted cmos_control before and after the CMOS part was drawn
+as a row of gates. The figures before come from the layout of commit 2d7518a and those after from the sign-off
+run of commit 83db12b.
+
+=====  ==============  ==========  ==============  ==========
+Rank   Before          fF          After           fF
+=====  ==============  ==========  ==============  ==========
+1      CLKB            34.65       CLKD            11.37
+2      CLKD            29.17       CLKB            11.05
+3      CLK             27.51       Q               7.66
+4      XINPUT_S        20.61       CLK             7.13
+5      XREGISTER_S     19.87       XREGISTER_S     7.12
+6      PULSE           19.50       XINPUT_S        6.70
+7      Q               16.01       XINPUT_M        6.11
+8      XINPUT_M        15.43       XREGISTER_M     6.00
+9      XREGISTER_M     15.03       XINPUT_MF       5.53
+10     XREGISTER_SB    13.51       XINPUT_MB       5.47
+11     RQ              13.35       XREGISTER_MF    5.31
+12     RQB             12.69       RQB             5.24
+13     XINPUT_SB       12.46       RQ              5.12
+14     XREGISTER_MB    12.12       XREGISTER_SF    4.96
+15     QB              11.34       PULSE           4.18
+\      total, 35 nets  424.42      total, 35 nets  142.93
+=====  ==============  ==========  ==============  ==========
+
+Every budget is still missed, though by far less: CLKB and CLKD carry 11 fF against 8 fF, PULSE 4.2 fF against
+3 fF, and the 35 nets 142.9 fF against 120 fF. In adiabatic_driver the CMOS nets total 210.8 fF, and R and RB
+reach about 18 fF, because the Metal3 gate tracks of stage 3 run the full width of the stage. Tracks at a
+pitch of 0.5 and 0.6 um instead of 0.41 um moved the clock nets by under 1.5 fF (up, not down), so the clock
+wiring comes from the contact lines and the length of the row of transmission gates rather than from the
+neighbouring tracks.
