@@ -30,34 +30,31 @@ The mismatch rows are left out by ``--samples 0``. The runs and their logs are p
 Results after extraction
 ------------------------
 
-These figures come from the command above at commit 828e3ad (energy and charge decks at a largest step of
-period/100, the PRBS deck with Gear's method at ``trtol=1``), on the layout that ``make driver`` left in
-``build/driver`` and its extraction by ``signoff run signoff/driver.toml --only pex``. Only energy_ratio and
-logic1_peak at 10 MHz, the logic-0 levels at 1, 10 and 50 MHz and prbs_errors are binding rows. The other
-figures are printed by the same runs and have no limit.
+These figures come from the command above at commit a506de5, with the CMOS part drawn as a row of gates, on the
+layout that ``make driver`` left in ``build/driver`` and its extraction by ``signoff run signoff/driver.toml
+--only pex``. Only energy_ratio and logic1_peak at 10 MHz, the logic-0 levels at 1, 10 and 50 MHz and
+prbs_errors are binding rows. The other figures are printed by the same runs and have no limit.
 
 ==================================  =============  =============  =============  =============  ==========
 Figure                              ff_hot_low     ff_cold_high   ss_bcs         ff_wcs         Limit
 ==================================  =============  =============  =============  =============  ==========
-energy_ratio (10 MHz)               0.267          0.234          0.286          0.271          0.30
-energy_ratio at 1 / 50 MHz          0.409/0.361    0.218/0.315    0.242/0.468    0.408/0.367    stretch
+energy_ratio (10 MHz)               0.185          0.154          0.189          0.187          0.30
+energy_ratio at 1 / 50 MHz          0.327/0.278    0.138/0.235    0.145/0.364    0.324/0.284    stretch
+VDD share / phase share (10 MHz)    0.153/0.032    0.134/0.020    0.132/0.057    0.156/0.032    stretch
 logic1_peak (10 MHz)                0.9997         0.9998         0.9995         0.9997         0.95 min
-logic1_peak at 1 / 50 MHz           1.0000/0.9955  1.0000/0.9973  1.0000/0.9891  1.0000/0.9954  none
-logic0_level, 10 MHz (mV)           23.8           27.1           22.1           24.1           60
-logic0_level_1mhz (mV)              43.0           26.8           22.1           42.6           60
-logic0_level_50mhz (mV)             26.6           31.7           39.6           26.2           60
+logic0_level, 10 MHz (mV)           23.6           27.3           21.2           24.2           60
+logic0_level_1mhz (mV)              43.9           26.6           22.0           43.9           60
+logic0_level_50mhz (mV)             25.4           39.1           23.9           31.9           60
+logic0 at 50 MHz, lead 0.5 ns (mV)  26.9           28.2           33.3           25.8           stretch
+logic0 at 50 MHz, lead 1.9 ns (mV)  58.6           100.2          41.7           85.4           stretch
 prbs_errors, 1 to 50 MHz            0              0              0              0              0
-least PRBS margin                   0.464          0.476          0.464          0.471          none
+least PRBS margin                   0.463          0.470          0.478          0.470          none
 ==================================  =============  =============  =============  =============  ==========
 
-Every binding row holds at every crossing. The energy ratio at 10 MHz is highest at ss_bcs, 0.014 under the
-limit. On the extracted bit it already misses at the locked corners ss (0.310) and ss_cold (0.365), see
-``doc/driver_bit.rst``. Because ss and ss_bcs differ only in their passives, the wcs passives add about
-0.024 to the ratio at ss. The highest logic-0 level at 1 MHz of the crossings (43.0 mV at ff_hot_low) stays
-under the 49.6 mV of the locked ff corner, so no crossing needs to become a locked corner.
-
-An earlier run of the same command at commit e2c4a69, with the PRBS deck on the trapezoidal rule and the
-energy deck at period/250, stopped with "Timestep too small" on the extracted CLKB node
-``xdut.xdriver_xcmos_clkb__a_6356_394t0`` in two PRBS runs (ff_hot_low at 3 MHz, ff_cold_high at 1 MHz),
-each within 0.5 ns of a falling edge of CLK. Its energy figures agree with the table within 0.003 in ratio
-and 0.9 mV in level.
+Every binding row holds at every crossing. The energy ratio at 10 MHz is highest at ss_bcs, 0.111 under the
+limit, and under the 0.265 of the locked corner ss_cold. The highest logic-0 level at 1 MHz of the crossings
+(43.9 mV at ff_hot_low and ff_wcs) stays under the 50.6 mV of the locked ff corner, so no crossing needs to
+become a locked corner. At 50 MHz with the PHI3 minimum 1.9 ns after the falling edge of CLK, the late edge of
+the lead window, the idle output passes 60 mV at ff_cold_high (100.2 mV) and ff_wcs (85.4 mV), as it does at
+the locked ff corner (83.9 mV, see ``cells/cmos.rst``). These runs are stretch rows, because the timing window is
+the architecture's and not a row of the specification, and they stand as listed misses.
