@@ -248,8 +248,9 @@ already show, with the runs of the project that cover them.
 Cases of the reviews of the first drawn bit
 -------------------------------------------
 
-The first drawn driver bit and the changed plan of its CMOS part were reviewed with runs on the extracted bit. The figures in the
-last column come from ``signoff run signoff/driver.toml`` at commit 83db12b unless another run is named.
+Findings E1 to E3 came from runs on the extracted netlist of the first drawn driver bit, and F1 to F3 from a reading of the
+changed plan of its CMOS part with schematic runs on lumped wiring. The figures in the last column come from ``signoff run
+signoff/driver.toml`` at commit 83db12b unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -280,8 +281,8 @@ last column come from ``signoff run signoff/driver.toml`` at commit 83db12b unle
        logic-0 windows stay on the PHI3 minima.
      - The window check of benches/driver_patterns.py and its tests in tests/test_driver_benches.py, with edges just inside and
        outside the margin.
-     - yes: at ss_cold the alternating windows of one data direction read 0.249 and 0.247, the other direction 0.265, so the
-       largest window and ratio_mean (0.239) differ by the data direction, not by a window edge
+     - yes: at ss_cold the alternating windows of one data direction read 0.249 and 0.247 and the one of the other direction
+       0.265, so the largest window and ratio_mean (0.239) differ with the data direction; no window edge is within the margin
    * - E3
      - The timing bench of the CMOS part counted glitches over half periods and passed a stand-in whose R dropped for 2 ns and one
        with a second reset window after each rising edge.
@@ -308,11 +309,12 @@ last column come from ``signoff run signoff/driver.toml`` at commit 83db12b unle
      - in part: the window closes 1.448 ns after the edge at ss and 50 MHz, and at 0.92, 1.46, 1.18 and 0.88 ns at tt, ss, ss_cold
        and ff at 10 MHz. At 50 MHz (signoff sim, outside CI) the idle output reads 29.3 and 45.2 mV at ss for leads of 0.5 and
        1.9 ns, and 29.5 mV at ff for 0.5 ns, but 44.8, 54.8, 68.3 and 83.9 mV at ff for 1.3, 1.5, 1.7 and 1.9 ns. The window at
-       ff now closes too early for the late edge of the lead window, which holds at ff only up to about 1.55 ns
+       ff now closes too early for the late edge of the lead window, which holds at ff only up to a lead of about 1.55 ns
    * - F3
      - A 45 minute cap on a quiet two-core CI run does not keep a busy run under 60 minutes.
      - serious
      - The quiet two-core run stays under about 2000 s.
      - The step times of a two-core CI run.
-     - in part: .ci/run prints the time of each step and the total, which each issue's two-core run reads
+     - in part: .ci/run prints the time of each step and the total. Its two-core run at commit a506de5, with other runs on the
+       remaining cores for its first 20 minutes, took 2625 s, over the 2000 s
 

@@ -137,6 +137,6 @@ Rank   Before          fF          After           fF
 Every budget is still missed, though by far less: CLKB and CLKD carry 11 fF against 8 fF, PULSE 4.2 fF against
 3 fF, and the 35 nets 142.9 fF against 120 fF. In adiabatic_driver the CMOS nets total 210.8 fF, and R and RB
 reach about 18 fF, because the Metal3 gate tracks of stage 3 run the full width of the stage. Tracks at a
-pitch of 0.5 and 0.6 um instead of 0.41 um moved the clock nets by under 1.5 fF (up, not down), so the clock
-wiring comes from the contact lines and the length of the row of transmission gates rather than from the
-neighbouring tracks.
+pitch of 0.5 and 0.6 um instead of 0.41 um raised CLKB from 11.05 to 11.75 and 12.80 fF (one extraction each,
+outside the sign-off), which points to the contact lines and the length of the row of transmission gates
+rather than the neighbouring tracks.
