@@ -60,8 +60,12 @@ SOURCE_VECTORS = {"energy": "energy_vdd energy_phases"}
 PARAMETERS = ("freq", "vdd", "run_length", "clock_lead", "phase_offset")
 
 # CLK timing, in seconds
+# CLK and D edges take 100 ps. With 50 ps edges the extracted bit's transient stopped with "Timestep too small"
+# at the start of a falling CLK edge in some runs at 1 to 3 MHz (energy and PRBS decks, ss_cold and ff); the
+# same saved decks ran through with 100 ps edges. Magic names the extracted nodes afresh in each run, so the
+# stop came and went between runs of one layout.
 CLOCK_LEAD = 1.0e-9
-EDGE = 50e-12
+EDGE = 100e-12
 
 # Stop a tenth of a period past the last window that the post script reads: the output cycle of the last bit
 # ends at (bits + 1.5)T, and its energy window at (bits + 1.75)T

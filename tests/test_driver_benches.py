@@ -301,7 +301,9 @@ def test_windows_on_the_phi3_minima_clash(freq):
     problems = make_decks.window_problems(windows, 10 * period, period)
     print("\n".join(problems))
     assert len(problems) == 8
-    assert "reset window" in problems[0] and "-1.025 ns" in problems[0]
+    # The edge sits clock_lead past the middle of the falling edge, which the span starts edge/2 before
+    inside = -(make_decks.CLOCK_LEAD + make_decks.EDGE / 2) * 1e9
+    assert "reset window" in problems[0] and f"{inside:.3f} ns" in problems[0]
     assert any("RQ and RQB" in problem for problem in problems)
 
 
