@@ -101,14 +101,22 @@ def draw_adiabatic_driver(netlist, made_cells):
         if landings is None:
             shared = child.port(child.netlist.ports[0]).box
             widths = [HEAVY_RISER if net in HEAVY else SIGNAL_RISER for _, net in pins] + [EXIT_WIDTH] * len(extra)
-            places = riser_places(shared, len(widths), max(widths))
+            spread = riser_places(shared, len(widths), max(widths))
+            places = [(x,) for x in spread]
         else:
-            places = [landings[port] for port, _ in pins]
+            places = [tuple(landings[port]) if isinstance(landings[port], (tuple, list)) else (landings[port],) for port, _ in pins]
+            if extra:
+                exit_places = getattr(child, "exit_landing", None)
+                if exit_places is None:
+                    raise ValueError(f"{netlist.name}: {name} offers no places for the exits")
+                places += [(exit_places[port],) for port, net in pins if net in extra]
+                extra = [net for port, net in pins if net in extra]
         for index, (port, net) in enumerate(pins):
-            wide = HEAVY_RISER if net in HEAVY and landings is None else SIGNAL_RISER
-            risers.append((draw.snap(places[index] + dx), shifted(child.port(port).box, dx, dy), net, wide))
+            wide = HEAVY_RISER if net in HEAVY else SIGNAL_RISER
+            for x in places[index]:
+                risers.append((draw.snap(x + dx), shifted(child.port(port).box, dx, dy), net, wide))
         for offset, net in enumerate(extra):
-            exits[net] = draw.snap(places[len(pins) + offset] + dx)
+            exits[net] = draw.snap(places[len(pins) + offset][0] + dx)
 
     # Pack the local nets into rows above the cells
     local = {}
