@@ -31,6 +31,8 @@ PLACEMENT = [
 # Ports that land at the left end of the row, toward stage 1, and at the right end, toward stage 3
 LEFT_LANDINGS = ("Q", "QB")
 RIGHT_LANDINGS = ("R", "RB", "VDD", "VSS")
+# The two nets of a pair take tracks of one span, so that their wiring matches
+PAIRS = (("Q", "QB"), ("R", "RB"))
 
 # Row geometry, in um from the bottom of the VSS rail
 RAIL = 0.5             # Metal1 rails, each over a tap of TAP on its centre line
@@ -408,6 +410,11 @@ def draw_cmos(netlist, pcells):
             middle = (low + high) / 2
             low, high = middle - SHORTEST_TRACK / 2, middle + SHORTEST_TRACK / 2
         spans[net] = (draw.snap(low), draw.snap(high))
+    for pair in PAIRS:
+        if all(net in spans for net in pair):
+            both = (min(spans[net][0] for net in pair), max(spans[net][1] for net in pair))
+            for net in pair:
+                spans[net] = both
     assigned = assign_rows(spans)
     row = Row(max(assigned.values()) + 1)
 

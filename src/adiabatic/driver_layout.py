@@ -22,6 +22,7 @@ RAIL_WIDTH = 2.0
 RAIL_SPACE = 0.6
 HEAVY_TRACK = 1.05
 SIGNAL_TRACK = 0.3
+SHIELD_TRACK = 0.3
 TRACK_SPACE = 1.0   # wide, to keep the coupling of the two rails of a pair small and alike
 HEAVY_RISER = 0.8      # Metal4 and Metal2 width of a riser on a load-current net
 SIGNAL_RISER = 0.3
@@ -138,17 +139,29 @@ def draw_adiabatic_driver(netlist, made_cells):
     for key, row in rows.items():
         height = max(HEAVY_TRACK if net in HEAVY else SIGNAL_TRACK for net in key)
         row_height[row] = max(row_height.get(row, 0), len(key) * (height + TRACK_SPACE) - TRACK_SPACE)
+
+    # Lay a VSS shield under every row and over the last, so that each rail of a pair sees alike neighbours
+    band_left = min(x0 for x0, _ in groups.values())
+    band_right = max(x1 for _, x1 in groups.values())
+    shields = []
     row_y = {}
     y = draw.snap(top + BAND_MARGIN)
-    for row in sorted(row_height):
+    for row in sorted(row_height) + [None]:
+        shields.append(rect(cell, layers.METAL3, box(band_left, y, band_right, y + SHIELD_TRACK)))
+        y = draw.snap(y + SHIELD_TRACK + TRACK_SPACE)
+        if row is None:
+            break
         row_y[row] = y
         y = draw.snap(y + row_height[row] + TRACK_SPACE)
     tracks = {}
+    reach = {}
     for key, (x0, x1) in groups.items():
         height = max(HEAVY_TRACK if net in HEAVY else SIGNAL_TRACK for net in key)
         for index, net in enumerate(sorted(key, key=lambda name: (len(name), name))):
             y0 = draw.snap(row_y[rows[key]] + index * (height + TRACK_SPACE))
             tracks[net] = rect(cell, layers.METAL3, box(x0, y0, x1, y0 + height))
+        for net in key:
+            reach[net] = max(tracks[other][1][1] for other in key)
 
     # Stack the rails above the transfer row, full width, on Metal3 and Metal4
     transfer = draw.snap(y + TRANSFER_ROW / 2 - 0.4)
@@ -175,16 +188,18 @@ def draw_adiabatic_driver(netlist, made_cells):
             landing(cell, "Via2", upper, pad)
             landing(cell, "Via2", upper, tracks[net])
         else:
-            (_, ty0), (_, ty1) = tracks[net]
-            riser = rect(cell, layers.METAL4, box(x - wide / 2, py0, x + wide / 2, ty1))
+            # Run both risers of a pair to the top of its upper track, so that they are alike in length
+            riser = rect(cell, layers.METAL4, box(x - wide / 2, py0, x + wide / 2, reach[net]))
             landing(cell, "Via3", port_box, riser)
             landing(cell, "Via3", tracks[net], riser)
+        if net == "VSS":
+            for shield in shields:
+                landing(cell, "Via3", shield, riser)
 
     # Drop OUT and OUTB to the bottom edge on Metal4
     bottom = -EDGE_MARGIN
     for net, x in exits.items():
-        (_, ty0), (_, ty1) = tracks[net]
-        drop = rect(cell, layers.METAL4, box(x - EXIT_WIDTH / 2, bottom, x + EXIT_WIDTH / 2, ty1))
+        drop = rect(cell, layers.METAL4, box(x - EXIT_WIDTH / 2, bottom, x + EXIT_WIDTH / 2, reach[net]))
         landing(cell, "Via3", tracks[net], drop)
         made.add_port(net, "Metal4", box(x - EXIT_WIDTH / 2, bottom, x + EXIT_WIDTH / 2, bottom + EXIT_WIDTH))
 
