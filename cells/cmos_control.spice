@@ -7,10 +7,12 @@ XCLKB CLK CLKB VDD VSS cmos_inv
 XCLKD CLKB CLKD VDD VSS cmos_inv
 
 * input flip-flop
-XINPUT D CLKD CLKB Q QB VDD VSS cmos_dff
+XINPUT D CLKD CLKB Q QB QS VDD VSS cmos_dff
 
-* The register takes the clocks exchanged, so it captures Q on the falling edge of CLK.
-XREGISTER Q CLKB CLKD RQ RQB VDD VSS cmos_dff
+* The register takes the clocks exchanged, so it captures Q on the falling edge of CLK. It takes a copy of Q
+* made from the input flip-flop's slave node, so that the long run to the register loads neither Q nor QB.
+XCOPY QS QR VDD VSS cmos_inv
+XREGISTER QR CLKB CLKD RQ RQB RS VDD VSS cmos_dff
 
 * reset pulse
 XDELAY1 CLK LATE1 VDD VSS cmos_slow_rise_inv

@@ -34,7 +34,8 @@ XN A EN Y VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
 XP A ENB Y VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
 .ends cmos_tgate
 
-.subckt cmos_dff D CLK CLKB Q QB VDD VSS
+* S, the slave's node, is brought out so that a copy of Q can be taken without loading Q
+.subckt cmos_dff D CLK CLKB Q QB S VDD VSS
 
 * master, open while CLK is low
 XMASTER_IN D M CLKB CLK VDD VSS cmos_tgate

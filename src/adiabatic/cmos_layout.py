@@ -17,7 +17,7 @@ POWER = ("VDD", "VSS")
 # R and RB drivers face stage 3. Neighbouring transmission gates are ordered so that the pMOS gate of one and
 # the nMOS gate of the next take the same clock, and share one contact line.
 PLACEMENT = [
-    "XINPUT_XQ", "XINPUT_XQB",
+    "XINPUT_XQ", "XINPUT_XQB", "XCOPY",
     "XINPUT_XSLAVE_BACK", "XINPUT_XSLAVE", "XINPUT_XMASTER_BACK", "XINPUT_XMASTER",
     "XINPUT_XSLAVE_KEEP", "XINPUT_XSLAVE_IN", "XINPUT_XMASTER_IN", "XINPUT_XMASTER_KEEP",
     "XCLKB", "XCLKD",
@@ -28,9 +28,9 @@ PLACEMENT = [
     "XMERGE_T", "XMERGE_F", "XSTART_T1", "XSTART_F1", "XSTART_T2", "XSTART_F2",
     "XDRIVE_T", "XDRIVE_F",
 ]
-# Ports that land at the left end of the row, toward stage 1, and at the right end, toward stage 3
+# Ports that land at the left end of the row, toward stage 1, and at the right end, toward stage 3, left to right
 LEFT_LANDINGS = ("Q", "QB")
-RIGHT_LANDINGS = ("R", "RB", "VDD", "VSS")
+RIGHT_LANDINGS = ("VDD", "R", "RB", "VSS")
 # The two nets of a pair take tracks of one span, so that their wiring matches
 PAIRS = (("Q", "QB"), ("R", "RB"))
 
@@ -67,19 +67,41 @@ def group_of(name):
     return name.rsplit("_", 1)[0] if "_" in name else name
 
 
-def assign_rows(spans):
-    """Pack net segments into track rows, left edge first; return {net: row}."""
-    rows_end = []
+def assign_rows(spans, pairs=()):
+    """Pack net segments into track rows, left edge first; return {net: row}.
+
+    The two nets of a pair, which must have one span, take two neighbouring rows first, with the row on each side
+    kept clear over their span, so that the two see alike neighbours. Every other net takes the lowest row that is
+    free over its span.
+    """
+    taken = []
+
+    def free(row, left, right):
+        while len(taken) <= row:
+            taken.append([])
+        return all(end + SEGMENT_GAP <= left or right + SEGMENT_GAP <= start for start, end in taken[row])
+
     assigned = {}
+    for first, second in pairs:
+        if first not in spans or second not in spans:
+            continue
+        if spans[first] != spans[second]:
+            raise ValueError(f"the pair {first} and {second} must share one span")
+        left, right = spans[first]
+        row = 1
+        while not all(free(row + offset, left, right) for offset in (-1, 0, 1, 2)):
+            row += 1
+        for offset in (-1, 0, 1, 2):
+            taken[row + offset].append((left, right))
+        assigned[first], assigned[second] = row, row + 1
     for net, (left, right) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
-        for index, end in enumerate(rows_end):
-            if end + SEGMENT_GAP <= left:
-                rows_end[index] = right
-                assigned[net] = index
-                break
-        else:
-            assigned[net] = len(rows_end)
-            rows_end.append(right)
+        if net in assigned:
+            continue
+        row = 0
+        while not free(row, left, right):
+            row += 1
+        taken[row].append((left, right))
+        assigned[net] = row
     return assigned
 
 
@@ -415,7 +437,7 @@ def draw_cmos(netlist, pcells):
             both = (min(spans[net][0] for net in pair), max(spans[net][1] for net in pair))
             for net in pair:
                 spans[net] = both
-    assigned = assign_rows(spans)
+    assigned = assign_rows(spans, PAIRS)
     row = Row(max(assigned.values()) + 1)
 
     cell = gdstk.Cell(netlist.name)
@@ -532,21 +554,27 @@ def draw_cmos(netlist, pcells):
 
 
 def choose_landings(ports, pins, left_end, right_end):
-    """An x for each port's pad, on its own lines' span, Q and QB toward the left end and R, RB and the rails toward the right."""
+    """An x for each port's pad: Q and QB at the left end, R and RB at the right end between the two rails, the rest
+    on their own lines' span.
+
+    Each net of a pair then has the other on one side and a rail or nothing on the other, so that its riser in the
+    top cell meets alike neighbours.
+    """
     landing = {}
-    taken = []
+    for index, net in enumerate(net for net in LEFT_LANDINGS if net in ports):
+        landing[net] = draw.snap(left_end + index * LANDING_PITCH)
+    for index, net in enumerate(net for net in reversed(RIGHT_LANDINGS) if net in ports):
+        landing[net] = draw.snap(right_end - index * LANDING_PITCH)
+    taken = list(landing.values())
 
     def clear(x):
         return all(abs(x - other) >= LANDING_PITCH - 1e-6 for other in taken)
 
     for net in ports:
+        if net in landing:
+            continue
         xs = pins.get(net, [left_end, right_end])
-        if net in LEFT_LANDINGS:
-            start, step = min(xs), LANDING_PITCH / 2
-        elif net in RIGHT_LANDINGS:
-            start, step = max(xs), -LANDING_PITCH / 2
-        else:
-            start, step = (min(xs) + max(xs)) / 2, LANDING_PITCH / 2
+        start, step = (min(xs) + max(xs)) / 2, LANDING_PITCH / 2
         for count in range(200):
             x = draw.snap(start + count * step)
             if clear(x) and left_end - 0.5 <= x <= right_end + 0.5:
