@@ -1,5 +1,7 @@
 # Top cells of the driver: adiabatic_driver and driver_bit
 
+import math
+
 import gdstk
 
 from sg13layout import draw, layers
@@ -31,6 +33,11 @@ BAND_MARGIN = 1.0      # from the highest cell to the first local track
 TRANSFER_ROW = 1.6     # between the local tracks and the rails, for the Metal4 to Metal2 pads
 EDGE_MARGIN = 1.0
 SEGMENT_REACH = 0.6
+
+
+def mirrored(area, axis):
+    (x0, y0), (x1, y1) = area
+    return box(2 * axis - x1, y0, 2 * axis - x0, y1)
 
 
 def shifted(area, dx, dy):
@@ -216,8 +223,11 @@ def draw_adiabatic_driver(netlist, made_cells):
 
 STRAP_WIDTH = 1.0      # OUT and OUTB straps on Metal4
 GROUND_STRAP = 2.0     # VSS straps on Metal5 from the rail to each bank
+STRAP_CLEARANCE = 1.0  # from the driver's edge to a VSS strap
+GROUND_LANDING = 3.0   # of a VSS strap over the end of the rail
 BANK_GAP = 3.0
-JOG_PITCH = 2.5        # between the two Metal4 jogs above the banks
+JOG_PITCH = 2.5        # from the jog to the top of the banks
+JOG_DROP = 8.0         # from the driver to the jog, to keep the jogs clear of the cells above them
 
 
 def draw_driver_bit(netlist, driver, bank):
@@ -234,7 +244,8 @@ def draw_driver_bit(netlist, driver, bank):
         raise ValueError(f"{netlist.name}: {top.name} does not bring out every port")
     cell.add(gdstk.Reference(driver.cell, (0, 0)))
 
-    # Place the banks side by side under the driver, in the order of the exits
+    # Hang the banks under the driver as mirror images about the middle of the two exits, so that the straps of
+    # OUT and OUTB are alike
     (dx0, dy0), _ = driver.bounding_box()
     (bx0, by0), (bx1, by1) = bank.bounding_box()
     exits = sorted(EXITS, key=lambda net: driver.port(net).box[0][0])
@@ -246,42 +257,55 @@ def draw_driver_bit(netlist, driver, bank):
         feeds[rail] = device.name
     if sorted(feeds) != sorted(EXITS):
         raise ValueError(f"{netlist.name}: each of {EXITS} needs its own bank")
-    bank_top = draw.snap(dy0 - JOG_PITCH * (len(exits) + 1))
-    x = dx0
-    origins = {}
-    for net in exits:
-        origins[net] = (draw.snap(x - bx0), draw.snap(bank_top - by1))
-        cell.add(gdstk.Reference(bank.cell, origins[net]))
-        x += bx1 - bx0 + BANK_GAP
+    axis = draw.snap(sum(driver.port(net).center[0] for net in exits) / 2)
+    bank_top = draw.snap(dy0 - JOG_DROP - JOG_PITCH)
+    origin = (draw.snap(axis - BANK_GAP / 2 - bx1), draw.snap(bank_top - by1))
+    cell.add(gdstk.Reference(bank.cell, origin))
+    cell.add(gdstk.Reference(bank.cell, (draw.snap(2 * axis - origin[0]), origin[1]), rotation=math.pi, x_reflection=True))
+    pads = {}
+    for side, net in enumerate(exits):
+        for port in ("RAIL", "VSS"):
+            area = shifted(bank.port(port).box, *origin)
+            pads[net, port] = mirrored(area, axis) if side else area
 
-    # Strap each output down, across and down onto its bank's pad, the left output on the upper jog
-    for index, net in enumerate(exits):
+    # Strap each output down, across and down onto its bank's pad, both on one jog
+    jog = draw.snap(dy0 - JOG_DROP)
+    half = STRAP_WIDTH / 2
+    for net in exits:
         (px0, py0), (px1, _) = driver.port(net).box
-        pad = shifted(bank.port("RAIL").box, *origins[net])
-        (ax0, ay0), (ax1, ay1) = pad
+        (ax0, ay0), (ax1, ay1) = pads[net, "RAIL"]
         x_out = (px0 + px1) / 2
         x_pad = (ax0 + ax1) / 2
-        jog = draw.snap(dy0 - JOG_PITCH * (index + 1))
-        half = STRAP_WIDTH / 2
+        if (x_out - axis) * (x_pad - axis) <= 0:
+            raise ValueError(f"{netlist.name}: the strap of {net} would cross the axis of the banks")
         rect(cell, layers.METAL4, box(x_out - half, jog - half, x_out + half, py0 + STRAP_WIDTH))
         rect(cell, layers.METAL4, box(min(x_out, x_pad) - half, jog - half, max(x_out, x_pad) + half, jog + half))
         rect(cell, layers.METAL4, box(x_pad - half, ay0, x_pad + half, jog + half))
         made.add_port(net, "Metal4", box(x_out - half, py0, x_out + half, py0 + STRAP_WIDTH))
 
-    # Tie each bank's VSS pad to the VSS rail with a Metal5 strap
+    # Tie each bank's VSS pad to the end of the VSS rail with a Metal5 strap round the outside of the driver, so
+    # that no strap passes over one half of a stage and loads one rail of its pair
     rail = driver.rails[pins["VSS"]] if pins["VSS"] in driver.rails else None
     if rail is None:
         raise ValueError(f"{netlist.name}: {driver.name} has no VSS rail to tie the banks to")
-    for net in exits:
-        pad = shifted(bank.port("VSS").box, *origins[net])
-        (ax0, ay0), (ax1, _) = pad
+    (_, ry0), (_, ry1) = rail
+    _, (dx1, _) = driver.bounding_box()
+    half = GROUND_STRAP / 2
+    under = draw.snap(dy0 - JOG_DROP / 2)
+    for side, net in enumerate(exits):
+        (ax0, ay0), (ax1, _) = pads[net, "VSS"]
         x_pad = (ax0 + ax1) / 2
-        half = GROUND_STRAP / 2
         if ax1 - ax0 < GROUND_STRAP:
             raise ValueError(f"{bank.name}: its VSS pad is narrower than the {GROUND_STRAP} um strap")
+        outside = draw.snap(dx1 + STRAP_CLEARANCE + half) if side else draw.snap(dx0 - STRAP_CLEARANCE - half)
+        end = rail[1][0] if side else rail[0][0]
+        inward = -1 if side else 1
 
         # The pad already carries Metal5 over its Via4 cuts, so the strap only overlaps it
-        strap = rect(cell, layers.METAL5, box(x_pad - half, ay0, x_pad + half, rail[1][1]))
+        rect(cell, layers.METAL5, box(x_pad - half, ay0, x_pad + half, under + half))
+        rect(cell, layers.METAL5, box(x_pad, under - half, outside, under + half))
+        rect(cell, layers.METAL5, box(outside - half, under - half, outside + half, ry1))
+        strap = rect(cell, layers.METAL5, box(outside, ry0, end + inward * GROUND_LANDING, ry1))
         landing(cell, "Via4", rail, strap)
 
     # Label the driver's other ports again in the top cell
