@@ -51,14 +51,19 @@ def test_base_case_meets_every_budget(capsys):
     status, out, err = run(capsys, BASE)
     assert status == 0 and err == ""
     figures = read_figures(out, FIGURES)
-    assert figures == pytest.approx({"wiring_worst_switching_ff": 6.5, "wiring_worst_pulse_ff": 2.5, "wiring_total_ff": 103.4}, rel=1e-12)
+    expected = {"wiring_worst_switching_ff": 6.5, "wiring_worst_pulse_ff": 2.5, "wiring_total_ff": 103.4}
+    expected |= {"pair_worst_diff_ff": 0.0, "pair_worst_cross_ff": 0.0}
+    assert figures == pytest.approx(expected, rel=1e-12)
     assert "MISSED" not in out
-    assert out.count(", met") == 3
+    assert out.count(", met") == 4
 
 
 def test_nets_are_printed_largest_first(capsys):
     _, out, _ = run(capsys, BASE)
-    rows = [line.split() for line in out.splitlines() if line.startswith("  ")]
+    lines = out.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("wiring of the 35 CMOS nets"))
+    end = next(index for index, line in enumerate(lines) if line.startswith("  total"))
+    rows = [line.split() for line in lines[start + 1:end + 1]]
     names = [row[0] for row in rows]
     values = [float(row[1]) for row in rows[:-1]]
     assert names[:3] == ["CLKB", "R", "RB"]
@@ -121,7 +126,8 @@ def test_bound(tmp_path, capsys, values, figure, expected, met):
     status, out, _ = run(capsys, path)
     assert status == 0
     assert read_figures(out, FIGURES)[figure] == pytest.approx(expected, abs=1e-6)
-    assert ("MISSED" in out) is not met
+    line = next(line for line in out.splitlines() if line.startswith(f"budget {verdict.budget.about},"))
+    assert ("MISSED" in line) is not met
 
 
 def test_pulse_net_past_its_bound_is_listed(tmp_path):
