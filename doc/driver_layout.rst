@@ -140,3 +140,46 @@ reach about 18 fF, because the Metal3 gate tracks of stage 3 run the full width 
 pitch of 0.5 and 0.6 um instead of 0.41 um raised CLKB from 11.05 to 11.75 and 12.80 fF (one extraction each,
 outside the sign-off), which points to the contact lines and the length of the row of transmission gates
 rather than the neighbouring tracks.
+
+Wiring of the rail pairs
+------------------------
+
+Each stage draws charge from its phase into exactly one rail of its pair in every period, so any difference between
+the wiring of the two rails shows up as a charge that depends on the data. The same command therefore sums the wiring
+of both rails of each pair, with coupling counted on both nets as above, and holds the difference against 0.5 fF.
+The pairs are named as in each cell:
+
+================  ==============================================================================
+Cell              Pairs
+================  ==============================================================================
+stage1 to stage3  OT/OF, CT/CF, DT/DF
+cmos_control      Q/QB, R/RB
+adiabatic_driver  OT1/OF1, OT2/OF2, OUT/OUTB, Q/QB, R/RB
+driver_bit        those of adiabatic_driver, with the prefix XDRIVER_ on every net but OUT and OUTB
+================  ==============================================================================
+
+The command prints each pair with the first rail minus the second, the verdict and ``pair_worst_diff_ff``. A rail
+can also couple unequally to the two rails of another pair, which makes its charge depend on a second bit. For every
+rail and every other pair the check takes the coupling to the first rail minus that to the second, lists the five
+largest and prints the largest size as ``pair_worst_cross_ff``. The specification sets no budget for it. Add
+``--pairs-detail`` to list the coupling of both rails of each pair to every other net, side by side. A stage holds
+no CMOS part, so only the pair figures are printed for it. A rail that is absent from the netlist stops the command
+with an error and no figures.
+
+The table gives the figures of the layout of commit 836d17c, extracted with ``signoff extract
+signoff/driver.toml CELL`` and read with ``python -m adiabatic.wiring build/extracted/CELL.spice``. These runs are
+not part of the sign-off, which has no rows for the pairs yet.
+
+================  =======================  ==========  ===============================  ==========
+Cell              Worst pair               fF          Worst cross                      fF
+================  =======================  ==========  ===============================  ==========
+stage1, stage2    OT/OF                    -4.053      CF to OT/OF                      -5.808
+stage3            OT/OF                    -4.209      CF to OT/OF                      -6.504
+cmos_control      Q/QB                     +6.315      none, Q/QB and R/RB uncoupled    0
+adiabatic_driver  Q/QB                     +5.803      OF2 to OUT/OUTB                  -8.625
+driver_bit        XDRIVER_Q/XDRIVER_QB     +5.233      XDRIVER_OF2 to OUT/OUTB          -8.624
+================  =======================  ==========  ===============================  ==========
+
+Every pair of every cell misses the bound. In adiabatic_driver OT1/OF1, OT2/OF2 and OUT/OUTB differ by 4.2 to 4.7 fF,
+close to the 4.1 to 4.2 fF of the stage cells alone, and R/RB by 0.59 fF. In driver_bit the straps to the load
+banks bring OUT/OUTB down to -1.18 fF.

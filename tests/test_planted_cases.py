@@ -31,6 +31,7 @@ CASES = {
     ],
     "wiring_coupling_once": ["tests/test_wiring.py::test_total_matches_a_plain_sum_of_the_base_case"],
     "wiring_double_count": ["tests/test_wiring.py::test_total_matches_a_plain_sum_of_the_base_case"],
+    "wiring_pair_signed": ["tests/test_wiring_pairs.py::test_bound"],
 }
 
 

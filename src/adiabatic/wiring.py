@@ -453,7 +453,7 @@ def pair_report(cell, pairs, verdict, found):
     lines.append(budget_line(verdict, "pair"))
     figures = [f"{verdict.budget.figure} = {verdict.value_ff:.9g}"]
 
-    # List the worst crosses; one pair alone has none
+    # List the worst crosses
     if found:
         shown = found[:CROSS_SHOWN]
         labels = [f"{cross.rail} to {cross.other.name}" for cross in shown]

@@ -27,7 +27,7 @@ open items in `signoff/pending`, which `make signoff` prints at the end.
 | Path | Contents |
 |---|---|
 | `src/sg13layout/` | layout primitives: kit PCell bridge, drawing helpers, guard ring, transmission-gate pair, capacitor array, common-centroid current mirror, npn13G2 cell |
-| `src/adiabatic/` | SPICE reader, energy model, sizing, switch-resistance sweeps, rail symmetry check, wiring check of the CMOS nets and the driver's layout generators (stages, CMOS part, load bank, adiabatic_driver and driver_bit) |
+| `src/adiabatic/` | SPICE reader, energy model, sizing, switch-resistance sweeps, rail symmetry check, wiring check of the CMOS nets and the rail pairs, and the driver's layout generators (stages, CMOS part, load bank, adiabatic_driver and driver_bit) |
 | `cells/` | golden schematics of the driver, one subcircuit each, with literal device sizes |
 | `benches/` | ngspice testbenches, one deck each |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
