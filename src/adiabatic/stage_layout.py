@@ -142,6 +142,7 @@ CROSS_WIDTH = 0.3
 CROSS_PAD = 0.4      # Metal4 and Metal5 under each cut of the crossing, for the area rule
 RISER_PITCH = 1.4     # between the landings of the top cell's risers
 RISER_MARGIN = 1.2    # from the crossing to the nearest landing
+LANDING_ORDER = ("OT", "PHI", "CT", "VSS", "DT", "VDD")   # from the axis outward
 
 
 def partner(net):
@@ -296,16 +297,17 @@ def draw_stage(netlist, pcells, placement=None):
             raise ValueError(f"{netlist.name}: port {net} has no track")
         made.add_port(net, "Metal3", area)
 
-    # Offer the top cell one landing for each rail in its own half and two for PHI and the supplies
-    places = [draw.snap(axis - CROSS_OFFSET - RISER_MARGIN - index * RISER_PITCH) for index in range(7)]
+    # Offer the top cell one landing for each rail in its own half and one in each half for the other nets
+    order = [net for net in LANDING_ORDER if net in netlist.ports]
+    order += [net for net in netlist.ports if net not in order and (partner(net) == net or net in TRUE_RAILS)]
+    places = [draw.snap(axis - CROSS_OFFSET - RISER_MARGIN - index * RISER_PITCH) for index in range(len(order) + 1)]
     if places[-1] < left + 0.6 + HEAVY_RISER_HALF:
         raise ValueError(f"{netlist.name}: the half is too narrow for its risers")
-    order = ["OT", "PHI", "CT", "VSS", "DT", "VDD"]
     made.landing = {}
     for net, x in zip(order, places):
         made.landing[net] = (x, draw.snap(2 * axis - x)) if partner(net) == net else (x,)
         if partner(net) != net:
             made.landing[partner(net)] = (draw.snap(2 * axis - x),)
-    made.exit_landing = {"OT": places[6], "OF": draw.snap(2 * axis - places[6])}
+    made.exit_landing = {"OT": places[-1], "OF": draw.snap(2 * axis - places[-1])}
     made.axis = axis
     return made
