@@ -224,9 +224,8 @@ class Wiring:
     """The Metal2 to Metal5 wiring of a drawn stage, joined through touching shapes and Via2 to Via4 cuts, with the
     terminal that each Via1 lands on: a contact strip, a gate bar, or a guard ring."""
 
-    def __init__(self, made, placement, text):
+    def __init__(self, made, placement):
         self.made = made
-        self.text = text
         self.shapes = boxes_by_layer(made.cell.get_polygons())
         self.nodes = [(layer, area) for layer in CONDUCTORS for area in self.shapes.get(layer, [])]
         self.parent = list(range(len(self.nodes)))
@@ -273,9 +272,9 @@ class Wiring:
             outer_side = ax0 - 0.5 < x < ax0 if name.endswith("_T") else ax1 < x < ax1 + 0.5
             if outer_side and ay0 - 1.0 < y < ay0:
                 return (name, "G", 0)
-        # Take a cut where two sides of a ring meet as on the ring when each of its corners is
+        # Accept a cut on a ring when each corner lies on a side, because a ring's lift column runs round a corner
         (cx0, cy0), (cx1, cy1) = cut
-        corners = [((x, y), (x, y)) for x in (cx0, cx1) for y in (cy0, cy1)]
+        corners = [((px, py), (px, py)) for px in (cx0, cx1) for py in (cy0, cy1)]
         if all(any(inside(corner, side) for side in self.ring_sides) for corner in corners):
             net = "VDD" if any(inside(cut, well) for well in self.wells) else "VSS"
             return ("ring", net, "T" if x < self.made.axis else "F")
@@ -331,7 +330,7 @@ def terminals_of(net, text):
 def test_load_current_has_two_cuts_everywhere(drawn, name):
     made = drawn[name]
     text = schematic_text(name)
-    wiring = Wiring(made, stage_layout.PLACEMENTS[name], text)
+    wiring = Wiring(made, stage_layout.PLACEMENTS[name])
     columns = [column for column in wiring.columns() if column[0][1][0] - column[0][0][0] <= stage_layout.COLUMN_WIDTH + 1e-6]
     strips = sum(fingers + 1 for _, _, _, _, fingers in text.values())
     assert len(columns) == strips + len(text) + 4
@@ -354,7 +353,7 @@ def test_load_current_has_two_cuts_everywhere(drawn, name):
 def test_port_labels_sit_on_their_own_tracks(drawn, name):
     made = drawn[name]
     text = schematic_text(name)
-    wiring = Wiring(made, stage_layout.PLACEMENTS[name], text)
+    wiring = Wiring(made, stage_layout.PLACEMENTS[name])
     assert sorted(label.text for label in made.cell.labels) == sorted(made.netlist.ports)
 
     # Trace each label's track through the crossing down to the terminals that it reaches
@@ -386,7 +385,7 @@ def test_other_pair_in_both_halves_is_refused_or_crossed(pcells):
 
     # Trace the charge rails when the stage is drawn
     text = schematic_text(name, ROOT / "tests" / "cases")
-    wiring = Wiring(made, placement, text)
+    wiring = Wiring(made, placement)
     for label in made.cell.labels:
         if label.text in ("CT", "CF"):
             reached = wiring.reached(label)
@@ -404,7 +403,7 @@ def outline(points, axis=None):
 
 def unmatched_shapes(cell, axis):
     """Every shape of the flattened cell whose mirror image about x = axis is not drawn as often as the shape itself,
-    less the crossing on Metal4 and Metal5 near the axis."""
+    less the shapes of the crossing near the axis."""
     counts = Counter()
     for polygon in cell.get_polygons():
         layer = (polygon.layer, polygon.datatype)
