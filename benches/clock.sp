@@ -5,8 +5,12 @@ Power-clock tank for PHI3, free-running from a kick
 .param kick=10u
 .param stop=20u
 
+* step well inside one period, about 1/200 of it
+.param step=0.5n
+
 .csparam deck_vdd={vdd}
 .csparam deck_stop={stop}
+.csparam deck_step={step}
 
 * place the tank and its load
 xdut phi3 vdd 0 power_clock_tank
@@ -18,8 +22,7 @@ vvdd vdd 0 {vdd}
 * kick the tank once, 0.1 pC at the default 10 uA
 ikick 0 phi3 pwl(0 0 10n {kick} 20n 0)
 
-* step well inside one period, about 1/200 of it
-.tran 0.5n {stop} 0 0.5n
+.tran {step} {stop} 0 {step}
 
 .control
 op
@@ -35,7 +38,7 @@ set wr_vecnames
 wrdata clock.txt v(phi3) i(vvdd)
 
 set numdgt=12
-print deck_vdd deck_stop > clock_parameters.txt
+print deck_vdd deck_stop deck_step > clock_parameters.txt
 .endc
 
 .end

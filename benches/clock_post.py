@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 COLUMNS = ("time", "v(phi3)", "i(vvdd)")
-PARAMETERS = ("vdd", "stop")
+PARAMETERS = ("vdd", "stop", "step")
 SETTLED_CYCLES = 10
 SETTLED_SPREAD = 0.01
 STARTUP_FRACTION = 0.9
@@ -21,6 +21,9 @@ STARTUP_FRACTION = 0.9
 # Below 10 mV peak to peak the tank is ringing down from the kick, not oscillating
 MINIMUM_SWING = 0.010
 MINIMUM_CYCLES = 20
+
+# Allow for rounding when the last sample is compared with the stop time
+END_TOLERANCE = 1e-9
 
 
 class BenchError(Exception):
@@ -74,6 +77,16 @@ def read_waveforms(path):
     if np.any(np.diff(data[:, 0]) <= 0):
         raise BenchError(f"{path}: time does not increase")
     return data[:, 0], data[:, 1], -data[:, 2]
+
+
+def check_end(time, parameters):
+    """Refuse a run whose last sample falls short of the deck's stop time by more than one output step."""
+    stop, step = parameters["stop"], parameters["step"]
+    if time[-1] < stop - step - END_TOLERANCE * stop:
+        raise BenchError(
+            f"the run ends at {time[-1] * 1e6:.6g} us, more than one step of {step * 1e9:.4g} ns before the deck's"
+            f" stop time of {stop * 1e6:.6g} us, so the simulation was cut short"
+        )
 
 
 # Figures
@@ -144,6 +157,7 @@ def main(arguments):
     try:
         parameters = read_parameters(folder / "clock_parameters.txt")
         time, voltage, current = read_waveforms(folder / "clock.txt")
+        check_end(time, parameters)
         found = figures(time, voltage, current, parameters["vdd"])
     except BenchError as error:
         print(f"error: clock: {error}", file=sys.stderr)

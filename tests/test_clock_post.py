@@ -13,24 +13,25 @@ POST = ROOT / "benches" / "clock_post.py"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import clock_post  # noqa: E402
-from clock_post import BenchError, figures  # noqa: E402
+from clock_post import BenchError, check_end, figures  # noqa: E402
 
 VDD = 1.2
 FREQUENCY = 9.5e6
 STEP = 0.5e-9
 STOP = 20e-6
 MIDDLE = 0.6
+PARAMETERS = "deck_vdd = 1.2\ndeck_stop = 2e-05\ndeck_step = 5e-10\n"
 
 
-def growing_sine(swing, rate, start=0.01, frequency=FREQUENCY, current=1e-3):
+def growing_sine(swing, rate, start=0.01, frequency=FREQUENCY, current=1e-3, stop=STOP):
     """A sine whose peak-to-peak swing rises from start to swing as 1 - exp(-rate t), and a fixed supply."""
-    time = np.arange(0, STOP, STEP)
+    time = np.arange(0, stop, STEP)
     envelope = swing - (swing - start) * np.exp(-rate * time)
     voltage = MIDDLE + 0.5 * envelope * np.sin(2 * math.pi * frequency * time)
     return time, voltage, np.full_like(time, current)
 
 
-def write_run(folder, time, voltage, supply, header="time v(phi3) i(vvdd)", parameters="deck_vdd = 1.2\ndeck_stop = 2e-05\n"):
+def write_run(folder, time, voltage, supply, header="time v(phi3) i(vvdd)", parameters=PARAMETERS):
     folder.mkdir(parents=True, exist_ok=True)
     rows = "\n".join(f"{t:.9e} {v:.9e} {-i:.9e}" for t, v, i in zip(time, voltage, supply))
     (folder / "clock.txt").write_text(f"{header}\n{rows}\n")
@@ -99,9 +100,47 @@ def test_too_few_cycles_fail():
         figures(time, voltage, current, VDD)
 
 
+# Runs cut short of the deck's stop time
+def test_run_cut_at_4_us_fails(tmp_path):
+    # The sine has settled by 4 us, so every figure would still come out
+    cut = growing_sine(0.33, 2e6, stop=4e-6)
+    found = figures(*cut, VDD)
+    print(f"figures of the cut run: {found}")
+    write_run(tmp_path, *cut)
+    done = run_post(tmp_path)
+    print(done.stderr)
+    assert done.returncode == 1
+    assert "cut short" in done.stderr
+    assert done.stdout == ""
+
+
+def test_run_one_step_short_passes():
+    time = np.arange(0, STOP, STEP)
+    print(f"last sample {time[-1]:.12e} s, stop {STOP:.12e} s")
+    check_end(time, {"stop": STOP, "step": STEP})
+    check_end(np.append(time, STOP), {"stop": STOP, "step": STEP})
+
+
+def test_run_just_past_one_step_short_fails():
+    # 2e-9 of the stop time lies past the 1e-9 allowed for rounding
+    time = np.array([0.0, STOP - STEP - 2e-9 * STOP])
+    with pytest.raises(BenchError, match="cut short"):
+        check_end(time, {"stop": STOP, "step": STEP})
+
+
+@pytest.mark.parametrize("missing", ["stop", "step"])
+def test_missing_stop_or_step_fails(tmp_path, missing):
+    lines = [line for line in PARAMETERS.splitlines() if not line.startswith(f"deck_{missing} ")]
+    write_run(tmp_path, *growing_sine(0.33, 2e6), parameters="\n".join(lines) + "\n")
+    done = run_post(tmp_path)
+    print(done.stderr)
+    assert done.returncode == 1
+    assert f"no {missing}" in done.stderr
+
+
 # Missing and garbled input
 def test_missing_waveform_file_fails(tmp_path):
-    (tmp_path / "clock_parameters.txt").write_text("deck_vdd = 1.2\ndeck_stop = 2e-05\n")
+    (tmp_path / "clock_parameters.txt").write_text(PARAMETERS)
     done = run_post(tmp_path)
     print(done.stderr)
     assert done.returncode == 1
@@ -118,7 +157,7 @@ def test_missing_parameter_file_fails(tmp_path):
 
 
 def test_missing_supply_parameter_fails(tmp_path):
-    write_run(tmp_path, *growing_sine(0.33, 2e6), parameters="deck_stop = 2e-05\n")
+    write_run(tmp_path, *growing_sine(0.33, 2e6), parameters="deck_stop = 2e-05\ndeck_step = 5e-10\n")
     done = run_post(tmp_path)
     print(done.stderr)
     assert done.returncode == 1
