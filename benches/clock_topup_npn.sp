@@ -8,11 +8,14 @@ Power-clock tank for PHI3 with its npn, topped up from CLK
 .param hold=0
 .param kick=10u
 .param stop=4u
+.param step=0.1n
 
 .csparam deck_vdd={vdd}
 .csparam deck_freq={freq}
 .csparam deck_clock_lead={clock_lead}
 .csparam deck_hold={hold}
+.csparam deck_stop={stop}
+.csparam deck_step={step}
 
 * place the npn tank, the top-up switches and the load
 xdut phi3 vdd 0 power_clock_tank
@@ -28,7 +31,7 @@ vclk clk 0 pulse({vdd*(1-hold)} 0 {period/2-clock_lead-edge/2} {edge} {edge} {pe
 * kick the tank once, 0.1 pC at the default 10 uA
 ikick 0 phi3 pwl(0 0 10n {kick} 20n 0)
 
-.tran 0.1n {stop} 0 0.1n
+.tran {step} {stop} 0 {step}
 
 .control
 run
@@ -38,7 +41,7 @@ set wr_vecnames
 wrdata clock_topup.txt v(phi3) v(clk) i(vvdd) i(vclk)
 
 set numdgt=12
-print deck_vdd deck_freq deck_clock_lead deck_hold > clock_topup_parameters.txt
+print deck_vdd deck_freq deck_clock_lead deck_hold deck_stop deck_step > clock_topup_parameters.txt
 .endc
 
 .end

@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 
 COLUMNS = ("time", "v(phi3)", "v(clk)", "i(vvdd)", "i(vclk)")
-PARAMETERS = ("vdd", "freq", "clock_lead", "hold")
+PARAMETERS = ("vdd", "freq", "clock_lead", "hold", "stop", "step")
+POSITIVE = ("vdd", "freq", "stop", "step")
 CYCLES = 10
 SETTLED_SPREAD = 0.01
 MINIMUM_SWING = 0.010
@@ -21,6 +22,9 @@ STEP_TIME = 2e-9
 # Time the minimum at this fraction of the swing, because a switched minimum is flat near 0 V and the
 # waveform can linger near its midline for tens of ns
 LOW_FRACTION = 0.25
+
+# Allow for rounding when the last sample is compared with the stop time
+END_TOLERANCE = 1e-9
 
 
 class BenchError(Exception):
@@ -49,8 +53,9 @@ def read_parameters(path):
     missing = [name for name in PARAMETERS if name not in values]
     if missing:
         raise BenchError(f"{path}: no {', '.join(missing)}")
-    if values["vdd"] == 0 or values["freq"] == 0:
-        raise BenchError(f"{path}: vdd and freq must be positive")
+    zero = [name for name in POSITIVE if values[name] == 0]
+    if zero:
+        raise BenchError(f"{path}: {', '.join(zero)} must be positive")
     return values
 
 
@@ -77,6 +82,16 @@ def read_waveforms(path):
     return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 
+def check_end(time, parameters):
+    """Refuse a run whose last sample falls short of the deck's stop time by more than one output step."""
+    stop, step = parameters["stop"], parameters["step"]
+    if time[-1] < stop - step - END_TOLERANCE * stop:
+        raise BenchError(
+            f"the run ends at {time[-1] * 1e6:.6g} us, more than one step of {step * 1e9:.4g} ns before the deck's"
+            f" stop time of {stop * 1e6:.6g} us, so the simulation was cut short"
+        )
+
+
 # Figures
 def crossings(time, voltage, level, rising):
     """Times where the voltage passes the level in one direction, interpolated between samples."""
@@ -86,6 +101,12 @@ def crossings(time, voltage, level, rising):
         index = np.nonzero((voltage[:-1] > level) & (voltage[1:] <= level))[0]
     fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def largest_size(values):
+    """The largest magnitude among the values and the signed value that has it."""
+    signed = values[np.abs(values).argmax()]
+    return abs(signed), signed
 
 
 def average_power(time, power, start, end):
@@ -143,14 +164,18 @@ def locked_figures(waves, parameters):
     settled = (time >= start) & (time <= end)
     later = np.interp(time[settled] + STEP_TIME, time, phi)
     step = np.abs(later - phi[settled]).max() / swings.mean()
+    zero, zero_signed = largest_size(lows)
+    phase_error, phase_error_signed = largest_size(errors)
     supply = average_power(time, -waves["i(vvdd)"] * vdd, start, end)
     drive = average_power(time, -waves["i(vclk)"] * clock, start, end)
     return {
         "freq_mhz": (len(falls) - 1) / (falls[-1] - falls[0]) / 1e6,
         "phi3_min": lows.min(),
         "phi3_max": highs.max(),
-        "zero_mv": lows.max() * 1e3,
-        "phase_error_deg": errors[np.abs(errors).argmax()],
+        "zero_mv": zero * 1e3,
+        "zero_signed_mv": zero_signed * 1e3,
+        "phase_error_deg": phase_error,
+        "phase_error_signed_deg": phase_error_signed,
         "step_2ns": step,
         "energy_pj": supply * period * 1e12,
         "clk_energy_pj": drive * period * 1e12,
@@ -190,6 +215,7 @@ def main(arguments):
     try:
         parameters = read_parameters(folder / "clock_topup_parameters.txt")
         waves = read_waveforms(folder / "clock_topup.txt")
+        check_end(waves["time"], parameters)
         print("CLK held low, free-running" if parameters["hold"] else "locked to CLK")
         found = free_figures(waves, parameters) if parameters["hold"] else locked_figures(waves, parameters)
     except BenchError as error:
