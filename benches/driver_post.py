@@ -197,6 +197,14 @@ def energy(waves, parameters):
             window = energy_window(number, period, offset)
             what = f"energy of bit {number}"
             total, supply, phases = (waves.change(column, *window, what) / cv2 for column in ("energy", *SOURCE_COLUMNS["energy"]))
+
+            # Refuse energy that no driver can draw, as a sign slip in an integral would give
+            # The phases' share is left unchecked. It is only 0.0036 C V^2 at tt and 1 MHz, and the gates
+            # driven from VDD couple charge into the phase rails, so a legal period could read zero or less.
+            if total <= 0:
+                raise BenchError(f"energy: bit {number}: the period takes {total:.6g} C V^2 from all sources, at or below zero")
+            if supply <= 0:
+                raise BenchError(f"energy: bit {number}: VDD gives {supply:.6g} C V^2 to the CMOS part, at or below zero")
             if abs(supply + phases - total) > SOURCE_TOLERANCE:
                 raise BenchError(
                     f"energy: bit {number}: VDD {supply:.6g} and phases {phases:.6g} C V^2 do not add up to the total {total:.6g}"

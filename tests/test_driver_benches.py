@@ -25,6 +25,10 @@ LEAD = 1.0e-9
 LOAD = 2.00e-12
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
+# A synthetic run draws this share of C V^2 a period from VDD unless a test sets its own supply current,
+# because the post script refuses a period in which VDD gives the CMOS part nothing
+SUPPLY_SHARE = 0.01
+
 # The first 64 bits of PRBS-7, x^7 + x^6 + 1, all-ones seed, output from stage 7
 PRBS7_FIRST_64 = "1111111000000100000110000101000111100100010110011101010011111010"
 
@@ -482,7 +486,7 @@ def write_run(
     offset=0.0,
     charges=None,
     modes=None,
-    supply_current=0.0,
+    supply_current=None,
     supply_pulses=(),
     peaks=None,
     idle=None,
@@ -498,9 +502,12 @@ def write_run(
     minimum nT + (phase - 1)T/4. Mode "rising" draws it on the rising half alone, as an ideal switch that opens at
     the peak; mode "cycle" returns it on the falling half, as an ideal capacitor on the phase. peaks(bit) is the
     peak of the rail that carries the bit and idle(bit) the top of the other rail over the bit's output cycle.
-    Each supply pulse (centre, width, charge) is a Gaussian current drawn from VDD.
+    Each supply pulse (centre, width, charge) is a Gaussian current drawn from VDD, on top of supply_current,
+    which is SUPPLY_SHARE of C V^2 a period unless given.
     """
     period = 1 / freq
+    if supply_current is None:
+        supply_current = SUPPLY_SHARE * LOAD * vdd * freq
     bits = driver_patterns.pattern(bench, run_length if bench == "energy" else None)
     if flipped:
         bits = list(bits)
@@ -613,14 +620,16 @@ def test_capacitor_on_phi3_draws_no_net_energy(tmp_path):
     """An ideal 2 pF capacitor on PHI3 with no resistance returns on the fall all that it took on the rise."""
     write_run(tmp_path, "energy", charges={3: constant(LOAD * VDD)}, modes={3: "cycle"})
     figures, _ = figures_of("energy", tmp_path)
-    assert abs(figures["ratio"]) < 1e-4
+    assert abs(figures["phase_share"]) < 1e-4
+    assert figures["ratio"] == pytest.approx(SUPPLY_SHARE, abs=1e-4)
 
 
 def test_switch_open_at_the_peak_keeps_half_of_cv2(tmp_path):
     """The same capacitor charged along the rising half alone stores C V^2 / 2 each period; twice or half is wrong."""
     write_run(tmp_path, "energy", charges={3: constant(LOAD * VDD)})
     figures, _ = figures_of("energy", tmp_path)
-    assert figures["ratio"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["ratio"] == pytest.approx(0.5 + SUPPLY_SHARE, rel=1e-3)
+    assert figures["phase_share"] == pytest.approx(0.5, rel=1e-3)
 
 
 @pytest.mark.parametrize("freq,offset", [(1e7, 0.0), (1e6, 0.0), (5e7, 0.9e-9), (5e7, -0.5e-9)])
@@ -646,7 +655,7 @@ def test_ratio_takes_the_worst_counted_period(tmp_path, ones, alternating):
     changes.update({bit: 2 * LOAD * VDD for bit in (2, 3, 4, 25, 35, 36)})
     write_run(tmp_path, "energy", charges={4: with_bits(LOAD * VDD, changes)})
     figures, _ = figures_of("energy", tmp_path)
-    assert figures["ratio"] == pytest.approx(0.55, rel=1e-3)
+    assert figures["ratio"] == pytest.approx(0.55 + SUPPLY_SHARE, rel=1e-3)
 
 
 @pytest.mark.parametrize("bit,position", [(5, 0.05), (18, 0.95), (37, 0.05), (40, 0.95)])
@@ -658,7 +667,7 @@ def test_energy_window_is_phi4_minimum_to_minimum(tmp_path, bit, position):
     write_run(tmp_path, "energy", charges={3: constant(LOAD * VDD)}, supply_pulses=[pulse])
     figures, output = figures_of("energy", tmp_path)
     assert f"at bit {bit}" in output
-    assert figures["ratio"] == pytest.approx(0.7, rel=1e-3)
+    assert figures["ratio"] == pytest.approx(0.7 + SUPPLY_SHARE, rel=1e-3)
 
 
 def test_datasheet_run_length_moves_the_groups(tmp_path):
@@ -666,7 +675,7 @@ def test_datasheet_run_length_moves_the_groups(tmp_path):
     write_run(tmp_path, "energy", run_length=40, charges={4: with_bits(LOAD * VDD, {30: 1.2 * LOAD * VDD})})
     figures, output = figures_of("energy", tmp_path)
     assert "ones group, 38 periods" in output
-    assert figures["ratio"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["ratio"] == pytest.approx(0.6 + SUPPLY_SHARE, rel=1e-3)
 
 
 def test_ci_run_length_counts_the_settled_periods(tmp_path):
@@ -681,7 +690,7 @@ def test_ci_run_length_counts_the_settled_periods(tmp_path):
     figures, output = figures_of("energy", tmp_path)
     assert f"ones group, {run_length - settling} periods" in output
     assert f"alternating group, {len(driver_patterns.ALTERNATING) - settling} periods" in output
-    assert figures["ratio"] == pytest.approx(0.55, rel=1e-3)
+    assert figures["ratio"] == pytest.approx(0.55 + SUPPLY_SHARE, rel=1e-3)
 
 
 @pytest.mark.parametrize("low_rail", ["out", "outb"])
@@ -722,11 +731,11 @@ def test_shares_follow_the_worst_window(tmp_path, larger):
     figures, output = figures_of("energy", tmp_path)
     expected = (0.5 + supply, supply, 0.5) if larger == "ones" else (0.7, 0.0, 0.7)
     assert f"ratio from bit {10 if larger == 'ones' else 38} of the {larger} group" in output
-    assert figures["ratio"] == pytest.approx(expected[0], rel=1e-3)
-    assert figures["vdd_share"] == pytest.approx(expected[1], abs=1e-4)
+    assert figures["ratio"] == pytest.approx(expected[0] + SUPPLY_SHARE, rel=1e-3)
+    assert figures["vdd_share"] == pytest.approx(expected[1] + SUPPLY_SHARE, abs=1e-4)
     assert figures["phase_share"] == pytest.approx(expected[2], rel=1e-3)
     # Average the 14 ones and 4 alternating windows, two of them raised
-    assert figures["ratio_mean"] == pytest.approx((16 * 0.5 + 0.5 + supply + 0.7) / 18, rel=1e-3)
+    assert figures["ratio_mean"] == pytest.approx((16 * 0.5 + 0.5 + supply + 0.7) / 18 + SUPPLY_SHARE, rel=1e-3)
 
 
 @pytest.mark.parametrize("column", ["energy_vdd", "energy_phases"])
@@ -745,6 +754,50 @@ def test_sources_that_miss_the_total_are_refused(tmp_path, column, factor):
     table[:, position] *= factor
     np.savetxt(path, table, fmt="%.8e", header=lines[0].strip(), comments=" ")
     refused("energy", tmp_path, "do not add up")
+
+
+# Energy that no driver can draw
+def negate(path, columns):
+    lines = path.read_text().splitlines()
+    table = np.loadtxt(path, skiprows=1)
+    for column in columns:
+        table[:, lines[0].split().index(column)] *= -1
+    np.savetxt(path, table, fmt="%.8e", header=lines[0].strip(), comments=" ")
+
+
+@pytest.mark.parametrize("columns", [("energy",), ("energy", "energy_vdd", "energy_phases")], ids=["total", "all"])
+def test_negated_energy_is_refused(tmp_path, columns):
+    # A sign slip in integ(-v*i) read a ratio of -0.4999, inside the 0.30 row
+    write_run(tmp_path, "energy", charges={3: constant(LOAD * VDD)})
+    negate(tmp_path / "energy.txt", columns)
+    refused("energy", tmp_path, "from all sources, at or below zero")
+
+
+def test_run_without_energy_is_refused(tmp_path):
+    write_run(tmp_path, "energy", supply_current=0.0)
+    refused("energy", tmp_path, "0 C V^2 from all sources, at or below zero")
+
+
+def test_energy_just_above_zero_is_accepted(tmp_path):
+    # 1e-6 C V^2 a period from VDD alone
+    write_run(tmp_path, "energy", supply_current=1e-6 * LOAD * VDD * 1e7)
+    figures, _ = figures_of("energy", tmp_path)
+    assert figures["ratio"] == pytest.approx(1e-6, rel=1e-2)
+    assert figures["vdd_share"] == pytest.approx(1e-6, rel=1e-2)
+
+
+@pytest.mark.parametrize("share", [0.0, -0.01], ids=["zero", "negative"])
+def test_vdd_at_or_below_zero_is_refused(tmp_path, share):
+    # The phases keep the total at 0.5 C V^2 or near it, so only the VDD share is wrong
+    write_run(tmp_path, "energy", charges={3: constant(LOAD * VDD)}, supply_current=share * LOAD * VDD * 1e7)
+    refused("energy", tmp_path, "VDD gives")
+
+
+def test_vdd_just_above_zero_is_accepted(tmp_path):
+    write_run(tmp_path, "energy", charges={3: constant(LOAD * VDD)}, supply_current=1e-6 * LOAD * VDD * 1e7)
+    figures, _ = figures_of("energy", tmp_path)
+    assert figures["vdd_share"] == pytest.approx(1e-6, rel=1e-2)
+    assert figures["ratio"] == pytest.approx(0.5, rel=1e-3)
 
 
 def test_energy_run_to_the_former_stop_is_refused(tmp_path):
