@@ -81,6 +81,12 @@ period that sets ``ratio``, and refuses a run whose two parts differ from the to
 any window. It also prints ``ratio_mean``, the mean over the same counted periods of the ones and alternating
 groups. The stretch rows energy_vdd_share and energy_phase_share show the shares at every corner.
 
+No driver can draw zero or less energy in a period, and the CMOS part always draws from VDD, so the post
+script refuses a window whose total or VDD energy is at or below zero. A sign slip in the integrals would
+otherwise give a negative ratio, which passes the limit of 0.30. The phases' energy is not
+checked on its own. It is only 0.0036 C V^2 at tt and 1 MHz, and the gates driven from VDD couple charge into
+the phase rails, so a correct run could read zero or less there.
+
 The schematic runs below read the same waveforms with both windows. With the windows on the PHI3 minima,
 ``ratio`` equals that of the deck at commit 2d7518a, run with the same command, to six digits. On the
 schematic the shift moves each figure by at most 0.00013. In the same runs the VDD power, taken as the slope of

@@ -86,6 +86,11 @@ the midline over the last 10 cycles. Start-up is the end of the first cycle whos
 settled swing. The supply current is averaged over the same 10 cycles, and the energy is that current times
 VDD over one period. The npn's VBE and VCE are printed from the operating point before the transient.
 
+Every clock deck writes its stop time and its output step (the ``.tran`` step, on which the waveform is
+resampled) beside the waveform. The post script refuses a run whose last sample falls short of the stop time by
+more than one step, because a transient that stops early can still leave a waveform whose last cycles look
+settled.
+
 You run the corners with:
 
 .. code-block:: none
@@ -210,8 +215,9 @@ Each kind of figure was compared once with a second method at tt.
 The large-signal frequency sits 3.7% below the small-signal resonance of 10.04 MHz.
 
 The tests in ``tests/test_clock_post.py`` check the post script against synthetic sines with hand values,
-past each of its limits (10 mV of swing, 1% settling over 10 cycles, 21 crossings) and on missing or
-garbled files.
+past each of its limits (10 mV of swing, 1% settling over 10 cycles, 21 crossings, a last sample exactly one
+step and just over one step before the stop time) and on missing or garbled files. A settled sine cut at 4 us
+of a 20 us run is refused, although its figures would otherwise come out.
 
 Top-up from CLK
 ---------------
@@ -246,8 +252,11 @@ The testbench ``benches/clock_topup.sp`` loads PHI3 with 2.05 pF and drives CLK 
 ``benches/energy.sp``. It runs 4 us and ``benches/clock_topup_post.py`` prints the figures from the last
 10 periods of CLK. Each minimum is timed at the middle of the low lobe at 25% of the swing, because the
 switched minimum is flat and the waveform lingers near its midline. The phase error is that time less the
-falling edge of CLK plus 1 ns, in degrees of the CLK period. ``zero_mv`` is the highest minimum of the 10
-periods. ``step_2ns`` is the largest change of PHI3 within 2 ns over the swing, which is 0.063 for a sine.
+falling edge of CLK plus 1 ns, in degrees of the CLK period. ``phase_error_deg`` is the largest size of the
+error over the 10 periods, and ``zero_mv`` is the largest distance of a minimum from 0 V, so that both can be
+read against a one-sided limit. The signed values of the same periods are printed as
+``phase_error_signed_deg`` (negative for a minimum that comes early) and ``zero_signed_mv``.
+``step_2ns`` is the largest change of PHI3 within 2 ns over the swing, which is 0.063 for a sine.
 With ``hold=1`` CLK is held low, so both switches stay off and the tank runs free. You run both with:
 
 .. code-block:: none
@@ -307,6 +316,13 @@ With ``hold=1`` CLK is held low, so both switches stay off and the tank runs fre
      - 105.6
      - 103.0
      - 3.57
+
+The tables of this page were read while ``phase_error_deg`` was the signed error of largest size and
+``zero_mv`` the highest minimum. Every phase error in them is positive, and ``zero_mv`` is given only in the
+table above, where every minimum lies above 0 V, so the tables read the same as magnitudes. The locked run at
+tt, repeated at commit e7fdd34 with
+``signoff sim signoff/clock_study.toml clock_topup --schematic --corner tt --samples 0 -j 1 --out build/sim_ct``,
+printed ``zero_mv`` 12.47 and ``phase_error_deg`` 4.59, with signed values equal to them, and 93.52 pJ.
 
 The energy is taken from VDD over one period, and it includes the delay line and the switch drivers. CLK
 itself supplies at most 2.4 fJ a period (``clk_energy_pj``). With CLK held, PHI3 does not ring at any corner
@@ -394,6 +410,10 @@ Each kind of figure was checked once at tt:
      - 10, 0.52, 0.0016
      - the tests in ``tests/test_clock_topup_post.py`` (hand values on a sine, a square wave and a constant
        current, and every limit of the script)
+
+The same tests move PHI3 6 ns early and late and 40 mV low and high, which must give the same magnitude with
+opposite signed values. They also place two unequal minima or phase errors of opposite sign in both orders,
+and the larger one must be printed with its sign in either order.
 
 Low-bias inductor
 -----------------
