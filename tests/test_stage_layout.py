@@ -369,8 +369,6 @@ def test_port_labels_sit_on_their_own_tracks(drawn, name):
     assert wrong == []
 
 
-@pytest.mark.xfail(strict=True, reason="draw_stage crosses only OT and OF at the axis; a T half that uses both CT and CF "
-                   "is drawn without a crossing, so the CT port never reaches the gate of XNC_F")
 def test_other_pair_in_both_halves_is_refused_or_crossed(pcells):
     # Reuse the PCells of stage3, which has the same sizes
     name = "stage_cross_charge"

@@ -227,6 +227,9 @@ def draw_stage(netlist, pcells, placement=None):
         raise ValueError(f"{netlist.name}: no track for nets {sorted(missing)}")
     if not {"OT", "OF"} <= set(placement.tracks):
         raise ValueError(f"{netlist.name}: the levels need both OT and OF for the crossing")
+    uncrossed = sorted(net for net in nets if partner(net) != net and net not in TRUE_RAILS and net != "OF")
+    if uncrossed:
+        raise ValueError(f"{netlist.name}: the T half uses {', '.join(uncrossed)}, but only OT and OF cross at the axis")
     cell = gdstk.Cell(netlist.name)
     made = LayoutCell(cell, [], netlist)
 
