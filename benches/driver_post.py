@@ -275,6 +275,25 @@ def charge(waves, parameters):
             start = number * period + (phase - 1) * period / 4 + offset
             charges[phase].append(waves.change(f"charge_phi{phase}", start, start + period / 2, f"PHI{phase} charge of bit {number}"))
 
+    # Give each pattern group's cycles, and the groups that hold the lowest and the highest cycle
+    numbers = list(range(WARM_UP_BITS + 1, len(bits) + 1))
+    group_of = {number: name for name, span in spans("charge").items() for number in span}
+    for phase in PHASES:
+        values = charges[phase]
+        for name in spans("charge"):
+            inside = [value for number, value in zip(numbers, values) if group_of[number] == name]
+            if inside:
+                print(
+                    f"charge: PHI{phase} {name} group, {len(inside)} cycles, mean {sum(inside) / len(inside) * 1e15:.6g} fC, "
+                    f"{min(inside) * 1e15:.6g} to {max(inside) * 1e15:.6g} fC"
+                )
+        low = min(range(len(values)), key=lambda index: (values[index], index))
+        high = max(range(len(values)), key=lambda index: (values[index], -index))
+        print(
+            f"charge: PHI{phase} lowest cycle at bit {numbers[low]} ({group_of[numbers[low]]} group), "
+            f"highest at bit {numbers[high]} ({group_of[numbers[high]]} group)"
+        )
+
     # Spread each phase against its own mean
     spreads = []
     for phase in SPREAD_PHASES:

@@ -858,6 +858,42 @@ def test_spread_of_single_cycles(tmp_path):
     assert figures["phi4_fc"] == pytest.approx(12.0, rel=1e-3)
 
 
+def group_lines(output, phase):
+    found = {}
+    for name, count, mean, low, high in re.findall(rf"charge: PHI{phase} (\w+) group, (\d+) cycles, mean (\S+) fC, (\S+) to (\S+) fC", output):
+        found[name] = (int(count), float(mean), float(low), float(high))
+    extremes = re.search(rf"charge: PHI{phase} lowest cycle at bit (\d+) \((\w+) group\), highest at bit (\d+) \((\w+) group\)", output)
+    return found, extremes.groups() if extremes else None
+
+
+def test_groups_of_single_cycles(tmp_path):
+    """S3 by group: each group prints its own range of single cycles."""
+    bits = driver_patterns.pattern("charge")
+    charge_run(tmp_path)
+    _, output = figures_of("charge", tmp_path)
+    groups, extremes = group_lines(output, 3)
+    assert sum(count for count, _, _, _ in groups.values()) == len(bits) - 2
+    assert groups["ones"][2:] == pytest.approx((101.5, 101.5), rel=1e-3)
+    assert groups["zeros"][2:] == pytest.approx((98.5, 101.5), rel=1e-3)
+    assert groups["alternating"][2:] == pytest.approx((101.5, 104.5), rel=1e-3)
+    assert groups["de_bruijn"][2:] == pytest.approx((98.5, 104.5), rel=1e-3)
+    assert extremes is not None
+
+
+@pytest.mark.parametrize("low_group,high_group", [("zeros", "alternating"), ("alternating", "zeros")])
+def test_groups_of_the_lowest_and_highest_cycle(tmp_path, low_group, high_group):
+    """One cycle at 97 fC and one at 103 fC on 100 fC, in either group: each line names the right bit and group."""
+    spans = driver_patterns.spans("charge")
+    low, high = spans[low_group][1], spans[high_group][2]
+    table = {low: 97e-15, high: 103e-15}
+    charge_run(tmp_path, {3: lambda bit: table.get(bit, 100e-15)})
+    _, output = figures_of("charge", tmp_path)
+    groups, extremes = group_lines(output, 3)
+    assert extremes == (str(low), low_group, str(high), high_group)
+    assert groups[low_group][2] == pytest.approx(97, rel=1e-3)
+    assert groups[high_group][3] == pytest.approx(103, rel=1e-3)
+
+
 @pytest.mark.parametrize("freq,offset", [(1e7, 0.0), (5e7, 0.9e-9), (5e7, -0.5e-9)])
 def test_capacitor_on_phi3_gives_cv_on_the_rising_half(tmp_path, freq, offset):
     # A 2 pF capacitor takes 2400 fC on each rise; a falling half would read -2400 fC
