@@ -248,9 +248,10 @@ already show, with the runs of the project that cover them.
 Cases of the reviews of the first drawn bit
 -------------------------------------------
 
-Findings E1 to E3 came from runs on the extracted netlist of the first drawn driver bit, and F1 to F3 from a reading of the
-changed plan of its CMOS part with schematic runs on lumped wiring. The figures in the last column come from ``signoff run
-signoff/driver.toml`` at commit 83db12b unless another run is named.
+Findings E1 to E3 came from runs on the extracted netlist of the first drawn driver bit, E5 from a read of the figure readers
+with each case tried on a copy, and F1 to F3 from a reading of the changed plan of its CMOS part with schematic runs on lumped
+wiring. E4, on the capacitor array of the primitive library, is not yet taken up here. The figures in the last column come from
+``signoff run signoff/driver.toml`` at commit 83db12b unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -292,6 +293,21 @@ signoff/driver.toml`` at commit 83db12b unless another run is named.
      - tests/test_cmos_timing.py on the stand-ins of tests/cases; the cmos_timing bench on the extracted cmos_control with the
        rows cmos_errors, cmos_glitches and cmos_overlap.
      - yes: both stand-ins fail the bench; the extracted cell reads no error, glitch or overlap at the four corners
+   * - E5
+     - Three figure readers took wrong runs: a clock run cut at 4 of 20 us read 9.5 MHz and 126.3 pJ, a negated energy column
+       read a ratio of -0.4999 against a maximum of 0.30, and the top-up clock printed a phase error of -21.6 degrees and a
+       minimum of -40.0 mV as its figures against one-sided limits.
+     - minor
+     - Every clock deck passes its stop time and output step, and both clock readers refuse a run that ends more than one
+       step short. The energy reader refuses a period whose total or VDD energy is at or below zero. The top-up reader prints
+       the largest size of the phase error and the largest distance of a minimum from 0 V as phase_error_deg and zero_mv,
+       with the signed values beside them.
+     - tests/test_clock_post.py and tests/test_clock_topup_post.py (the run cut at 4 and at 3 us, one step short and just
+       past it, a missing stop or step, either sign of the phase error and of the minimum, unequal values in both orders);
+       tests/test_driver_benches.py (the negated energy columns, zero and negative VDD energy, values just above zero).
+     - yes: each wrong run is refused or read as a magnitude; the top-up clock at tt (``signoff sim signoff/clock_study.toml
+       clock_topup --schematic --corner tt`` at commit e7fdd34) reads the figures of the power-clock study unchanged, 12.47 mV
+       and 4.59 degrees
    * - F1
      - The CMOS energy budget did not add up at ss_cold, where the phases take 0.14 C V^2 after extraction.
      - serious
