@@ -141,6 +141,22 @@ def draw_adiabatic_driver(netlist, made_cells):
         partner = PAIRS.get(net)
         key = tuple(sorted((net, partner))) if partner in spans else (net,)
         groups[key] = (min(spans[n][0] for n in key), max(spans[n][1] for n in key))
+
+    # Carry a group that ends over a mirrored stage on to the stage's edge, so that the risers of both halves of the
+    # stage pass its tracks alike
+    halves = []
+    for name, device in instances.items():
+        child = made_cells[device.model]
+        if getattr(child, "axis", None) is not None:
+            (bx0, _), (bx1, _) = child.bounding_box()
+            halves.append((bx0 + origins[name][0], bx1 + origins[name][0]))
+    for key, (x0, x1) in groups.items():
+        for edge0, edge1 in halves:
+            if edge0 < x0 < edge1:
+                x0 = draw.snap(edge0)
+            if edge0 < x1 < edge1:
+                x1 = draw.snap(edge1)
+        groups[key] = (x0, x1)
     rows = assign_rows(groups)
     row_height = {}
     for key, row in rows.items():
