@@ -161,7 +161,7 @@ def draw_adiabatic_driver(netlist, made_cells):
     row_height = {}
     for key, row in rows.items():
         height = max(HEAVY_TRACK if net in HEAVY else SIGNAL_TRACK for net in key)
-        row_height[row] = max(row_height.get(row, 0), len(key) * (height + TRACK_SPACE) - TRACK_SPACE)
+        row_height[row] = max(row_height.get(row, 0), len(key) * (height + TRACK_SPACE) - TRACK_SPACE + (len(key) - 1) * (SHIELD_TRACK + TRACK_SPACE))
 
     # Lay a VSS shield under every row and over the last, so that each rail of a pair sees alike neighbours
     band_left = min(x0 for x0, _ in groups.values())
@@ -176,13 +176,20 @@ def draw_adiabatic_driver(netlist, made_cells):
             break
         row_y[row] = y
         y = draw.snap(y + row_height[row] + TRACK_SPACE)
+    # Part the two rails of a pair by a VSS shield too, which keeps the falling rail from pulling its idle partner
+    # below ground
     tracks = {}
     reach = {}
+    inner = []
     for key, (x0, x1) in groups.items():
         height = max(HEAVY_TRACK if net in HEAVY else SIGNAL_TRACK for net in key)
+        pitch = height + SHIELD_TRACK + 2 * TRACK_SPACE
         for index, net in enumerate(sorted(key, key=lambda name: (len(name), name))):
-            y0 = draw.snap(row_y[rows[key]] + index * (height + TRACK_SPACE))
+            y0 = draw.snap(row_y[rows[key]] + index * pitch)
             tracks[net] = rect(cell, layers.METAL3, box(x0, y0, x1, y0 + height))
+            if index:
+                y_shield = draw.snap(y0 - TRACK_SPACE - SHIELD_TRACK)
+                inner.append(rect(cell, layers.METAL3, box(x0, y_shield, x1, y_shield + SHIELD_TRACK)))
         for net in key:
             reach[net] = max(tracks[other][1][1] for other in key)
 
@@ -199,6 +206,7 @@ def draw_adiabatic_driver(netlist, made_cells):
         y = draw.snap(y + RAIL_WIDTH + RAIL_SPACE)
 
     # Run each riser from its port track to its net
+    tied = set()
     for x, port_box, net, wide in risers:
         (_, py0), (_, py1) = port_box
         if net in RAILS:
@@ -218,6 +226,13 @@ def draw_adiabatic_driver(netlist, made_cells):
         if net == "VSS":
             for shield in shields:
                 landing(cell, "Via3", shield, riser)
+            for index, shield in enumerate(inner):
+                if shield[0][0] < riser[0][0] and riser[1][0] < shield[1][0]:
+                    landing(cell, "Via3", shield, riser)
+                    tied.add(index)
+
+    if len(tied) != len(inner):
+        raise ValueError(f"{netlist.name}: {len(inner) - len(tied)} shields between the rails of a pair meet no VSS riser")
 
     # Drop OUT and OUTB to the bottom edge on Metal4
     bottom = -EDGE_MARGIN
