@@ -50,12 +50,28 @@ def flat_polygons(made, layer):
 
 def test_flatten_keeps_ports_and_prefixes_the_rest(cmos):
     print("flattening cmos_control")
-    assert len(cmos.devices) == 74
-    assert sum(device.model == "sg13_lv_nmos" for device in cmos.devices) == 37
+    assert len(cmos.devices) == 76
+    assert sum(device.model == "sg13_lv_nmos" for device in cmos.devices) == 38
     by_name = {device.name: device for device in cmos.devices}
     assert by_name["XCLKB_XN"].nets == ["CLKB", "CLK", "VSS", "VSS"]
     assert by_name["XINPUT_XMASTER_IN_XN"].nets == ["D", "CLKB", "XINPUT_M", "VSS"]
     assert by_name["XINPUT_XMASTER_IN_XP"].nets == ["D", "CLKD", "XINPUT_M", "VDD"]
+
+    # Check the slave nodes, named by the ports S of the flip-flops, and the copy of Q that feeds the register
+    assert by_name["XINPUT_XQ_XN"].nets == ["Q", "QS", "VSS", "VSS"]
+    assert by_name["XINPUT_XSLAVE_XP"].nets == ["XINPUT_SB", "QS", "VDD", "VDD"]
+    assert by_name["XCOPY_XN"].nets == ["QR", "QS", "VSS", "VSS"]
+    assert by_name["XCOPY_XP"].nets == ["QR", "QS", "VDD", "VDD"]
+    assert by_name["XREGISTER_XMASTER_IN_XN"].nets == ["QR", "CLKD", "XREGISTER_M", "VSS"]
+    assert by_name["XREGISTER_XQ_XN"].nets == ["RQ", "RS", "VSS", "VSS"]
+    nets = {net for device in cmos.devices for net in device.nets}
+    assert not {"XINPUT_S", "XREGISTER_S", "XREGISTER_Q"} & nets
+
+    # Check that Q and QB reach only the drains of their own buffers
+    for net, buffer in (("Q", "XINPUT_XQ"), ("QB", "XINPUT_XQB")):
+        on_net = sorted(device.name for device in cmos.devices if net in device.nets)
+        assert on_net == [f"{buffer}_XN", f"{buffer}_XP"]
+        assert all(by_name[name].nets.index(net) == 0 for name in on_net)
 
 
 def test_flatten_refuses_a_loop_and_passed_parameters(tmp_path):

@@ -51,7 +51,8 @@ def test_base_case_meets_every_budget(capsys):
     status, out, err = run(capsys, BASE)
     assert status == 0 and err == ""
     figures = read_figures(out, FIGURES)
-    expected = {"wiring_worst_switching_ff": 6.5, "wiring_worst_pulse_ff": 2.5, "wiring_total_ff": 103.4}
+    # QR, the register's copy of Q, adds its 3 fF to the 103.4 fF of the 35 nets before it
+    expected = {"wiring_worst_switching_ff": 6.5, "wiring_worst_pulse_ff": 2.5, "wiring_total_ff": 106.4}
     expected |= {"pair_worst_diff_ff": 0.0, "pair_worst_cross_ff": 0.0}
     assert figures == pytest.approx(expected, rel=1e-12)
     assert "MISSED" not in out
@@ -61,15 +62,15 @@ def test_base_case_meets_every_budget(capsys):
 def test_nets_are_printed_largest_first(capsys):
     _, out, _ = run(capsys, BASE)
     lines = out.splitlines()
-    start = next(index for index, line in enumerate(lines) if line.startswith("wiring of the 35 CMOS nets"))
+    start = next(index for index, line in enumerate(lines) if line.startswith("wiring of the 36 CMOS nets"))
     end = next(index for index, line in enumerate(lines) if line.startswith("  total"))
     rows = [line.split() for line in lines[start + 1:end + 1]]
     names = [row[0] for row in rows]
     values = [float(row[1]) for row in rows[:-1]]
     assert names[:3] == ["CLKB", "R", "RB"]
     assert values == sorted(values, reverse=True)
-    assert rows[-1] == ["total", "103.400"]
-    assert len(rows) == 36
+    assert rows[-1] == ["total", "106.400"]
+    assert len(rows) == 37
 
 
 # Pieces and coupling
@@ -98,7 +99,7 @@ def test_supplies_carry_no_cmos_wiring(tmp_path):
     assert before == after
 
 
-# Bounds
+# Bounds; the total moves from the base's 106.4 fF with Cxinput_m, 3 fF there
 @pytest.mark.parametrize(
     "values, figure, expected, met",
     [
@@ -109,8 +110,8 @@ def test_supplies_carry_no_cmos_wiring(tmp_path):
         ({"Cclkb": "7.499f"}, "wiring_worst_switching_ff", 7.999, True),
         ({"Cr": "7.001f"}, "wiring_worst_switching_ff", 8.001, False),
         ({"Crb": "7.999f"}, "wiring_worst_switching_ff", 7.999, True),
-        ({"Cxinput_m": "19.601f"}, "wiring_total_ff", 120.001, False),
-        ({"Cxinput_m": "19.599f"}, "wiring_total_ff", 119.999, True),
+        ({"Cxinput_m": "16.601f"}, "wiring_total_ff", 120.001, False),
+        ({"Cxinput_m": "16.599f"}, "wiring_total_ff", 119.999, True),
     ],
 )
 def test_bound(tmp_path, capsys, values, figure, expected, met):
@@ -220,7 +221,7 @@ def test_broken_structure_is_refused(tmp_path, text, phrase):
         net_wiring(path)
 
 
-@pytest.mark.parametrize("net", ["pulse", "late2", "clkd", "xpulse_mid", "rq"])
+@pytest.mark.parametrize("net", ["pulse", "late2", "clkd", "xpulse_mid", "rq", "qs", "qr", "rs"])
 def test_absent_net_is_refused(tmp_path, capsys, net):
     path = variant(tmp_path, drop={net})
     with pytest.raises(WiringError, match=f"CMOS nets absent: {net.upper()}$"):
@@ -254,9 +255,14 @@ def test_cmos_nets_of_the_driver_carry_the_instance_prefix():
     _, driver = cmos_nets("adiabatic_driver", schematic_files("adiabatic_driver"))
     _, bit = cmos_nets("driver_bit", schematic_files("driver_bit"))
     print(f"{len(control)} CMOS nets; in adiabatic_driver CLKB is {driver['CLKB']}, in driver_bit {bit['CLKB']}")
-    assert len(control) == len(driver) == len(bit) == 35
+    assert len(control) == len(driver) == len(bit) == 36
     assert all(inner == outer for inner, outer in control.items())
     assert driver["CLKB"] == "XCMOS_CLKB" and driver["XINPUT_M"] == "XCMOS_XINPUT_M"
+
+    # Check the slave nodes, which are ports of the flip-flops, and the register's copy of Q
+    assert {"QS", "RS", "QR"} <= set(control)
+    assert not {"XINPUT_S", "XREGISTER_S"} & set(control)
+    assert [driver[name] for name in ("QS", "RS", "QR")] == ["XCMOS_QS", "XCMOS_RS", "XCMOS_QR"]
     assert [driver[name] for name in ("D", "CLK", "Q", "QB", "R", "RB")] == ["D", "CLK", "Q", "QB", "R", "RB"]
     assert bit["R"] == "XDRIVER_R" and bit["CLK"] == "CLK" and bit["PULSE"] == "XDRIVER_XCMOS_PULSE"
     assert not {"VDD", "VSS"} & set(control)
@@ -297,7 +303,7 @@ def coupled_case(folder):
     """The base case with strong coupling between CMOS nets, as an extraction of a dense row shows."""
     lines = BASE.read_text().splitlines()
     end = lines.index(".ends cmos_control")
-    extra = ["Ck1 clkb xinput_m 5f", "Ck2 Q xinput_s 6f", "Ck3 clkd__2 xregister_m 4f", "Ck4 CLK__1 clkb 3f"]
+    extra = ["Ck1 clkb xinput_m 5f", "Ck2 Q qs 6f", "Ck3 clkd__2 xregister_m 4f", "Ck4 CLK__1 clkb 3f"]
     path = folder / "coupled.spice"
     path.write_text("\n".join(lines[:end] + extra + lines[end:]) + "\n")
     return path

@@ -1,4 +1,4 @@
-* Wiring case with every budget met: 103.4 fF in all, CLKB 6.5 fF, LATE1 2.5 fF
+* Wiring case with every budget met: 106.4 fF in all, CLKB 6.5 fF, LATE1 2.5 fF
 .subckt cmos_control D CLK Q QB R RB VDD VSS
 X0 clkb CLK VSS VSS sg13_lv_nmos ad=0.238p pd=2.08u as=0.238p ps=2.08u w=0.7u l=0.13u
 X1 clkb CLK__2 VDD VDD sg13_lv_pmos w=1.4u
@@ -29,18 +29,19 @@ Cd D VSS 3f
 Cq Q VSS 2.5f
 Cqb QB VSS 2.5f
 Cq_qb Q QB 0.5f
+Cqr qr VSS 3f
 Crq rq VSS 3f
 Crqb rqb VSS 3f
 Cxinput_m xinput_m VSS 3f
 Cxinput_mb xinput_mb VSS 3f
 Cxinput_mf xinput_mf VSS 3f
-Cxinput_s xinput_s VSS 3f
+Cqs qs VSS 3f
 Cxinput_sb xinput_sb VSS 3f
 Cxinput_sf xinput_sf VSS 3f
 Cxregister_m xregister_m VSS 3f
 Cxregister_mb xregister_mb VSS 3f
 Cxregister_mf xregister_mf VSS 3f
-Cxregister_s xregister_s VSS 3f
+Crs rs VSS 3f
 Cxregister_sb xregister_sb VSS 3f
 Cxregister_sf xregister_sf VSS 3f
 Cxpulse_mid xpulse_mid VSS 3f
