@@ -5,7 +5,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from adiabatic import cmos_layout, driver_layout, spice_reader, stage_layout
+from adiabatic import bank_layout, cmos_layout, driver_layout, spice_reader, stage_layout
 from adiabatic.spice_reader import SpiceError
 from sg13layout import layers
 from sg13layout.pcells import PCellLibrary
@@ -14,11 +14,13 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 CMOS_SOURCES = [ROOT / "cells" / "cmos_gates.spice", ROOT / "cells" / "cmos_control.spice"]
 STAGES = ["stage1", "stage2", "stage3"]
+TOPS = ["adiabatic_driver", "load_bank", "driver_bit"]
+RAIL_PAIRS = [("Q", "QB"), ("R", "RB"), ("OT1", "OF1"), ("OT2", "OF2"), ("OUT", "OUTB")]
 
 
 @pytest.fixture(scope="module")
 def schematics():
-    paths = CMOS_SOURCES + [ROOT / "cells" / f"{name}.spice" for name in STAGES] + [ROOT / "cells" / "adiabatic_driver.spice"]
+    paths = CMOS_SOURCES + [ROOT / "cells" / f"{name}.spice" for name in STAGES + TOPS]
     return spice_reader.read(*paths)
 
 
@@ -33,6 +35,7 @@ def pcells(tmp_path_factory, schematics, cmos):
     for netlist in [cmos] + [schematics[name] for name in STAGES]:
         for mos, _ in stage_layout.devices_of(netlist).values():
             mos.request(library)
+    bank_layout.request_load_bank(schematics["load_bank"], library)
     library.build()
     return library
 
@@ -44,8 +47,65 @@ def drawn(schematics, cmos, pcells):
     return made
 
 
+@pytest.fixture(scope="module")
+def driver(schematics, drawn):
+    return driver_layout.draw_adiabatic_driver(schematics["adiabatic_driver"], drawn)
+
+
+@pytest.fixture(scope="module")
+def bank(schematics, pcells):
+    return bank_layout.draw_load_bank(schematics["load_bank"], pcells)
+
+
+@pytest.fixture(scope="module")
+def bit(schematics, driver, bank):
+    return driver_layout.draw_driver_bit(schematics["driver_bit"], driver, bank)
+
+
 def flat_polygons(made, layer):
     return [p for p in made.cell.get_polygons(layer=layer[0], datatype=layer[1])]
+
+
+def own_boxes(made, layer):
+    """Bounding boxes of the shapes that the cell itself holds on a layer, its references left out."""
+    return [tuple(tuple(round(value, 4) for value in corner) for corner in polygon.bounding_box())
+            for polygon in made.cell.polygons if (polygon.layer, polygon.datatype) == layer]
+
+
+def overlap(first, second):
+    """The common area of two boxes, or None where they only touch or stay apart."""
+    (ax0, ay0), (ax1, ay1) = first
+    (bx0, by0), (bx1, by1) = second
+    x0, y0, x1, y1 = max(ax0, bx0), max(ay0, by0), min(ax1, bx1), min(ay1, by1)
+    return ((x0, y0), (x1, y1)) if x1 - x0 > 1e-6 and y1 - y0 > 1e-6 else None
+
+
+def within(inner, outer):
+    (ax0, ay0), (ax1, ay1) = inner
+    (bx0, by0), (bx1, by1) = outer
+    return ax0 >= bx0 - 1e-6 and ay0 >= by0 - 1e-6 and ax1 <= bx1 + 1e-6 and ay1 <= by1 + 1e-6
+
+
+def mirror_box(area, axis):
+    (x0, y0), (x1, y1) = area
+    return ((round(2 * axis - x1, 3), round(y0, 3)), (round(2 * axis - x0, 3), round(y1, 3)))
+
+
+def risers_by_net(driver, schematics, drawn):
+    """The Metal4 risers of the driver by net, each one that starts on the bottom edge of a port of a placed cell."""
+    devices = {drawn[device.model].name: device for device in schematics["adiabatic_driver"].devices}
+    risers = {}
+    for reference in driver.cell.references:
+        device = devices[reference.cell.name]
+        child = drawn[device.model]
+        dx, dy = reference.origin
+        for port, net in zip(child.netlist.ports, device.nets):
+            (px0, py0), (px1, _) = child.port(port).box
+            for riser in own_boxes(driver, layers.METAL4):
+                (rx0, ry0), (rx1, _) = riser
+                if abs(ry0 - (py0 + dy)) < 1e-6 and rx0 >= px0 + dx - 1e-6 and rx1 <= px1 + dx + 1e-6:
+                    risers.setdefault(net, []).append(riser)
+    return risers
 
 
 def test_flatten_keeps_ports_and_prefixes_the_rest(cmos):
@@ -98,6 +158,106 @@ def test_rows_pack_segments_left_edge_first():
     just_short = cmos_layout.assign_rows({"A": (0, 1), "B": (1 + gap - 0.01, 2)})
     assert just_short == {"A": 0, "B": 1}
     assert cmos_layout.assign_rows({"A": (0, 5), "B": (1, 2), "C": (3, 4)}) == {"A": 0, "B": 1, "C": 1}
+
+
+def rows_near(assigned, net_rows):
+    """The rows of assigned that lie within one row of any of net_rows."""
+    return {row for row in assigned.values() for taken in net_rows if abs(row - taken) <= 1}
+
+
+@pytest.mark.parametrize("pair", [("Q", "QB"), ("QB", "Q")], ids=["Q first", "QB first"])
+def test_rows_give_a_pair_neighbouring_rows_with_clear_rows_beside(pair):
+    print(f"packing the pair {pair[0]} and {pair[1]} under three nets that cross its span")
+    spans = {"Q": (2, 6), "QB": (2, 6), "A": (0, 3), "B": (4, 5), "C": (5.4, 8)}
+    assigned = cmos_layout.assign_rows(spans, (pair,))
+    print(assigned)
+
+    # Check that the first net of the pair takes the lower of two neighbouring rows
+    first, second = assigned[pair[0]], assigned[pair[1]]
+    assert second == first + 1
+    assert (first, second) == (1, 2)
+
+    # Check that the row under and the row over the pair hold nothing that crosses its span
+    for net in ("A", "B", "C"):
+        assert assigned[net] not in (first - 1, first, second, second + 1), net
+    assert {assigned[net] for net in ("A", "B", "C")} == {4, 5}
+
+
+def test_rows_give_two_pairs_over_one_span_their_own_clear_rows():
+    print("packing two pairs over one span, and a pair beside them")
+    spans = {"Q": (0, 4), "QB": (0, 4), "R": (1, 3), "RB": (1, 3), "OT": (10, 12), "OF": (10, 12)}
+    assigned = cmos_layout.assign_rows(spans, (("Q", "QB"), ("R", "RB"), ("OT", "OF")))
+    print(assigned)
+    assert assigned == {"Q": 1, "QB": 2, "R": 5, "RB": 6, "OT": 1, "OF": 2}
+
+
+@pytest.mark.parametrize("longer", ["Q", "QB"])
+def test_rows_refuse_a_pair_of_unequal_spans(longer):
+    print(f"packing a pair whose {longer} reaches one grid step further")
+    spans = {"Q": (0, 4), "QB": (0, 4)}
+    spans[longer] = (0, 4.005)
+    with pytest.raises(ValueError, match="must share one span"):
+        cmos_layout.assign_rows(spans, (("Q", "QB"),))
+
+
+@pytest.mark.parametrize(
+    "span, row",
+    [
+        ((4 + cmos_layout.SEGMENT_GAP, 6), 0),
+        ((4 + cmos_layout.SEGMENT_GAP - 0.01, 6), 4),
+        ((-2, -cmos_layout.SEGMENT_GAP), 0),
+        ((-2, -cmos_layout.SEGMENT_GAP + 0.01), 4),
+    ],
+    ids=["right, one gap clear", "right, just short", "left, one gap clear", "left, just short"],
+)
+def test_rows_pack_a_net_beside_a_pair_as_usual(span, row):
+    print(f"packing a net on {span} beside a pair on (0, 4)")
+    assigned = cmos_layout.assign_rows({"Q": (0, 4), "QB": (0, 4), "A": span}, (("Q", "QB"),))
+    assert assigned == {"Q": 1, "QB": 2, "A": row}
+
+
+@pytest.mark.parametrize("order", ["schematic", "reversed"])
+def test_landings_put_the_pairs_at_the_ends(order):
+    print(f"landing the ports of cmos_control in {order} order")
+    ports = ["D", "CLK", "Q", "QB", "R", "RB", "VDD", "VSS"]
+    if order == "reversed":
+        ports.reverse()
+    pins = {"D": [3.0, 5.0], "CLK": [9.0, 11.0], "Q": [1.0, 4.0], "QB": [2.0], "R": [12.0], "RB": [17.0, 18.0], "VDD": [6.0], "VSS": [7.0]}
+    landing = cmos_layout.choose_landings(ports, pins, 0.0, 20.0)
+    print(landing)
+    pitch = cmos_layout.LANDING_PITCH
+
+    # Check Q and QB from the left end and VDD, R, RB and VSS up to the right end, one pitch apart
+    assert landing["Q"] == 0.0 and landing["QB"] == pytest.approx(pitch)
+    right = sorted(("VDD", "R", "RB", "VSS"), key=landing.get)
+    assert right == ["VDD", "R", "RB", "VSS"]
+    assert [landing[net] for net in right] == pytest.approx([20.0 - 3 * pitch, 20.0 - 2 * pitch, 20.0 - pitch, 20.0])
+
+    # Check that the other ports land on the middle of their own lines
+    assert landing["D"] == 4.0 and landing["CLK"] == 10.0
+
+
+def test_landings_move_other_ports_clear_of_the_ends():
+    print("landing D on a line over QB, and CLK one pitch short of VDD")
+    ports = ["D", "CLK", "Q", "QB", "R", "RB", "VDD", "VSS"]
+    pins = {"D": [0.0, 1.2], "CLK": [16.0, 17.6]}
+    landing = cmos_layout.choose_landings(ports, pins, 0.0, 20.0)
+    print(landing)
+    places = sorted(landing.values())
+    assert min(later - earlier for earlier, later in zip(places, places[1:])) >= cmos_layout.LANDING_PITCH - 1e-6
+    assert landing["D"] == pytest.approx(1.8) and landing["CLK"] == pytest.approx(16.8)
+    assert landing["Q"] == 0.0 and landing["VSS"] == 20.0
+
+
+def test_cmos_part_lands_its_pairs_at_the_ends(drawn):
+    print("checking the drawn landings of Q, QB, VDD, R, RB and VSS")
+    landing = drawn["cmos_control"].landing
+    pitch = cmos_layout.LANDING_PITCH
+    ordered = sorted(landing, key=landing.get)
+    assert ordered[:2] == ["Q", "QB"] and ordered[-4:] == ["VDD", "R", "RB", "VSS"]
+    for left, right in zip(ordered[-4:], ordered[-3:]):
+        assert landing[right] - landing[left] == pytest.approx(pitch)
+    assert landing["QB"] - landing["Q"] == pytest.approx(pitch)
 
 
 def test_cmos_part_places_every_device_once(cmos, drawn):
