@@ -379,3 +379,130 @@ def test_riser_places_refuse_a_crowded_track():
     assert places == sorted(places) and len(set(places)) == 3
     with pytest.raises(ValueError, match="do not fit"):
         driver_layout.riser_places(((0, 0), (3, 1)), 3, 0.8)
+
+
+# Shields and pairs in adiabatic_driver
+def shields_of(driver):
+    """The Metal3 shields: every box of the shield height that spans the whole band of local tracks."""
+    under_rails = min(y0 for (_, y0), _ in driver.rails.values())
+    band = [area for area in own_boxes(driver, layers.METAL3) if area[1][1] < under_rails and area[1][0] - area[0][0] > 2.0]
+    left = min(x0 for (x0, _), _ in band)
+    right = max(x1 for _, (x1, _) in band)
+    return sorted(
+        (area for area in band
+         if abs(area[1][1] - area[0][1] - driver_layout.SHIELD_TRACK) < 1e-6 and abs(area[0][0] - left) < 1e-6 and abs(area[1][0] - right) < 1e-6),
+        key=lambda area: area[0][1],
+    ), band
+
+
+def test_every_row_of_tracks_lies_between_two_shields(driver):
+    shields, band = shields_of(driver)
+    tracks = [area for area in band if area not in shields]
+    rows = sorted({area[0][1] for area in tracks})
+    print(f"{len(shields)} shields at {[area[0][1] for area in shields]}, tracks starting at {rows}")
+    assert len(shields) >= 2
+    for track in tracks:
+        below = [shield for shield in shields if shield[1][1] <= track[0][1] + 1e-6]
+        above = [shield for shield in shields if shield[0][1] >= track[1][1] - 1e-6]
+        assert below and above, track
+    for lower, upper in zip(shields, shields[1:]):
+        assert any(lower[1][1] < area[0][1] and area[1][1] < upper[0][1] for area in tracks), f"no track between {lower} and {upper}"
+
+
+def test_every_shield_is_tied_to_vss_and_to_nothing_else(schematics, drawn, driver):
+    shields, _ = shields_of(driver)
+    risers = risers_by_net(driver, schematics, drawn)
+    cuts = own_boxes(driver, layers.VIA3)
+    print(f"{len(shields)} shields, VSS risers at {[area[0][0] for area in risers['VSS']]}")
+    assert risers["VSS"]
+    for shield in shields:
+        tied = [cut for cut in cuts if within(cut, shield)]
+        print(f"shield at {shield[0][1]}: {len(tied)} Via3 cuts")
+        assert tied, f"shield at {shield[0][1]} carries no Via3"
+
+        # Check that each cut on a shield sits on a VSS riser, and that every VSS riser carries one
+        for cut in tied:
+            assert any(within(cut, riser) for riser in risers["VSS"]), f"Via3 at {cut} ties the shield to another net"
+        for riser in risers["VSS"]:
+            assert any(within(cut, riser) for cut in tied), f"VSS riser at {riser[0][0]} passes the shield at {shield[0][1]} untied"
+
+
+def test_both_risers_of_each_pair_end_at_one_height(schematics, drawn, driver):
+    risers = risers_by_net(driver, schematics, drawn)
+    tracks = own_boxes(driver, layers.METAL3)
+    for first, second in RAIL_PAIRS:
+        tops = {net: sorted({area[1][1] for area in risers.get(net, [])}) for net in (first, second)}
+        print(f"{first}/{second}: risers end at {tops}")
+        assert tops[first] and tops[second], f"no risers found for {first}/{second}"
+        assert tops[first] == tops[second] and len(tops[first]) == 1
+
+        # Check that the height is the top of a track that each riser crosses
+        height = tops[first][0]
+        for riser in risers[first] + risers[second]:
+            assert any(abs(track[1][1] - height) < 1e-6 and overlap(track, riser) for track in tracks)
+
+
+def test_both_exits_end_at_one_height(schematics, drawn, driver):
+    risers = risers_by_net(driver, schematics, drawn)
+    tops = {}
+    for net in driver_layout.EXITS:
+        (px0, py0), (px1, _) = driver.port(net).box
+        drops = [area for area in own_boxes(driver, layers.METAL4) if abs(area[0][1] - py0) < 1e-6 and area[0][0] >= px0 - 1e-6 and area[1][0] <= px1 + 1e-6]
+        assert len(drops) == 1, net
+        tops[net] = drops[0][1][1]
+    print(f"exits end at {tops}, the risers of OUT at {sorted({area[1][1] for area in risers['OUT']})}")
+    assert tops["OUT"] == tops["OUTB"]
+    assert {area[1][1] for area in risers["OUT"] + risers["OUTB"]} == {tops["OUT"]}
+
+
+# Banks and straps in driver_bit
+def test_banks_hang_as_mirror_images_about_the_exits(driver, bank, bit):
+    axis = sum(driver.port(net).center[0] for net in driver_layout.EXITS) / 2
+    references = sorted((ref for ref in bit.cell.references if ref.cell.name == bank.name), key=lambda ref: ref.origin[0])
+    assert len(references) == 2
+    boxes = [tuple(tuple(round(value, 3) for value in corner) for corner in ref.bounding_box()) for ref in references]
+    print(f"axis at {axis}, banks at {boxes}")
+    assert mirror_box(boxes[0], axis) == boxes[1]
+
+    # Check that the pads mirror, so that the bank is reflected and not only moved
+    pads = []
+    for ref in references:
+        labels = {label.text: tuple(round(value, 3) for value in label.origin) for label in ref.get_labels(depth=0)}
+        pads.append(labels)
+    print(f"pads of the left bank {pads[0]}, of the right bank {pads[1]}")
+    for port in ("RAIL", "VSS"):
+        (x_left, y_left), (x_right, y_right) = pads[0][port], pads[1][port]
+        assert x_right == pytest.approx(2 * axis - x_left, abs=1e-3) and y_right == pytest.approx(y_left, abs=1e-3)
+    assert (pads[0]["RAIL"][0] - pads[0]["VSS"][0]) * (pads[1]["RAIL"][0] - pads[1]["VSS"][0]) < 0
+
+    # Check every Metal4 and Metal5 shape of the two banks and the output straps
+    for layer in (layers.METAL4, layers.METAL5):
+        left, right = (sorted(tuple(tuple(round(value, 3) for value in corner) for corner in polygon.bounding_box())
+                              for polygon in ref.get_polygons(layer=layer[0], datatype=layer[1])) for ref in references)
+        assert left and sorted(mirror_box(area, axis) for area in left) == right
+    straps = own_boxes(bit, layers.METAL4)
+    assert straps
+    assert sorted(mirror_box(area, axis) for area in straps) == sorted(tuple(tuple(round(value, 3) for value in corner) for corner in area) for area in straps)
+
+
+def test_vss_straps_keep_off_the_driver_except_over_the_rail(driver, bit):
+    (dx0, dy0), (dx1, dy1) = driver.bounding_box()
+    outline = ((dx0, dy0), (dx1, dy1))
+    rail = driver.rails["VSS"]
+    straps = own_boxes(bit, layers.METAL5)
+    print(f"{len(straps)} Metal5 boxes, driver {outline}, VSS rail {rail}")
+
+    # Check the test itself on a box one grid step past the rail's lower edge
+    (rx0, ry0), (rx1, _) = rail
+    assert not within(overlap(((rx0, ry0 - 0.005), (rx0 + 3, ry0 + 1)), outline), rail)
+
+    over = [overlap(area, outline) for area in straps]
+    assert any(over)
+    for area, common in zip(straps, over):
+        if common:
+            assert within(common, rail), f"Metal5 {area} passes over the driver off the VSS rail"
+
+    # Check that the straps land on both ends of the rail
+    cuts = [cut for cut in own_boxes(bit, layers.VIA4) if within(cut, rail)]
+    assert any(cut[1][0] <= rx0 + driver_layout.GROUND_LANDING for cut in cuts)
+    assert any(cut[0][0] >= rx1 - driver_layout.GROUND_LANDING for cut in cuts)
