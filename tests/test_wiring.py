@@ -326,14 +326,73 @@ def test_total_matches_a_plain_sum_of_the_base_case(capsys, tmp_path):
 
 
 # Sign-off rows
-def test_rows_read_the_figures_that_the_command_prints():
-    settings = tomllib.loads((ROOT / "signoff" / "driver.toml").read_text())
+PAIR_FIGURES = ("pair_worst_diff_ff", "pair_worst_cross_ff")
+WIRING_BENCHES = (("cmos_wiring", "cmos_control"), ("driver_wiring", "adiabatic_driver"))
+
+
+def check_rows(settings):
+    """Check the wiring benches and the rows that read them against the figures and budgets of the command."""
     benches = {bench["name"]: bench for bench in settings["bench"]}
-    rows = [row for row in settings["spec"] if row["figure"].split(".")[0] in ("cmos_wiring", "driver_wiring")]
-    for name, cell in (("cmos_wiring", "cmos_control"), ("driver_wiring", "adiabatic_driver")):
+    limits = {budget.figure: budget.limit_ff for budget in wiring.BUDGETS + (wiring.PAIR_BUDGET,)}
+    for name, cell in WIRING_BENCHES:
         assert benches[name]["cell"] == cell
         assert f"-m adiabatic.wiring $SIGNOFF_NETLIST --cell {cell}" in benches[name]["command"]
-    assert sorted(row["figure"].split(".")[1] for row in rows) == sorted(FIGURES * 2)
-    limits = {budget.figure: budget.limit_ff for budget in wiring.BUDGETS}
-    for row in rows:
-        assert row["max"] == limits[row["figure"].split(".")[1]], row["name"]
+
+        # Check that each CMOS figure has one row and that no row reads a figure the command never prints
+        rows = [row for row in settings["spec"] if row["figure"].split(".")[0] == name]
+        figures = [row["figure"].split(".")[1] for row in rows]
+        print(f"{name}: rows read {sorted(figures)}")
+        assert len(set(figures)) == len(figures)
+        assert sorted(set(figures) & set(FIGURES)) == sorted(FIGURES)
+        assert set(figures) <= set(FIGURES + PAIR_FIGURES)
+
+        # Check each row against its budget; the cross figure has none, so a row on it can only be printed
+        for row in rows:
+            figure = row["figure"].split(".")[1]
+            assert row.get("cell", cell) == cell, row["name"]
+            if figure == wiring.CROSS_FIGURE:
+                assert row.get("stretch") is True, row["name"]
+            else:
+                assert row["max"] == limits[figure], row["name"]
+
+
+def driver_settings():
+    return tomllib.loads((ROOT / "signoff" / "driver.toml").read_text())
+
+
+def with_pair_rows(settings, diff=None, cross=None):
+    """The settings with a row on each pair figure under both wiring benches; None leaves a key out."""
+    rows = list(settings["spec"])
+    for name, cell in WIRING_BENCHES:
+        rows.append({"name": f"{name}_pairs", "figure": f"{name}.pair_worst_diff_ff", "cell": cell, **(diff or {})})
+        rows.append({"name": f"{name}_cross", "figure": f"{name}.pair_worst_cross_ff", "cell": cell, **(cross or {})})
+    return settings | {"spec": rows}
+
+
+def test_rows_read_the_figures_that_the_command_prints():
+    assert (wiring.PAIR_BUDGET.figure, wiring.CROSS_FIGURE) == PAIR_FIGURES
+    check_rows(driver_settings())
+    check_rows(with_pair_rows(driver_settings(), {"max": 0.5}, {"max": 0.3, "stretch": True}))
+
+
+@pytest.mark.parametrize(
+    "diff, cross",
+    [
+        ({"max": 0.501}, {"stretch": True}),
+        ({"max": 0.499}, {"stretch": True}),
+        ({"max": 0.5}, {"max": 0.3}),
+        ({"max": 0.5, "cell": "stage1"}, {"stretch": True}),
+        ({}, {"stretch": True}),
+    ],
+    ids=["diff bound eased", "diff bound tightened", "cross row gating", "wrong cell", "diff without a bound"],
+)
+def test_rows_on_the_pair_figures_are_refused(diff, cross):
+    with pytest.raises((AssertionError, KeyError)):
+        check_rows(with_pair_rows(driver_settings(), diff, cross))
+
+
+def test_row_on_an_unprinted_figure_is_refused():
+    settings = driver_settings()
+    settings["spec"] = settings["spec"] + [{"name": "nokit_row", "figure": "cmos_wiring.pair_total_ff", "max": 1}]
+    with pytest.raises(AssertionError):
+        check_rows(settings)
