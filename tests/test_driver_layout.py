@@ -160,11 +160,6 @@ def test_rows_pack_segments_left_edge_first():
     assert cmos_layout.assign_rows({"A": (0, 5), "B": (1, 2), "C": (3, 4)}) == {"A": 0, "B": 1, "C": 1}
 
 
-def rows_near(assigned, net_rows):
-    """The rows of assigned that lie within one row of any of net_rows."""
-    return {row for row in assigned.values() for taken in net_rows if abs(row - taken) <= 1}
-
-
 @pytest.mark.parametrize("pair", [("Q", "QB"), ("QB", "Q")], ids=["Q first", "QB first"])
 def test_rows_give_a_pair_neighbouring_rows_with_clear_rows_beside(pair):
     print(f"packing the pair {pair[0]} and {pair[1]} under three nets that cross its span")
