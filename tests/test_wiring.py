@@ -362,11 +362,26 @@ def driver_settings():
 
 def with_pair_rows(settings, diff=None, cross=None):
     """The settings with a row on each pair figure under both wiring benches; None leaves a key out."""
-    rows = list(settings["spec"])
+    rows = [row for row in settings["spec"] if row["figure"].split(".")[-1] not in PAIR_FIGURES]
     for name, cell in WIRING_BENCHES:
         rows.append({"name": f"{name}_pairs", "figure": f"{name}.pair_worst_diff_ff", "cell": cell, **(diff or {})})
         rows.append({"name": f"{name}_cross", "figure": f"{name}.pair_worst_cross_ff", "cell": cell, **(cross or {})})
     return settings | {"spec": rows}
+
+
+PAIR_BENCHES = (("stage1_wiring", "stage1"), ("stage2_wiring", "stage2"), ("stage3_wiring", "stage3"), ("bit_wiring", "driver_bit"))
+
+
+def test_each_stage_and_the_bit_have_a_pair_row():
+    settings = driver_settings()
+    benches = {bench["name"]: bench for bench in settings["bench"]}
+    for name, cell in PAIR_BENCHES:
+        assert benches[name]["cell"] == cell
+        assert f"-m adiabatic.wiring $SIGNOFF_NETLIST --cell {cell}" in benches[name]["command"]
+        rows = [row for row in settings["spec"] if row["figure"] == f"{name}.pair_worst_diff_ff"]
+        print(f"{name}: {[row['name'] for row in rows]}")
+        assert len(rows) == 1 and rows[0]["max"] == wiring.PAIR_BUDGET.limit_ff and rows[0]["cell"] == cell
+        assert not rows[0].get("stretch", False)
 
 
 def test_rows_read_the_figures_that_the_command_prints():
