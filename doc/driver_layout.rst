@@ -20,12 +20,12 @@ Cells
 =================  ===================================================  ==========  =========
 Cell               Contents                                             Size (um)   Area (um2)
 =================  ===================================================  ==========  =========
-cmos_control       74 devices of the CMOS part in one row of gates       46 x 8      367
-stage1, stage2     8 devices of a held stage in a p+ and an n+ ring      24 x 16     389
-stage3             6 devices of the last stage                           25 x 16     402
+cmos_control       76 devices of the CMOS part in one row of gates       47 x 8      375
+stage1, stage2     8 devices of a held stage in two mirror halves        30 x 14     426
+stage3             6 devices of the last stage in two mirror halves      31 x 14     438
 load_bank          16 cap_cmim units of 9.03 um in a ring of 20 dummies  70 x 68     4758
-adiabatic_driver   the CMOS part, stages 1 to 3, tracks and rails        127 x 50    6295
-driver_bit         adiabatic_driver with a load bank on OUT and OUTB     143 x 125   17925
+adiabatic_driver   the CMOS part, stages 1 to 3, tracks and rails        146 x 59    8665
+driver_bit         adiabatic_driver with a load bank on OUT and OUTB     172 x 138   23696
 =================  ===================================================  ==========  =========
 
 The areas are those of ``signoff run signoff/driver.toml --only drc,lvs,pex``. The area row of the
@@ -49,11 +49,18 @@ of each net. Each net has one track segment from its first to its last line, and
 left edge first (32 nets share 8 rows). A transmission gate's two gates take different clocks, so each has its own
 contact outside the gate's two lines. Neighbouring transmission gates are ordered so that the pMOS gate of one and
 the nMOS gate of the next take the same clock, and those two contacts share one line. Each port ends on a Metal3
-pad over its track, where the top cell lands a Metal4 riser: Q and QB at the left end, toward stage 1, R, RB and
-the rails at the right end, toward stage 3, and D and CLK over their own gates.
+pad over its track, where the top cell lands a Metal4 riser: Q and QB at the left end one pitch apart, toward
+stage 1, VDD, R, RB and VSS in that order at the right end, toward stage 3, and D and CLK over their own gates. Each
+net of a pair then has its partner on one side and a rail or nothing on the other.
+
+Q and QB carry nothing but their own buffers and their pads. The register takes its copy of Q from an inverter
+(XCOPY) on the input flip-flop's slave node S, which the flip-flop brings out as a port, so that the long run to
+the register hangs on QR and not on Q. The two nets of each pair (Q and QB, R and RB) take track segments of one
+span in two neighbouring rows, and the row on each side of the pair is kept clear over that span, so that both see
+alike neighbours.
 
 The placement is written in ``src/adiabatic/cmos_layout.py`` and follows the signal. From the left, the input
-flip-flop's output buffers come first, then its latches and its four transmission gates, then the two clock
+flip-flop's output buffers and XCOPY come first, then its latches and its four transmission gates, then the two clock
 inverters, then the register's transmission gates, latches and buffers, the reset pulse chain, the two merge NOR2
 gates and the start inverters, and last the R and RB drivers. The clock nets therefore reach only the eight
 transmission gates that gather round the clock inverters. The generator refuses a schematic whose gates differ from
@@ -62,39 +69,60 @@ the placement, so a new gate must be placed by hand.
 Stages
 ------
 
-Stages 1 to 3 are drawn by the stage generator described in ``cells/stage3.rst``. Each stage has its nMOS
-devices in a p+ ring and its clamp pMOS devices in an n+ ring, with one Metal3 track per net over both rings.
-The tracks run VSS, DT, CT, OT, PHI, OF, CF, DF and VDD from the bottom, a mirror about PHI, so that the two
-rails of each pair see alike neighbours and carry equal wiring.
+.. image:: stage2.png
+
+Each stage draws charge from its phase into exactly one rail of its pair in every period, so the two rails must
+carry the same wiring. The stage generator (``src/adiabatic/stage_layout.py``) therefore draws a stage as two
+mirror halves about a vertical axis. The T half holds the devices named _T, its nMOS devices in a p+ ring and its
+clamp pMOS in an n+ ring, and the F half is its mirror image, with every device and every shape reflected and the
+rails exchanged. The two pMOS rings face each other across the axis.
+
+The nets run on Metal3 levels above the rings, named by their net in the T half. From the bottom they are DT,
+VSS, CT, VDD, OT, PHI and OF. PHI, VDD and VSS run the full width. Every other level is split at the axis, its
+left part carrying the T rail and its right part the F rail, so the level OT holds OT on the left and OF on the
+right. The level OF holds the gates that each rail drives in the other half (the clamp and the holder), so OT and
+OF each have two levels, and a crossing at the axis joins them, OT on Metal4 and OF on Metal5. A supply level lies
+between the rails of the next stage (DT) and of the stage before (CT), and between CT and the stage's own rails,
+because those carry other bits, and PHI lies between a rail and its partner. Each terminal rises on a Metal2 column
+to its level. The generator offers the top cell a landing for each port, one for a rail in its own half and one in
+each half for PHI and the supplies.
+
+The generator refuses a placement that does not list exactly the T-half devices, a schematic whose devices are not
+in _T and _F pairs, and a T half that uses an F rail other than OF, which no crossing would carry.
 
 adiabatic_driver
 ----------------
 
 The cells sit in a row in the order stage 1, CMOS part, stage 3, stage 2, so that Q and QB reach stage 1 and R and
-RB reach stage 3 next door. Their tops lie on one line, so that the risers of the short CMOS row stay short. These nets switch with the data, and R or RB with every period, so their wiring
-capacitance is paid from VDD. Above the cells lie the local tracks on
-Metal3 (D, CLK, Q, QB, R, RB and the outputs of each stage), packed in rows like those of the CMOS part, and
+RB reach stage 3 next door. Their tops lie on one line, so that the risers of the short CMOS row stay short. Above
+the cells lie the local tracks on Metal3 (D, CLK, Q, QB, R, RB and the outputs of each stage), packed in rows, and
 above those the six rails PHI1 to PHI4, VDD and VSS. Each rail is 2 um wide, runs across the full width of the
 cell, and is drawn on Metal3 and Metal4 tied by a Via3 array, so that bits placed side by side join their rails.
-PHI4 reaches no device of the bit and passes through. The two rails of each pair (Q and QB, R and RB, the
-outputs of each stage) share one span and lie in neighbouring rows, and the local tracks are spaced 1 um
-apart. A difference of a few fF between the two rails of a stage changes the charge that its phase draws
-with the data, which the charge-spread row limits to 5%.
+PHI4 reaches no device of the bit and passes through.
 
-Each port of each cell rises on Metal4 from its track. A riser to a local net lands on that net's track. A riser
-to a rail changes to Metal2 in a transfer row under the rails, because the rails fill Metal3 and Metal4, and
-lands on its rail through Via2 cuts. Risers on the nets that carry the load current (PHI1 to PHI3 and the
-stage outputs) are 0.8 um wide, the others 0.3 um.
+The two rails of each pair (Q and QB, R and RB, the outputs of each stage) share one span and lie one above the
+other. A VSS shield runs under every row of tracks, over the last row, and between the two rails of each pair, and
+every shield is tied by Via3 cuts to each VSS riser that crosses it. The shields give each rail the same
+neighbours, and the one between the two rails of a pair keeps a falling rail from pulling its idle partner below
+ground, which made the charge of a cycle depend on the bit before (see Wiring of the rail pairs). A span that ends
+over a stage is carried on to the stage's edge, so that the risers of both halves of the stage pass it alike.
 
-OUT and OUTB leave their local tracks on 1 um Metal4 drops over the last stage and end at the bottom edge of the
-cell, where driver_bit meets them.
+Each port of each cell rises on Metal4 from its track at the landing that the cell offers. A riser to a local net
+lands on that net's track, and both risers of a pair run on to the top of the pair's upper track, so that they are
+alike in length. A riser to a rail changes to Metal2 in a transfer row under the rails, because the rails fill
+Metal3 and Metal4, and lands on its rail through Via2 cuts. Risers on the nets that carry the load current (PHI1 to
+PHI3 and the stage outputs) are 0.8 um wide, the others 0.3 um.
+
+OUT and OUTB leave the top of their pair on 1 um Metal4 drops over the last stage, at mirror places about its axis,
+and end at the bottom edge of the cell, where driver_bit meets them.
 
 driver_bit
 ----------
 
-The two load banks hang side by side under adiabatic_driver. The left output (OUT) feeds the left bank on the upper
-of two Metal4 jogs and OUTB the right bank on the lower one, so that the straps never cross. Each bank's VSS pad is
-tied to the VSS rail by a 2 um Metal5 strap, which crosses the driver above everything that it uses.
+The two load banks hang under adiabatic_driver as mirror images about the middle of the OUT and OUTB exits, the
+right bank reflected, and each output reaches its bank on one Metal4 jog 8 um under the driver, so that the two
+straps are mirror images too. Each bank's VSS pad is tied to an end of the VSS rail by a 2 um Metal5 strap that runs
+round the outside of the driver, so that no strap passes over one half of a stage.
 
 The load bank is the capacitor-array primitive of ``src/sg13layout/cap_array.py`` at the unit size that
 ``python -m adiabatic.load_bank`` chooses. The active top plates are joined on TopMetal1 and leave through a gap in
@@ -136,7 +164,10 @@ Rank   Before          fF          After           fF
 
 Every budget is still missed, though by far less: CLKB and CLKD carry 11 fF against 8 fF, PULSE 4.2 fF against
 3 fF, and the 35 nets 142.9 fF against 120 fF. In adiabatic_driver the CMOS nets total 210.8 fF, and R and RB
-reach about 18 fF, because the Metal3 gate tracks of stage 3 run the full width of the stage. Tracks at a
+reach about 18 fF, because the Metal3 gate tracks of stage 3 run the full width of the stage. With the register's
+copy of Q taken from XCOPY and the pairs kept on clear rows (signoff run of commit fb8fac4), the 38 nets of
+cmos_control carry 149.5 fF, CLKD 12.9 fF and PULSE 4.2 fF. In adiabatic_driver the CMOS nets total 228.3 fF and
+RB reaches 20.8 fF, since R and RB now also run between VSS shields. Tracks at a
 pitch of 0.5 and 0.6 um instead of 0.41 um raised CLKB from 11.05 to 11.75 and 12.80 fF (one extraction each,
 outside the sign-off), which points to the contact lines and the length of the row of transmission gates
 rather than the neighbouring tracks.
@@ -166,20 +197,50 @@ largest and prints the largest size as ``pair_worst_cross_ff``. The specificatio
 no CMOS part, so only the pair figures are printed for it. A rail that is absent from the netlist stops the command
 with an error and no figures.
 
-The table gives the figures of the layout of commit 836d17c, extracted with ``signoff extract
-signoff/driver.toml CELL`` and read with ``python -m adiabatic.wiring build/extracted/CELL.spice``. These runs are
-not part of the sign-off, which has no rows for the pairs yet.
+The sign-off holds every pair of cmos_control, each stage, adiabatic_driver and driver_bit to 0.5 fF (rows
+cmos_wiring_pairs, stage1_wiring_pairs to stage3_wiring_pairs, driver_wiring_pairs and bit_wiring_pairs), and prints
+the largest cross coupling of adiabatic_driver as the stretch row driver_wiring_cross, which has no bound. The table
+gives the difference of each pair, first rail minus second, before and after the redraw. The figures before come from
+the layout of commit 836d17c, extracted with ``signoff extract signoff/driver.toml CELL`` and read with ``python -m
+adiabatic.wiring build/extracted/CELL.spice``, and those after from the sign-off run of commit fb8fac4.
 
-================  =======================  ==========  ===============================  ==========
-Cell              Worst pair               fF          Worst cross                      fF
-================  =======================  ==========  ===============================  ==========
-stage1, stage2    OT/OF                    -4.053      CF to OT/OF                      -5.808
-stage3            OT/OF                    -4.209      CF to OT/OF                      -6.504
-cmos_control      Q/QB                     +6.315      none, Q/QB and R/RB uncoupled    0
-adiabatic_driver  Q/QB                     +5.803      OF2 to OUT/OUTB                  -8.625
-driver_bit        XDRIVER_Q/XDRIVER_QB     +5.233      XDRIVER_OF2 to OUT/OUTB          -8.624
-================  =======================  ==========  ===============================  ==========
+================  ===========  ==========  ==========
+Cell              Pair         Before, fF  After, fF
+================  ===========  ==========  ==========
+stage1, stage2    OT/OF        -4.053      +0.051
+stage1, stage2    CT/CF        -0.711      -0.000
+stage1, stage2    DT/DF        -1.028      -0.000
+stage3            OT/OF        -4.209      +0.053
+stage3            CT/CF        -0.672      -0.000
+stage3            DT/DF        -1.185      -0.000
+cmos_control      Q/QB         +6.315      -0.104
+cmos_control      R/RB         +0.072      +0.031
+adiabatic_driver  OT1/OF1      -4.657      -0.131
+adiabatic_driver  OT2/OF2      -4.241      +0.044
+adiabatic_driver  OUT/OUTB     -4.199      -0.220
+adiabatic_driver  Q/QB         +5.803      -0.095
+adiabatic_driver  R/RB         -0.588      -0.259
+driver_bit        OT1/OF1      n/a         -0.157
+driver_bit        OT2/OF2      n/a         +0.064
+driver_bit        OUT/OUTB     -1.179      -0.233
+driver_bit        Q/QB         +5.233      -0.080
+driver_bit        R/RB         n/a         -0.259
+================  ===========  ==========  ==========
 
-Every pair of every cell misses the bound. In adiabatic_driver OT1/OF1, OT2/OF2 and OUT/OUTB differ by 4.2 to 4.7 fF,
-close to the 4.1 to 4.2 fF of the stage cells alone, and R/RB by 0.59 fF. In driver_bit the straps to the load
-banks bring OUT/OUTB down to -1.18 fF.
+The pairs of driver_bit marked n/a were not printed on their own before the redraw. The largest cross coupling of
+adiabatic_driver fell from 8.63 to 3.17 fF (OF2 to OUT and OUTB). What remains lies inside each stage, where a charge
+nMOS has its gate on the rail of the stage before and its source on its own rail, so the two columns run side by side,
+and those rails carry the same bit.
+
+The difference of a pair was only half of the charge spread. Each phase's charge per cycle also rose when the data
+changed, because the rail that had been idle stood below ground when its turn came. When a rail falls with its phase,
+its holder turns off below threshold, and the coupling between the two rails pulls the idle rail down with it. The
+charge bench prints each phase's charge by pattern group and names the groups of the lowest and highest cycle. At
+ss_cold, before the shield between the two rails of each pair was added (sign-off run of commit f2756dd), PHI2 read
+148.7 fC in the cycles that kept their bit and 154.5 to 155.0 fC in those that changed it, 4.2% apart. An ngspice
+run of the extracted bit at commit 655b497, outside the sign-off, showed the idle rail of stage 2 at -0.16 V when
+the phase began to rise in a run of equal bits, and at -0.07 V after a change. The two local tracks of a pair, 1 um
+apart over most of the cell's width, had given the pair about 5 fF of mutual coupling. With the shield the sign-off
+run of commit fb8fac4
+reads a spread of 1.41, 1.65, 3.27 and 2.38% at tt, ss, ss_cold and ff, against 6.57, 6.03, 6.67 and 5.50% at commit
+83db12b.
