@@ -331,6 +331,7 @@ wiring. E4, on the capacitor array of the primitive library, is not yet taken up
      - serious
      - The quiet two-core run stays under about 2000 s.
      - The step times of a two-core CI run.
-     - in part: .ci/run prints the time of each step and the total. Its two-core run at commit a506de5, with other runs on the
-       remaining cores for its first 20 minutes, took 2625 s, over the 2000 s
+     - yes: .ci/run prints the time of each step and the total. Its two-core run at commit a506de5, with other runs on the
+       remaining cores for its first 20 minutes, took 2625 s. A quiet two-core run on a clean clone of commit a60c0b9 with an
+       empty HOME took 1707 s (install 20, unit tests 269, layouts 6, primitives 28, driver 1384)
 

@@ -252,44 +252,32 @@ Results after extraction
 ------------------------
 
 These figures come from ``signoff run signoff/driver.toml`` on the extracted driver_bit (``parasitics =
-"rc"``) in the two-core CI run of commit 828e3ad, with the energy and charge decks at a largest step of
-period/100. The layout is the one of commit 4135fe7.
+"rc"``) in the two-core CI run of a clean clone of commit a60c0b9, which signed the driver off (SIGNOFF PASS).
 
 ==================================  ============  ============  ============  ============  ==========
 Row                                 tt            ss            ss_cold       ff            Limit
 ==================================  ============  ============  ============  ============  ==========
-energy_ratio (10 MHz)               0.252         0.310         0.365         0.262         0.30
-logic1_peak                         0.9997        0.9994        0.9995        0.9997        0.95 min
-logic0_level, 10 MHz (mV)           21.9          18.4          17.7          28.8          60
-logic0_level_1mhz (mV)              22.0          18.4          17.7          49.6          60
-logic0_level_50mhz (mV)             23.7          34.9          23.6          29.4          60
+energy_ratio (10 MHz)               0.172         0.214         0.267         0.178         0.30
+logic1_peak                         0.9997        0.9995        0.9995        0.9998        0.95 min
+logic0_level, 10 MHz (mV)           22.5          18.2          18.2          29.7          60
+logic0_level_1mhz (mV)              22.3          18.8          18.1          51.2          60
+logic0_level_50mhz (mV)             28.9          22.3          22.7          35.5          60
 prbs_errors, 1 to 50 MHz            0             0             0             0             0
-phase_charge_spread (%)             5.32          5.22          3.74          4.57          5
-energy_ratio at 1 / 50 MHz          0.217/0.395   0.245/0.557   0.253/0.617   0.406/0.324   stretch
+phase_charge_spread (%)             1.40          1.65          3.27          2.38          5
+energy_ratio at 1 / 50 MHz          0.137/0.316   0.148/0.453   0.154/0.519   0.324/0.240   stretch
 ==================================  ============  ============  ============  ============  ==========
 
-Over 30 mismatch samples at tt the energy ratio reads 0.2501 to 0.2529 (standard deviation 0.0006, worst
-sample 1) and the logic-0 level 21.8 to 22.0 mV (worst sample 28). At ff and 1 MHz the logic-0 level reads
-48.3 to 51.6 mV (standard deviation 0.75 mV, worst sample 23), 8.4 mV under the limit. The area of
-adiabatic_driver is 7657 um2 against 20000.
+Over 30 mismatch samples at tt the energy ratio reads 0.1709 to 0.1741 (standard deviation 0.0008, worst
+sample 5) and the logic-0 level 22.47 to 22.62 mV (worst sample 17). At ff and 1 MHz the logic-0 level reads
+50.3 to 53.3 mV (standard deviation 0.69 mV, worst sample 16), 6.7 mV under the limit. The area of
+adiabatic_driver is 8665 um2 against 20000.
 
-The energy ratio misses its limit at ss and ss_cold. On the layout of the second attempt below, the phases
-took about the same energy as on the schematic (0.141 C V^2 a period at ss_cold on the alternating pattern
-against 0.119), but the VDD energy of the CMOS part rose from 0.078 to 0.217 C V^2, because the extracted CMOS nets that switch with every period
-or every data change carry about 280 fF of wiring. These per-source figures come from copies of the energy
-deck with a running integral for each source, run with ``ngspice -b`` on the netlists of ``signoff sim
-signoff/driver.toml energy --corner ss_cold``. Three layouts of the CMOS part were tried. The first, with
-the CMOS part at the left end and 2004 um2, read 0.306 at tt. A tighter CMOS part on single-cut tracks, with
-stage 3 next to it, read 0.270 at tt and 0.385 at ss_cold. Landing Q and QB toward stage 1, with the CMOS
-part between stage 1 and stage 3, read 0.257 at tt and 0.376 at ss_cold. Narrower gate tracks in the stages
-changed the switched wiring by less than 1 fF. To meet 0.30 at ss_cold, the VDD energy must fall to about
-0.16 C V^2, which calls for a CMOS part with less clock load rather than more layout work.
-
-The charge spread misses at tt and ss by about 0.3 points (5.29 and 5.21% at period/250). It read 24.1% at ss_cold with the first layout,
-because the true and complement rails of stages 1 and 2 carried up to 10 fF of different wiring. Mirroring each
-stage's tracks about PHI, running the two rails of every pair over one span in neighbouring rows, and
-spacing the band's tracks 1 um apart brought it to the figures above, and stage 2's rails still differ by about
-3 fF.
+Earlier layouts missed two rows. The energy ratio read 0.310 at ss and 0.365 at ss_cold while the CMOS part
+was routed as one Metal3 track per net; drawing it as a row of gates (see the driver layout guide) brought it
+under 0.30. The charge spread read 24.1% at ss_cold with the first layout, whose true and complement rails
+carried up to 10 fF of different wiring, and still 5.3% at tt once the stage tracks were mirrored about PHI. Each
+stage is now drawn as two mirror halves, the pairs of local tracks are parted by VSS shields, and every pair of
+rails differs by at most 0.26 fF of wiring after extraction, which brought the spread to the figures above.
 
 The reset window of the extracted CMOS part at ss closed 1.8 ns after the PHI3 minimum with the first
 delay chain, which left the idle output at 101.8 mV at 50 MHz. The two slow devices of the chain were
