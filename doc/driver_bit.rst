@@ -286,21 +286,22 @@ shortened from 1.6 to 1.0 um (``cells/cmos.rst``), and the level now reads 34.1 
 CI time
 -------
 
-``.ci/run`` on a clean clone with an empty HOME, pinned to two cores with ``taskset -c 0,1``, passed in
-2921 s at commit 828e3ad, which adds the four planted faults of the driver and runs the energy and charge
-decks at period/100. Earlier runs at e2c4a69 and 4135fe7, before the faults and at period/250, were pinned
-to two cores each while other work shared the machine.
+``.ci/run`` on a clean clone with an empty HOME, pinned to two cores with ``taskset -c 0,1`` on an otherwise
+quiet machine, passed in 1707 s at commit a60c0b9, under the 2000 s that keeps a busy two-core run within 60
+minutes. The runs at 828e3ad, e2c4a69 and 4135fe7 were pinned to two cores while other work shared the machine.
 
-==============================  ==============  ==============  ==============
-Step                            828e3ad (s)     e2c4a69 (s)     4135fe7 (s)
-==============================  ==============  ==============  ==============
-install                         37              38              34
-unit tests                      269             221             221
-layouts and netlists            16              10              15
-signoff run primitives          38              22              33
-signoff run driver              2561            2766            2955
-total                           2921            3057            3258
-==============================  ==============  ==============  ==============
+==============================  ==============  ==============  ==============  ==============
+Step                            a60c0b9 (s)     828e3ad (s)     e2c4a69 (s)     4135fe7 (s)
+==============================  ==============  ==============  ==============  ==============
+install                         20              37              38              34
+unit tests                      269             269             221             221
+layouts and netlists            6               16              10              15
+signoff run primitives          28              38              22              33
+signoff run driver              1384            2561            2766            2955
+total                           1707            2921            3057            3258
+==============================  ==============  ==============  ==============  ==============
+
+In the run at a60c0b9 the driver's benches took 1282 s and its five planted faults 101 s.
 
 In the run at 828e3ad the driver's benches took 2377 s and its five planted faults 182 s. The 60 mismatch
 samples of the energy deck cost about 34 s of one core each and the 20 PRBS runs about 100 s each, so
@@ -311,4 +312,7 @@ node of CLKB. The run at e2c4a69 passed it, and a run of the same commit on eigh
 the extraction numbers the nodes of its resistor networks differently from run to run. The same stop came at
 two of the corner crossings. With ``trtol=1`` added to Gear's method, both netlists that had stopped ran
 through with no error (``ngspice -b`` on copies of their run folders), at about 1.5 times the PRBS deck's
-former cost.
+former cost. The same stop came back at ss_cold and 1 MHz on the layout of commit fb8fac4, on the drain of a pMOS
+in the input flip-flop at the start of a falling CLK edge, and neither 200 ps edges, another integration method,
+other tolerances nor a larger iteration limit ran it through. A 10 aF shunt capacitor on every node, in place of
+1 aF, did, and so did a largest step of period/200; the configuration now uses the 10 aF shunt.
