@@ -28,10 +28,26 @@ PAD_HEIGHT = 2.6     # height of both Metal4 pads at the top edge
 PAD_SPACE = 1.0      # between the two pads, on Metal4 and Metal5
 METAL5_SPACE = 0.6   # between the top-plate landing and the bottom-plate sheet
 TIE_CLEARANCE = 0.2  # from a dummy's MIM edge to the TopMetal1 that encloses its tie vias
+MIM_LARGEST_AREA = 5625.0  # MIM.g, um2 of one device
+
+# The kit's cmim PCell puts its TopMetal1 square over a Vmim array of 1.26 um pitch, so the square is 1.26 um wide
+# up to a side of 2.395 um and breaks TM1.a. The first side on the grid with two Vmim a row was found by drawing.
+SMALLEST_SIDE = 2.4
+LARGEST_SIDE = math.sqrt(MIM_LARGEST_AREA)
 
 
 def microns(value):
     return f"{value:g}u"
+
+
+def shown(value):
+    """A length for a message, without the noise of binary fractions (2.1, not 2.0999999999999996)."""
+    return f"{round(value, 9):.12g}"
+
+
+def shown_box(area):
+    (x0, y0), (x1, y1) = area
+    return f"({shown(x0)}, {shown(y0)}) to ({shown(x1)}, {shown(y1)})"
 
 
 def grid_places(rows, columns):
@@ -66,10 +82,21 @@ class CmimUnit:
     side: float
 
     def __post_init__(self):
-        if not (isinstance(self.side, (int, float)) and math.isfinite(self.side)) or self.side < RULES["TM1.a"]:
-            raise ValueError(f"a cmim unit of {self.side} um is under the {RULES['TM1.a']} um TopMetal1 width")
-        if abs(self.side / layers.GRID - round(self.side / layers.GRID)) > 1e-6:
-            raise ValueError(f"a cmim unit of {self.side} um is off the {layers.GRID} um grid")
+        side = self.side
+        if isinstance(side, bool) or not isinstance(side, (int, float)) or not math.isfinite(side):
+            raise ValueError(f"a cmim unit side must be a finite number of um, not {side!r}")
+        if abs(side / layers.GRID - round(side / layers.GRID)) > 1e-6:
+            raise ValueError(f"a cmim unit of {shown(side)} um is off the {shown(layers.GRID)} um grid")
+        if side < SMALLEST_SIDE - 1e-9:
+            raise ValueError(
+                f"a cmim unit of {shown(side)} um is under {shown(SMALLEST_SIDE)} um, below which the kit's PCell draws a"
+                f" 1.26 um TopMetal1 square, under the {shown(RULES['TM1.a'])} um width of TM1.a"
+            )
+        if side * side > MIM_LARGEST_AREA + 1e-9:
+            raise ValueError(
+                f"a cmim unit of {shown(side)} um has {shown(side * side)} um2 of MIM, over the {shown(MIM_LARGEST_AREA)} um2"
+                f" of MIM.g ({shown(LARGEST_SIDE)} um square)"
+            )
 
     def pcell_params(self):
         return {"w": microns(self.side), "l": microns(self.side)}
@@ -92,7 +119,17 @@ class CmimUnit:
             found[name] = boxes.pop()
         (x0, y0), (x1, y1) = found["mim"]
         if (x0, y0) != (0, 0) or abs(x1 - self.side) > 1e-6 or abs(y1 - self.side) > 1e-6:
-            raise RuntimeError(f"{self.variant}: the PCell's MIM is {found['mim']}, not a {self.side} um square at the origin")
+            raise RuntimeError(
+                f"{self.variant}: the PCell's MIM is {shown_box(found['mim'])}, not a {shown(self.side)} um square at the origin"
+            )
+
+        # Refuse a top plate under TM1.a, which would fail DRC in every unit
+        (x0, y0), (x1, y1) = found["top"]
+        if min(x1 - x0, y1 - y0) < RULES["TM1.a"] - 1e-9:
+            raise RuntimeError(
+                f"{self.variant}: the PCell draws a {shown(x1 - x0)} x {shown(y1 - y0)} um TopMetal1 top plate,"
+                f" under the {shown(RULES['TM1.a'])} um width of TM1.a"
+            )
         vias = [p for p in cell.polygons if (p.layer, p.datatype) == layers.VMIM]
         if not vias:
             raise RuntimeError(f"{self.variant}: the PCell draws no Vmim")
@@ -130,15 +167,16 @@ class CapArray:
         return grid_netlist(self.name, self.rows, self.columns, self.side, self.plus, self.minus)
 
     def capacitance(self, area, edge):
-        """Capacitance in F from the top plates to the minus net, summed over the drawn active units.
+        """Capacitance from the top plates to the minus net, summed over the drawn active units.
 
-        area is the model's plate coefficient in F/um2 and edge its perimeter coefficient in F/um.
+        area is the model's plate coefficient per um2 and edge its perimeter coefficient per um, both in one unit
+        of capacitance, which the result takes: fF/um2 and fF/um give fF, F/um2 and F/um give F.
         """
         for coefficient in (area, edge):
             if isinstance(coefficient, bool) or not isinstance(coefficient, (int, float)) or not math.isfinite(coefficient):
                 raise ValueError(f"{self.name}: coefficients {area!r} and {edge!r} are not both finite numbers")
         if area <= 0 or edge < 0:
-            raise ValueError(f"{self.name}: an area coefficient of {area:g} F/um2 and an edge of {edge:g} F/um give no capacitor")
+            raise ValueError(f"{self.name}: an area coefficient of {area:g} per um2 and an edge of {edge:g} per um give no capacitor")
         active = [place for name, place in self.places.items() if name.startswith("XC_")]
         if len(active) != self.rows * self.columns:
             raise RuntimeError(f"{self.name}: {len(active)} active units are drawn, not {self.rows * self.columns}; draw the array first")
@@ -159,21 +197,34 @@ class CapArray:
         gap = math.ceil(gap / layers.GRID - 1e-6) * layers.GRID
         pitch = draw.snap(side + gap)
 
-        # Part the top dummy row for the strap, which keeps the TopMetal1 space to both dummies
-        channel = STRAP + 2 * (RULES["TM1.b"] - inset)
-        spread = draw.snap(math.ceil(max(0.0, channel - gap) / 2 / layers.GRID - 1e-6) * layers.GRID)
         total_rows, total_columns = self.rows + 2 * RING, self.columns + 2 * RING
         left_of_channel = total_columns // 2 - 1
         active, dummy = grid_places(self.rows, self.columns)
 
+        # Centre the strap between the middle columns, but keep it over the active top plates
+        plates_left = RING * pitch + tx0
+        plates_right = (RING + self.columns - 1) * pitch + tx1
+        middle = (left_of_channel + 1) * pitch - gap / 2
+        if plates_right - plates_left >= STRAP:
+            middle = min(max(middle, plates_left + STRAP / 2), plates_right - STRAP / 2)
+        else:
+            middle = (plates_left + plates_right) / 2
+        middle = draw.snap(middle)
+
+        # Part the top dummy row around the strap, which keeps the TopMetal1 space to both dummies
+        left_shift = max(0.0, left_of_channel * pitch + side - inset + RULES["TM1.b"] - (middle - STRAP / 2))
+        right_shift = max(0.0, middle + STRAP / 2 + RULES["TM1.b"] - ((left_of_channel + 1) * pitch + inset))
+        left_shift, right_shift = (draw.snap(math.ceil(shift / layers.GRID - 1e-6) * layers.GRID) for shift in (left_shift, right_shift))
+
         # Put the lower-left corner of the bottom-plate sheet at the origin
         tie = TIE_CLEARANCE + RULES["TV1.a"] + 2 * RULES["TV1.d"]
-        origin_x, origin_y = spread + tie, tie
+        origin_x, origin_y = left_shift + tie, tie
+        middle = draw.snap(origin_x + middle)
 
         def corner(r, c):
             x = origin_x + c * pitch
             if r == 0:
-                x += -spread if c <= left_of_channel else spread
+                x += -left_shift if c <= left_of_channel else right_shift
             return (draw.snap(x), draw.snap(origin_y + (total_rows - 1 - r) * pitch))
 
         # Place every unit
@@ -221,11 +272,15 @@ class CapArray:
         rect(cell, layers.METAL5, box(bx0, by0, bx1, by1))
 
         # Land the strap on a Metal5 island above the sheet and take it down to the Metal4 pad
-        middle = draw.snap((corner(0, left_of_channel)[0] + side + corner(0, left_of_channel + 1)[0]) / 2)
         low = draw.snap(by1 + METAL5_SPACE)
         top = draw.snap(low + PAD_HEIGHT)
         landing = box(middle - STRAP / 2, low, middle + STRAP / 2, top)
-        rect(cell, layers.TOPMETAL1, box(middle - STRAP / 2, sheet[1][1] - RULES["TM1.a"], middle + STRAP / 2, top))
+        neck = sheet[1][1] + RULES["TM1.b"]
+        rect(cell, layers.TOPMETAL1, box(middle - STRAP / 2, neck, middle + STRAP / 2, top))
+
+        # Narrow the strap to the sheet where it joins it, so that it keeps the TopMetal1 space to the dummies beside
+        rect(cell, layers.TOPMETAL1, box(max(middle - STRAP / 2, sheet[0][0]), sheet[1][1] - RULES["TM1.a"],
+                                         min(middle + STRAP / 2, sheet[1][0]), neck))
         draw.via_stack(cell, "Metal4", "Metal5", landing)
         draw.cut_array(cell, "TopVia1", landing)
 
