@@ -24,7 +24,8 @@ VDD = 1.2
 TIMEOUT = 60
 
 TGATE_FIGURES = [f"{figure}_{size}_ohm" for size in ("w2", "w4", "w8") for figure in ("ron", "ronb")]
-CAP_FIGURES = [f"{figure}_{size}_{unit}" for size in ("2x2_u7", "3x3_u7", "4x4_u9p03") for figure, unit in (("cap", "ff"), ("dev", "pct"))]
+CAP_SIZES = [array.name.removeprefix("cap_array_") for array in ARRAYS]
+CAP_FIGURES = [f"{figure}_{size}_{unit}" for size in CAP_SIZES for figure, unit in (("cap", "ff"), ("dev", "pct"))]
 
 # Coefficients of cap_cmim at typ from the kit's model card, in fF/um2 and fF/um
 HAND_AREA = 1.5

@@ -28,6 +28,8 @@ CELLS = [
     CapArray("cap_array_2x2_u7", 2, 2, 7.0),
     CapArray("cap_array_3x3_u7", 3, 3, 7.0),
     CapArray("cap_array_4x4_u9p03", 4, 4, 9.03),
+    CapArray("cap_array_3x1_u7", 3, 1, 7.0),
+    CapArray("cap_array_1x1_u2p4", 1, 1, 2.4),
     Npn("npn_nx1", 1),
     Npn("npn_nx2", 2),
     Npn("npn_nx4", 4),
