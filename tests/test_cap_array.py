@@ -134,6 +134,19 @@ def test_unit_side_that_is_no_number_refused(side):
     print(refusal.value)
 
 
+@pytest.mark.parametrize("rows, columns, phrase", [
+    (0, 1, "at least one active unit, not 0 x 1"),
+    (1, 0, "at least one active unit, not 1 x 0"),
+    (1.5, 2, "whole numbers"),
+    (2, "3", "whole numbers"),
+    (True, 2, "whole numbers"),
+])
+def test_bad_grid_refused(rows, columns, phrase):
+    with pytest.raises(ValueError, match=phrase) as refusal:
+        CapArray("cap_array_bad", rows, columns, 7.0)
+    print(refusal.value)
+
+
 # Unit side bounds
 
 

@@ -61,6 +61,9 @@ def grid_places(rows, columns):
 
 def grid_netlist(name, rows, columns, side, plus="PLUS", minus="VSS"):
     """Units named X{C,D}_row_column as the load-bank generator names them, active units first."""
+    for count in (rows, columns):
+        if isinstance(count, bool) or not isinstance(count, int):
+            raise ValueError(f"{name}: rows and columns must be whole numbers, not {rows!r} x {columns!r}")
     if rows < 1 or columns < 1:
         raise ValueError(f"{name}: an array needs at least one active unit, not {rows} x {columns}")
     if plus == minus:
@@ -148,7 +151,10 @@ class CapArray:
         self.name = name
         self.rows = rows
         self.columns = columns
-        self.unit = CmimUnit(side)
+        try:
+            self.unit = CmimUnit(side)
+        except ValueError as error:
+            raise ValueError(f"{name}: {error}") from None
         self.plus = plus
         self.minus = minus
         self.places = {}
