@@ -207,7 +207,7 @@ class CapArray:
         left_of_channel = total_columns // 2 - 1
         active, dummy = grid_places(self.rows, self.columns)
 
-        # Centre the strap between the middle columns, but keep it over the active top plates
+        # Centre the strap between the middle columns, and move it onto the active plates when one of the two is a dummy
         plates_left = RING * pitch + tx0
         plates_right = (RING + self.columns - 1) * pitch + tx1
         middle = (left_of_channel + 1) * pitch - gap / 2
