@@ -250,7 +250,8 @@ Cases of the reviews of the first drawn bit
 
 Findings E1 to E3 came from runs on the extracted netlist of the first drawn driver bit, E5 from a read of the figure readers
 with each case tried on a copy, and F1 to F3 from a reading of the changed plan of its CMOS part with schematic runs on lumped
-wiring. E4, on the capacitor array of the primitive library, is not yet taken up here. The figures in the last column come from
+wiring. E4 came from a new user's sizes of the primitive library, each signed off with a configuration of its own.
+The figures in the last column come from
 ``signoff run signoff/driver.toml`` at commit 83db12b unless another run is named.
 
 .. list-table::
@@ -293,6 +294,19 @@ wiring. E4, on the capacitor array of the primitive library, is not yet taken up
      - tests/test_cmos_timing.py on the stand-ins of tests/cases; the cmos_timing bench on the extracted cmos_control with the
        rows cmos_errors, cmos_glitches and cmos_overlap.
      - yes: both stand-ins fail the bench; the extracted cell reads no error, glitch or overlap at the four corners
+   * - E4
+     - A capacitor array of one column shorted PLUS to VSS, because the TopMetal1 strap lay over the dummy column, and units of
+       1.64 to 2.2 um passed the constructor but broke TM1.a, because the kit's cmim PCell draws a 1.26 um TopMetal1 square
+       for them.
+     - serious for the library
+     - The strap moves onto the active plates when a middle column is a dummy; the constructor refuses sides under 2.4 um,
+       the first side whose TopMetal1 the PCell draws at 2.52 um, and over 75 um (MIM.g), and draw() fails on a drawn top
+       plate under TM1.a.
+     - tests/test_cap_array.py (the strap against the active plates for 1 to 4 columns and 1 to 3 rows at four sides, the
+       bound at 2.395 and 2.4 um and at 75 and 75.005 um, the drawn plate at 1.635 and 1.64 um); the signed-off sizes
+       cap_array_3x1_u7 and cap_array_1x1_u2p4 in signoff/primitives.toml.
+     - yes: signoff run signoff/primitives.toml passes with both sizes (branch cap20 at commit e3d3867); 73 further arrays
+       of 1 to 6 rows and columns at sides of 2.4 to 75 um were DRC, LVS and PEX clean on a configuration of their own
    * - E5
      - Three figure readers took wrong runs: a clock run cut at 4 of 20 us read 9.5 MHz and 126.3 pJ, a negated energy column
        read a ratio of -0.4999 against a maximum of 0.30, and the top-up clock printed a phase error of -21.6 degrees and a
