@@ -136,15 +136,15 @@ def test_centroid_of_a_pattern():
 @pytest.mark.parametrize(
     "pattern, fingers, finger, phrase",
     [
-        (("ABBA",), 2, 4.0, "two rows"),
-        ("ABBA", 2, 4.0, "two rows"),
-        (("ABBA", "BAA"), 2, 4.0, "one length"),
-        (("A", "B"), 2, 4.0, "one length"),
-        (("AAB", "BBA"), 2, 4.0, "do not coincide"),
-        (("AB", "AB"), 2, 4.0, "do not coincide"),
-        (("AA", "AA"), 2, 4.0, "nothing else"),
-        (("ABA", "BBB", "ABA"), 2, 4.0, "in the ratio"),
-        (("AC", "CA"), 2, 4.0, "nothing else"),
+        (("ABBA",), 2, 4.0, "two-row rule"),
+        ("ABBA", 2, 4.0, "two-row rule"),
+        (("ABBA", "BAA"), 2, 4.0, "row-length rule"),
+        (("A", "B"), 2, 4.0, "row-length rule"),
+        (("AAB", "BBA"), 2, 4.0, "common-centroid rule"),
+        (("AB", "AB"), 2, 4.0, "common-centroid rule"),
+        (("AA", "AA"), 2, 4.0, "unit rule"),
+        (("ABA", "BBB", "ABA"), 2, 4.0, "row-ratio rule"),
+        (("AC", "CA"), 2, 4.0, "unit rule"),
         (("AB", "BA"), 3, 4.0, "even count"),
         (("AB", "BA"), 0, 4.0, "even count"),
         (("AB", "BA"), 2, LEAST_FINGER - 0.01, "too short"),
@@ -154,6 +154,23 @@ def test_bad_size_refused(pattern, fingers, finger, phrase):
     with pytest.raises(ValueError, match=phrase) as refusal:
         CurrentMirror("mirror_bad", pattern, fingers=fingers, finger=finger)
     print(refusal.value)
+
+
+def test_refusals_show_rounded_numbers():
+    with pytest.raises(ValueError) as refusal:
+        CurrentMirror("mirror_bad", ("AAB", "BBA"))
+    print(refusal.value)
+    assert "breaks the common-centroid rule" in str(refusal.value)
+    assert "A (1, 0.333) and B (1, 0.667)" in str(refusal.value)
+    assert "0.3333" not in str(refusal.value)
+
+    # Check the limit, which is 2.0999999999999996 as a float
+    with pytest.raises(ValueError) as refusal:
+        CurrentMirror("mirror_bad", ("AB", "BA"), finger=LEAST_FINGER - 0.01)
+    print(refusal.value)
+    assert "fingers of 2.09 um" in str(refusal.value)
+    assert "which need 2.1 um" in str(refusal.value)
+    assert "2.0999" not in str(refusal.value)
 
 
 def test_least_finger_drawn():

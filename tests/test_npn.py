@@ -11,7 +11,7 @@ import pytest
 from adiabatic import ngspice_output, resistance
 from sg13layout import layers, library
 from sg13layout.guard_ring import WIDTH
-from sg13layout.npn import EMITTER_LENGTH, EMITTER_WIDTH, EMITTER_WINDOW, PORTS, Npn
+from sg13layout.npn import EMITTER_LENGTH, EMITTER_WIDTH, EMITTER_WINDOW, PORTS, Npn, via_row
 from sg13layout.pcells import PCellLibrary
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -152,6 +152,20 @@ def test_wrong_pcell_refused(built):
     with pytest.raises(RuntimeError, match="no Activ") as refusal:
         two.draw(OneCell(bare))
     print(refusal.value)
+
+
+def test_thin_strap_refused_with_rounded_numbers():
+    # A strap 10 nm under a Via1 with its enclosure, its top edge a float with a long tail
+    strap = ((0.0, 0.1), (1.0, 0.1 + 0.2))
+    with pytest.raises(ValueError, match="no Via1 fits") as refusal:
+        via_row(gdstk.Cell("npn_thin"), strap, 0.5)
+    print(refusal.value)
+    assert "((0, 0.1), (1, 0.3))" in str(refusal.value)
+    assert "0.30000000000000004" not in str(refusal.value)
+
+    # Check that a strap at the least height takes its row of Via1
+    least = layers.RULES["V1.a"] + 2 * layers.RULES["V1.c"]
+    via_row(gdstk.Cell("npn_least"), ((0.0, 0.0), (1.0, least)), 0.5)
 
 
 # Current gain, from the bench and from a second simulation

@@ -22,7 +22,8 @@ CASES = {
     "stage_layout_any_row": ["tests/test_stage_layout.py::test_swapped_rows_are_refused"],
     "stage_layout_labels_shifted": ["tests/test_stage_layout.py::test_port_labels_sit_on_their_own_tracks"],
     "stage3_wide_clamp": ["tests/test_stage3_schematic.py::test_clamp_meets_the_1mhz_bound"],
-    "guard_ring_margin_dropped": ["tests/test_primitives.py::test_guard_ring_size_limit"],
+    "guard_ring_margin_dropped": ["tests/test_primitives.py::test_drawn_probe_checked_too"],
+    "guard_ring_height_unchecked": ["tests/test_primitives.py::test_guard_ring_under_its_box_refused"],
     "tgate_bench_half_step": ["tests/test_characterisation.py::test_ron_matches_a_plain_pair"],
     "cmos_timing_every_window_resets": ["tests/test_cmos_timing.py::test_worst_period_either_order[cmos_uneven_low.spice]"],
     "pcell_cache_unchecked": [

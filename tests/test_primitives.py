@@ -3,11 +3,11 @@
 import gdstk
 import pytest
 
-from sg13layout import layers, library, spice
-from sg13layout.guard_ring import BODY, MARGIN, GuardRing, draw_probe, probe_device
+from sg13layout import guard_ring, layers, library, spice
+from sg13layout.guard_ring import BODY, LEAST_BOX, MARGIN, GuardRing, draw_probe, probe_device
 from sg13layout.mos import Mos
 from sg13layout.pcells import PCellLibrary
-from sg13layout.tgate import PORTS, TGatePair
+from sg13layout.tgate import LEAST_FINGER, PORTS, TGatePair
 
 GUARD_RINGS = [cell for cell in library.CELLS if isinstance(cell, GuardRing)]
 TGATES = [cell for cell in library.CELLS if isinstance(cell, TGatePair)]
@@ -82,37 +82,87 @@ def test_guard_ring(built, primitive):
     assert port.box[1][1] <= 0 or port.box[0][1] >= primitive.height
 
 
-# Smallest inner box of each ring: the drawn probe with MARGIN on every side
-LIMITS = {"p": (2.26, 2.59), "n": (2.43, 2.72)}
-
-
-@pytest.mark.parametrize("kind", sorted(LIMITS))
+@pytest.mark.parametrize("kind", sorted(LEAST_BOX))
 def test_guard_ring_limit_from_probe(pcells, kind):
     scratch = gdstk.Cell(f"probe_{kind}")
     draw_probe(scratch, pcells, probe_device(kind), (0, 0))
     (x0, y0), (x1, y1) = scratch.bounding_box()
-    print(f"{kind} probe {x1 - x0:.3f} x {y1 - y0:.3f} um, limit {LIMITS[kind]}")
-    assert (x1 - x0 + 2 * MARGIN, y1 - y0 + 2 * MARGIN) == pytest.approx(LIMITS[kind])
+    print(f"{kind} probe {x1 - x0:.3f} x {y1 - y0:.3f} um, limit {LEAST_BOX[kind]}")
+    assert (x1 - x0 + 2 * MARGIN, y1 - y0 + 2 * MARGIN) == pytest.approx(LEAST_BOX[kind])
 
 
 @pytest.mark.parametrize(
-    "kind, width, height, fits",
+    "kind, width, height",
     [
-        ("p", 2.26, 2.59, True),
-        ("p", 2.25, 2.59, False),
-        ("p", 2.26, 2.58, False),
-        ("n", 2.43, 2.72, True),
-        ("n", 2.42, 2.72, False),
-        ("n", 2.43, 2.71, False),
+        ("p", 2.255, 2.59),
+        ("p", 2.26, 2.585),
+        ("p", 2.255, 2.585),
+        ("n", 2.425, 2.72),
+        ("n", 2.43, 2.715),
+        ("n", 2.26, 2.59),
     ],
 )
-def test_guard_ring_size_limit(pcells, kind, width, height, fits):
+def test_guard_ring_under_its_box_refused(kind, width, height):
+    with pytest.raises(ValueError, match="too small") as refusal:
+        GuardRing(f"guard_ring_{kind}_small", kind, width, height)
+    print(refusal.value)
+    assert "at least {} x {} um".format(*LEAST_BOX[kind]) in str(refusal.value)
+
+
+@pytest.mark.parametrize(
+    "kind, width, height, phrase",
+    [
+        ("q", 4, 3, "neither 'p' nor 'n'"),
+        ("P", 4, 3, "neither 'p' nor 'n'"),
+        (None, 4, 3, "neither 'p' nor 'n'"),
+        ("p", -4, 3, "width of -4 um is no positive size"),
+        ("n", 4, -3, "height of -3 um is no positive size"),
+        ("p", 0, 3, "width of 0 um is no positive size"),
+        ("p", 4, 0.0, "height of 0 um is no positive size"),
+        ("p", float("nan"), 3, "no positive size"),
+        ("p", float("inf"), 3, "no positive size"),
+        ("p", True, 3, "no positive size"),
+        ("p", "4", 3, "no positive size"),
+        ("p", None, 3, "no positive size"),
+    ],
+)
+def test_bad_guard_ring_refused(kind, width, height, phrase):
+    with pytest.raises(ValueError, match=phrase) as refusal:
+        GuardRing("guard_ring_bad", kind, width, height)
+    print(refusal.value)
+
+
+def test_guard_ring_function_refuses_before_drawing():
+    # No PCell library is needed, as nothing is requested
+    with pytest.raises(ValueError, match="neither 'p' nor 'n'"):
+        guard_ring.guard_ring("guard_ring_bad", 4, 3, kind="q", library=None)
+    with pytest.raises(ValueError, match="too small"):
+        guard_ring.guard_ring("guard_ring_bad", 2.0, 3, kind="p", library=None)
+
+
+def test_guard_ring_refusal_shows_rounded_numbers():
+    with pytest.raises(ValueError) as refusal:
+        GuardRing("guard_ring_bad", "n", 0.1 * 23, 2.72)
+    print(refusal.value)
+    assert "a 2.3 x 2.72 um box" in str(refusal.value)
+    assert "2.3000000000000003" not in str(refusal.value)
+
+
+def test_drawn_probe_checked_too(pcells, monkeypatch):
+    # Let a smaller box through the constructor, as a kit with a larger probe PCell would
+    monkeypatch.setitem(guard_ring.LEAST_BOX, "p", (1.0, 1.0))
+    ring = GuardRing("guard_ring_p_tiny", "p", 2.0, 2.0)
+    with pytest.raises(ValueError, match="too small for the drawn probe") as refusal:
+        ring.draw(pcells)
+    print(refusal.value)
+    assert "which need 2.26 x 2.59 um" in str(refusal.value)
+
+
+@pytest.mark.parametrize("kind", sorted(LEAST_BOX))
+def test_guard_ring_at_its_box_drawn(pcells, kind):
+    width, height = LEAST_BOX[kind]
     ring = GuardRing(f"guard_ring_{kind}_limit", kind, width, height)
-    print(f"{kind} ring {width} x {height} um: {'drawn' if fits else 'refused'}")
-    if not fits:
-        with pytest.raises(ValueError, match="too small"):
-            ring.draw(pcells)
-        return
+    print(f"{kind} ring {width} x {height} um: drawn")
 
     # Check that the probe's shapes keep MARGIN from every side of the box
     drawn = ring.draw(pcells)
@@ -194,6 +244,30 @@ def test_odd_finger_count_refused():
 def test_short_finger_refused():
     with pytest.raises(ValueError, match="too short"):
         TGatePair("tgate_pair_bad", 1.0, finger=0.5)
+    with pytest.raises(ValueError, match="too short"):
+        TGatePair("tgate_pair_bad", 2 * (LEAST_FINGER - 0.01), finger=LEAST_FINGER - 0.01)
+    assert TGatePair("tgate_pair_least", 2 * LEAST_FINGER, finger=LEAST_FINGER).units["nmos"].finger == pytest.approx(LEAST_FINGER)
+
+
+@pytest.mark.parametrize("width, finger", [(0, 1.0), (-2.0, 1.0), (2.0, 0), (2.0, -1.0), (1.0, 1.0)])
+def test_empty_tgate_refused(width, finger):
+    with pytest.raises(ValueError, match="even finger count of two or more") as refusal:
+        TGatePair("tgate_pair_bad", width, finger=finger)
+    print(refusal.value)
+
+
+def test_tgate_refusals_show_rounded_numbers():
+    with pytest.raises(ValueError) as refusal:
+        TGatePair("tgate_pair_bad", 2 * 0.7000000000000001, finger=0.1 * 7)
+    print(refusal.value)
+    assert "fingers of 0.7 um" in str(refusal.value) and "need 0.75 um" in str(refusal.value)
+    assert "0.7000000000000001" not in str(refusal.value)
+
+    with pytest.raises(ValueError) as refusal:
+        TGatePair("tgate_pair_bad", 0.1 * 3 * 10, finger=1.0)
+    print(refusal.value)
+    assert "3 um in fingers of 1 um" in str(refusal.value)
+    assert "3.0000000000000004" not in str(refusal.value)
 
 
 def test_netlist_writes(built):

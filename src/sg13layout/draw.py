@@ -21,6 +21,16 @@ CUT_SPACE = {"Cont": "Cnt.b", "Via1": "V1.b", "Via2": "Vn.b", "Via3": "Vn.b", "V
 CUT_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 
 
+def rounded(value, places=3):
+    """Text of a number, or of nested tuples of numbers, to at most three decimals, for messages."""
+    if isinstance(value, (tuple, list)):
+        return "(" + ", ".join(rounded(item, places) for item in value) + ")"
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        return repr(value)
+    text = f"{value:.{places}f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
 def snap(value):
     return round(round(value / layers.GRID) * layers.GRID, 4)
 

@@ -1,12 +1,13 @@
 # Guard ring generator
 
+import math
 from dataclasses import dataclass
 
 import gdstk
 
 from . import draw, layers
 from .cell import LayoutCell, Netlist
-from .draw import box, rect
+from .draw import box, rect, rounded
 from .mos import Mos, lift_gate
 
 WIDTH = 0.36  # Activ and Metal1 width of the ring: one row of contacts
@@ -14,6 +15,9 @@ BODY = {"p": "VSS", "n": "VDD"}
 PROBE = {"p": "nmos", "n": "pmos"}
 PROBE_WIDTH = 1.0
 MARGIN = 0.5  # from the probe's shapes to the inside of the ring
+
+# Smallest inner box (width, height) of each kind: the probe as the kit's PCells draw it, with MARGIN on every side
+LEAST_BOX = {"p": (2.26, 2.59), "n": (2.43, 2.72)}
 
 
 def draw_ring(cell, kind, inner):
@@ -56,6 +60,21 @@ def top_side(outer):
     return box(x0, y1 - WIDTH, x1, y1)
 
 
+def check_box(name, kind, width, height):
+    """Refuse a ring kind other than p and n, and an inner box that is not positive or too small for the probe."""
+    if kind not in BODY:
+        raise ValueError(f"{name}: guard ring kind {kind!r} is neither 'p' nor 'n'")
+    for side, value in (("width", width), ("height", height)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name}: a {side} of {rounded(value)} um is no positive size")
+    least_width, least_height = LEAST_BOX[kind]
+    if width < least_width - 1e-9 or height < least_height - 1e-9:
+        raise ValueError(
+            f"{name}: a {rounded(width)} x {rounded(height)} um box is too small for the probe and {MARGIN} um of margin, "
+            f"as a ring of kind {kind!r} needs at least {least_width} x {least_height} um"
+        )
+
+
 def probe_device(kind):
     if kind not in PROBE:
         raise ValueError(f"guard ring kind {kind!r} is neither 'p' nor 'n'")
@@ -77,16 +96,22 @@ def guard_ring(name, width, height, kind="p", net=None, *, library):
     The library must hold the probe's PCell variant (GuardRing.request asks for it). The ring's net is
     labelled on the ring alone, so a missing ring leaves the probe's body unconnected.
     """
+    check_box(name, kind, width, height)
     net = net or BODY[kind]
     device = probe_device(kind)
     device.request(library)
 
     # Measure the probe on a scratch cell, then centre it in the box
+    # A kit whose PCell draws a larger probe than LEAST_BOX allows for is caught here, after the KLayout run.
     scratch = gdstk.Cell(f"{name}_probe")
     draw_probe(scratch, library, device, (0, 0))
     (sx0, sy0), (sx1, sy1) = scratch.bounding_box()
-    if sx1 - sx0 + 2 * MARGIN > width + 1e-9 or sy1 - sy0 + 2 * MARGIN > height + 1e-9:
-        raise ValueError(f"{name}: a {width} x {height} um box is too small for the probe and {MARGIN} um of margin")
+    need = (sx1 - sx0 + 2 * MARGIN, sy1 - sy0 + 2 * MARGIN)
+    if need[0] > width + 1e-9 or need[1] > height + 1e-9:
+        raise ValueError(
+            f"{name}: a {rounded(width)} x {rounded(height)} um box is too small for the drawn probe and {MARGIN} um of margin, "
+            f"which need {rounded(need[0])} x {rounded(need[1])} um"
+        )
     origin = (draw.snap((width - (sx1 - sx0)) / 2 - sx0), draw.snap((height - (sy1 - sy0)) / 2 - sy0))
 
     cell = gdstk.Cell(name)
@@ -110,6 +135,9 @@ class GuardRing:
     kind: str
     width: float
     height: float
+
+    def __post_init__(self):
+        check_box(self.name, self.kind, self.width, self.height)
 
     def request(self, library):
         probe_device(self.kind).request(library)

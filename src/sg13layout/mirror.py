@@ -6,7 +6,7 @@ import gdstk
 
 from . import draw, layers
 from .cell import LayoutCell, Netlist
-from .draw import box, rect
+from .draw import box, rect, rounded
 from .guard_ring import WIDTH as RING_WIDTH
 from .guard_ring import bottom_side, draw_ring
 from .mos import Mos, lift_gate
@@ -35,19 +35,25 @@ def centroid(pattern, role):
 def check_pattern(name, pattern):
     """Refuse a placement that is not two-dimensional common-centroid with every row in the drawn ratio; return the ratio B:A."""
     if isinstance(pattern, str) or len(pattern) < 2:
-        raise ValueError(f"{name}: a common-centroid mirror needs two rows or more, not {pattern!r}")
+        raise ValueError(f"{name}: pattern {pattern!r} breaks the two-row rule, as a common-centroid mirror needs two rows or more")
     if len({len(line) for line in pattern}) != 1 or len(pattern[0]) < 2:
-        raise ValueError(f"{name}: rows {pattern!r} are not of one length of two units or more")
+        raise ValueError(f"{name}: pattern {pattern!r} breaks the row-length rule, as its rows are not of one length of two units or more")
     letters = set("".join(pattern))
     if letters != {"A", "B"}:
-        raise ValueError(f"{name}: rows {pattern!r} must hold units A and B and nothing else")
+        raise ValueError(f"{name}: pattern {pattern!r} breaks the unit rule, as its rows must hold units A and B and nothing else")
     first, second = centroid(pattern, "A"), centroid(pattern, "B")
     if abs(first[0] - second[0]) > 1e-9 or abs(first[1] - second[1]) > 1e-9:
-        raise ValueError(f"{name}: the centroids of A {first} and B {second} in {pattern!r} do not coincide")
+        raise ValueError(
+            f"{name}: pattern {pattern!r} breaks the common-centroid rule, as the centroids of A {rounded(first)} "
+            f"and B {rounded(second)} (column, row) do not coincide"
+        )
     ratio = Fraction("".join(pattern).count("B"), "".join(pattern).count("A"))
     uneven = [line for line in pattern if line.count("A") == 0 or Fraction(line.count("B"), line.count("A")) != ratio]
     if uneven:
-        raise ValueError(f"{name}: rows {uneven} do not hold B and A in the ratio {ratio} of the whole, so row drops would not cancel")
+        raise ValueError(
+            f"{name}: pattern {pattern!r} breaks the row-ratio rule, as rows {uneven} do not hold B and A "
+            f"in the ratio {ratio} of the whole, so row drops would not cancel"
+        )
     return ratio
 
 
@@ -62,10 +68,12 @@ class CurrentMirror:
         self.name = name
         self.ratio = check_pattern(name, pattern)
         self.pattern = tuple(pattern)
-        if not isinstance(fingers, int) or fingers < 2 or fingers % 2:
-            raise ValueError(f"{name}: {fingers} fingers is no even count, so the unit would not end in sources on both sides")
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
+            raise ValueError(f"{name}: {fingers!r} fingers is no even count, so the unit would not end in sources on both sides")
         if finger < LEAST_FINGER - 1e-9:
-            raise ValueError(f"{name}: fingers of {finger} um are too short for the three buses, which need {LEAST_FINGER} um")
+            raise ValueError(
+                f"{name}: fingers of {rounded(finger)} um are too short for the three buses, which need {rounded(LEAST_FINGER)} um"
+            )
         self.unit = Mos("nmos", finger * fingers, length, fingers)
         self.dummy = Mos("nmos", finger, length, 1)
         self.units = []

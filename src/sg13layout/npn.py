@@ -7,7 +7,7 @@ import gdstk
 
 from . import draw, layers
 from .cell import LayoutCell, Netlist
-from .draw import box, rect
+from .draw import box, rect, rounded
 from .guard_ring import WIDTH, bottom_side, draw_ring
 from .layers import RULES
 from .pcells import variant_name
@@ -66,7 +66,7 @@ def via_row(cell, strap, middle):
     count = math.floor((room + space) / (size + space) + 1e-9)
     (_, sy0), (_, sy1) = strap
     if count < 1 or sy1 - sy0 < size + 2 * RULES["V1.c"]:
-        raise ValueError(f"{cell.name}: no Via1 fits on the strap {strap}")
+        raise ValueError(f"{cell.name}: no Via1 fits on the strap {rounded(strap)}")
     span = count * size + (count - 1) * space
     start = draw.snap(middle - span / 2)
     y = draw.snap((sy0 + sy1) / 2 - size / 2)
@@ -141,7 +141,7 @@ class Npn:
         # The PCell draws this Activ frame without contacts, so the ring's contacts make it the substrate tie.
         outer = draw_ring(cell, "p", draw.grow(found["frame"], -WIDTH))
         if outer != found["frame"]:
-            raise RuntimeError(f"{self.name}: the ring {outer} does not lie on the PCell's frame {found['frame']}")
+            raise RuntimeError(f"{self.name}: the ring {rounded(outer)} does not lie on the PCell's frame {rounded(found['frame'])}")
         (ox0, oy0), (ox1, oy1) = outer
 
         # Bring the collector up and the base down across the ring on Metal2

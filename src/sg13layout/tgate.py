@@ -4,7 +4,7 @@ import gdstk
 
 from . import draw, layers
 from .cell import LayoutCell, Netlist
-from .draw import box, rect
+from .draw import box, rect, rounded
 from .guard_ring import WIDTH as RING_WIDTH
 from .guard_ring import bottom_side, draw_ring, top_side
 from .mos import Mos, lift_gate
@@ -15,6 +15,7 @@ WELL_SPACE = 0.6    # from the p+ ring to the NWell of the pMOS row
 LINE_WIDTH = 0.2    # Metal3 lines from the nMOS row to the pMOS row
 BUS_WIDTH = 0.24
 BUS_PITCH = 0.5
+LEAST_FINGER = 0.75  # a source and a drain track over each finger
 
 # The units of the true (T) and complement (C) gates mirror about the middle of each row
 ORDER = ("T", "C", "C", "T")
@@ -36,9 +37,9 @@ class TGatePair:
     """
 
     def __init__(self, name, width, finger=1.0, ratio=2.0, length=0.13):
-        fingers = width / finger
-        if abs(fingers - round(fingers)) > 1e-6 or round(fingers) % 2:
-            raise ValueError(f"{name}: {width} um in fingers of {finger} um is no even finger count")
+        fingers = width / finger if finger > 0 else 0
+        if fingers < 1 or abs(fingers - round(fingers)) > 1e-6 or round(fingers) % 2:
+            raise ValueError(f"{name}: {rounded(width)} um in fingers of {rounded(finger)} um is no even finger count of two or more")
         fingers_per_unit = round(fingers) // 2
         self.name = name
         self.width = width
@@ -50,10 +51,11 @@ class TGatePair:
             "nmos": Mos("nmos", finger, length, 1),
             "pmos": Mos("pmos", ratio * finger, length, 1),
         }
-
-        # Two Metal2 tracks must fit over each finger
-        if finger < 0.75 - 1e-9:
-            raise ValueError(f"{name}: fingers of {finger} um are too short for a source and a drain track")
+        if finger < LEAST_FINGER - 1e-9:
+            raise ValueError(
+                f"{name}: fingers of {rounded(finger)} um are too short for a source and a drain track, "
+                f"which need {rounded(LEAST_FINGER)} um"
+            )
 
     def request(self, library):
         for device in [*self.units.values(), *self.dummies.values()]:
