@@ -18,24 +18,7 @@ Building the library
 for each into ``build/primitives/gds`` and ``build/primitives/netlists``. It also writes
 ``build/primitives/cap_values.inc``, the drawn capacitance of each capacitor array for the cap testbench.
 
-To draw your own size, create the primitive, request its PCell variants, build the PCell library once and then
-draw:
-
-.. code-block:: python
-
-   from sg13layout.pcells import PCellLibrary
-   from sg13layout.mirror import CurrentMirror
-   from sg13layout import spice
-
-   mirror = CurrentMirror("my_mirror", ("ABBA", "BAAB"), fingers=2)
-   pcells = PCellLibrary("build/my_pcells")
-   mirror.request(pcells)
-   pcells.build()
-   made = mirror.draw(pcells)
-   spice.write("build/my_mirror.spice", made.netlist)
-
-``sg13layout.library.build(folder, cells)`` does the same for a list of primitives and writes their GDS
-files. Each new size must also be listed as a cell of ``signoff/primitives.toml`` to be signed off.
+To draw a size of your own and sign it off, see `Your own sizes`_ below.
 
 Primitives
 ----------
@@ -63,8 +46,7 @@ Transmission-gate pair
 ``TGatePair(name, width, finger=1.0, ratio=2.0, length=0.13)`` draws two matched transmission gates, A to Y
 and AB to YB, both enabled by EN (nMOS gates) and ENB (pMOS gates). ``width`` is the nMOS width of each gate in
 um, split into two mirrored units placed T C C T, and the pMOS is ``ratio`` times as wide. The nMOS row sits
-in a p+ ring and the pMOS row in an n+ ring, and each row ends in a one-finger dummy tied to its ring. The
-width must be an even number of fingers.
+in a p+ ring and the pMOS row in an n+ ring, and each row ends in a one-finger dummy tied to its ring.
 
 =====  ======  ================================
 Port   Metal   Function
@@ -97,10 +79,22 @@ Common-centroid current mirror
 
 ``CurrentMirror(name, pattern, fingers=2, finger=4.0, length=4.0)`` draws an nMOS mirror from IN (units A,
 diode-connected) to OUT (units B). ``pattern`` lists the rows from top to bottom, for example
-``("ABBA", "BAAB")``. The generator refuses a pattern whose A and B centroids do not coincide in both axes, or
-in which a row does not hold B and A in the drawn ratio. Each unit has ``fingers`` fingers of ``finger`` x
-``length`` um, every row ends in a one-finger dummy on each side, and each row's source bus is tapped into
-both sides of the p+ ring.
+``("ABBA", "BAAB")``. Each unit has ``fingers`` fingers of ``finger`` x ``length`` um, every row ends in a
+one-finger dummy on each side, and each row's source bus is tapped into both sides of the p+ ring.
+
+The pattern must keep the five rules below, and a refused pattern is reported with the rule that it breaks.
+The row-ratio rule lets the drop along each row's source bus, which is tapped at both ends, cancel within
+the row.
+
+================  ==============================================================
+Rule              Requirement on the pattern
+================  ==============================================================
+two-row           two rows or more
+row-length        rows of one length, each of two units or more
+unit              units A and B and nothing else
+common-centroid   one centroid for A and B, in both axes
+row-ratio         B and A in every row in the ratio of the whole pattern
+================  ==============================================================
 
 =====  ======  ================================
 Port   Metal   Net
@@ -123,7 +117,7 @@ mirror_1to1_u8    ABBA BAAB x 2     1:1          256 / 256 um2      51.28 x 21.3
 npn cell
 ~~~~~~~~
 
-``Npn(name, emitters)`` places the PDK's npn13G2 PCell with 1 to 10 emitters of 0.07 um x 0.9 um and no
+``Npn(name, emitters)`` places the PDK's npn13G2 PCell with ``emitters`` emitters of 0.07 um x 0.9 um and no
 deep trench, and lays a contacted p+ ring on the PCell's own substrate frame. C and B leave on 1 um Metal2
 columns and E on a Metal2 band. Its netlist is ``npn13G2`` with pins c b e bn and ``Nx`` equal to the emitter
 count.
@@ -136,6 +130,105 @@ B      Metal2  base
 E      Metal2  emitter
 VSS    Metal1  p+ ring, substrate
 =====  ======  ================================
+
+Limits
+------
+
+A constructor refuses a size outside these limits with a ValueError that gives the limit. Sizes are written
+in the order of the arguments, so a guard ring is width x height and a capacitor array is rows x columns
+(a 1 x 6 array has one row of six units).
+
+==============  ==================  ================================================================
+Generator       Argument            Accepted values
+==============  ==================  ================================================================
+GuardRing       kind                ``"p"`` or ``"n"``
+GuardRing       width x height      at least 2.26 x 2.59 um for kind p and 2.43 x 2.72 um for kind n
+TGatePair       finger              at least 0.75 um
+TGatePair       width               an even number of fingers, two or more
+CapArray        rows x columns      one or more of each
+CapArray        side                at least 2.4 um, on the 5 nm grid
+CurrentMirror   fingers             an even number, two or more
+CurrentMirror   finger              at least 2.1 um
+CurrentMirror   pattern             the five rules of the mirror's section
+Npn             emitters            1 to 10
+==============  ==================  ================================================================
+
+.. The CapArray side bound must match the check in sg13layout.cap_array.
+
+The smallest ring box holds the 1 um probe MOS with 0.5 um of margin on every side, as the kit's PCell draws
+it. A mirror finger carries the IN, OUT and VSS buses, and a transmission-gate finger carries a source and a
+drain track. The cmim PCell draws a 1.26 um square of TopMetal1 on every side under 2.4 um, which is narrower
+than the 1.64 um TopMetal1 width rule, and a 2.52 um square from 2.4 um on.
+
+Each bound except the capacitor unit's was drawn at commit 9b0fb87 and passed DRC, LVS and PEX
+(``signoff run --only drc,lvs,pex``): both guard rings at their smallest boxes, an AB BA mirror of two 2.1 um
+fingers a unit at L = 0.5 um, and a transmission-gate pair of two 0.75 um fingers. The capacitor bound was
+read from the TopMetal1 that the PCell draws at 2.395 and 2.4 um, and no array was signed off for it here.
+
+Your own sizes
+--------------
+
+``signoff/primitives.toml`` signs off the project's own library, so a new size is drawn and signed off with
+files of your own. A primitive is drawn in three steps: it requests its PCell variants, one KLayout run makes
+every variant, and the primitive is drawn from them. The script below draws a p guard ring around a
+5 x 3.5 um box and writes its GDS and netlist into ``build/my_cells``. Run it from the project's root with
+``PDK_ROOT`` set.
+
+.. code-block:: python
+
+   from pathlib import Path
+
+   from sg13layout import library, spice
+   from sg13layout.guard_ring import GuardRing
+   from sg13layout.pcells import PCellLibrary
+
+   folder = Path("build/my_cells")
+   ring = GuardRing("guard_ring_p_5x3p5", "p", 5, 3.5)
+
+   # Make the PCell variants in one KLayout run
+   pcells = PCellLibrary(folder / "pcells")
+   ring.request(pcells)
+   pcells.build()
+
+   # Draw the cell and write its GDS and netlist
+   made = ring.draw(pcells)
+   library.check_ports(made)
+   for sub in ("gds", "netlists"):
+       (folder / sub).mkdir(parents=True, exist_ok=True)
+   library.write_gds(folder / "gds" / f"{made.name}.gds", made)
+   spice.write(folder / "netlists" / f"{made.name}.spice", made.netlist)
+
+For several cells, ``sg13layout.library.build(folder, cells)`` makes every variant in one KLayout run and
+writes the same two folders.
+
+To sign the cell off, write a configuration that includes ``signoff/primitives.limits.toml``, which holds the
+kit, the corners and the mirror rows, and lists your cells and files:
+
+.. code-block:: toml
+
+   include = "signoff/primitives.limits.toml"
+
+   [library]
+   cells = ["guard_ring_p_5x3p5"]
+   layout = "build/my_cells/gds/{cell}.gds"
+   schematic = "build/my_cells/netlists/{cell}.spice"
+
+Save it as ``build/my_cells/my_cells.toml`` (``make clean`` removes ``build``, so keep a copy of both files
+elsewhere), check it and run the layout checks from the project's root:
+
+.. code-block:: console
+
+   signoff validate build/my_cells/my_cells.toml
+   signoff run build/my_cells/my_cells.toml --only drc,lvs,pex
+
+Each of the three checks must read PASS. The run ends in SIGNOFF PARTIAL, which signs nothing off. The spec
+check is left out, because the mirror rows of the limits file need the project's mirror testbench, which
+measures the library's own mirrors. At commit
+9b0fb87 this example gave a 24.7 um2 cell, passed DRC, LVS and PEX, and extracted 0.69 fF of wiring.
+
+Give a mirror ``parasitics = "rc"`` in a ``[[cell]]`` entry of its own, as the project does, so that its
+extracted netlist holds the resistance of the source wiring. Keep an npn cell at the default ``"c"``,
+because Magic's resistance extraction can fail on a cell with no MOS.
 
 Characterised figures
 ---------------------
