@@ -146,7 +146,7 @@ GuardRing       width x height      at least 2.26 x 2.59 um for kind p and 2.43 
 TGatePair       finger              at least 0.75 um
 TGatePair       width               an even number of fingers, two or more
 CapArray        rows x columns      one or more of each
-CapArray        side                at least 2.4 um, on the 5 nm grid
+CapArray        side                2.4 to 75 um, on the 5 nm grid
 CurrentMirror   fingers             an even number, two or more
 CurrentMirror   finger              at least 2.1 um
 CurrentMirror   pattern             the five rules of the mirror's section
@@ -158,12 +158,16 @@ Npn             emitters            1 to 10
 The smallest ring box holds the 1 um probe MOS with 0.5 um of margin on every side, as the kit's PCell draws
 it. A mirror finger carries the IN, OUT and VSS buses, and a transmission-gate finger carries a source and a
 drain track. The cmim PCell draws a 1.26 um square of TopMetal1 on every side under 2.4 um, which is narrower
-than the 1.64 um TopMetal1 width rule, and a 2.52 um square from 2.4 um on.
+than the 1.64 um TopMetal1 width rule, and a 2.52 um square from 2.4 um on. A unit over 75 um would exceed the
+5625 um2 of MIM that MIM.g allows one device. At the smallest unit the strap and pads weigh as much as the
+capacitor: cap_array_1x1_u2p4 draws 9.0 fF and reads 14.0 fF at tt with 10.4 fF of extracted wiring.
 
 Each bound except the capacitor unit's was drawn at commit 9b0fb87 and passed DRC, LVS and PEX
 (``signoff run --only drc,lvs,pex``): both guard rings at their smallest boxes, an AB BA mirror of two 2.1 um
 fingers a unit at L = 0.5 um, and a transmission-gate pair of two 0.75 um fingers. The capacitor bound was
-read from the TopMetal1 that the PCell draws at 2.395 and 2.4 um, and no array was signed off for it here.
+read from the TopMetal1 that the PCell draws at 2.395 and 2.4 um, and the project's library signs off
+cap_array_1x1_u2p4 at it and the one-column cap_array_3x1_u7. Arrays of one to six rows and columns at sides of
+2.4 to 75 um (73 cells) were DRC, LVS and PEX clean on a configuration of their own on branch cap20.
 
 Your own sizes
 --------------
@@ -235,7 +239,8 @@ Characterised figures
 
 Every figure below was made by ``signoff run signoff/primitives.toml`` at commit e850f15 on the extracted
 netlists (resistance and capacitance for the MOS primitives and the capacitor arrays, capacitance alone for
-the npn cells). That run passed DRC, LVS and PEX for all 18 cells, caught the planted fault, met both mirror
+the npn cells), except those of cap_array_3x1_u7 and cap_array_1x1_u2p4, which come from the same command at
+commit 0040fb4. That run passed DRC, LVS and PEX for all 20 cells, caught the planted fault, met both mirror
 rows and ended in SIGNOFF PASS. The corners are tt (27 C, 1.2 V), ss (125 C, 1.08 V, wcs), ss_cold
 (-40 C, 1.08 V, wcs) and ff (125 C, 1.32 V, bcs).
 
@@ -270,6 +275,8 @@ Cell                  tt (fF)        ss (fF)         ss_cold (fF)    ff (fF)    
 cap_array_2x2_u7      311.1 (+4.2%)  340.6 (+14.1%)  340.4 (+14.1%)  281.8 (-5.6%)  298.5
 cap_array_3x3_u7      691.0 (+2.9%)  757.5 (+12.8%)  757.0 (+12.7%)  625.1 (-6.9%)  671.6
 cap_array_4x4_u9p03   2018.8 (+2.0%) 2215.3 (+11.9%) 2214.0 (+11.8%) 1823.7 (-7.9%) 1980.1
+cap_array_3x1_u7      235.4 (+5.1%)  257.5 (+15.0%)  257.4 (+15.0%)  213.4 (-4.7%)  223.9
+cap_array_1x1_u2p4    14.0 (+54.7%)  14.8 (+64.3%)   14.8 (+64.2%)   13.1 (+45.1%)  9.0
 ====================  =============  ==============  ==============  =============  ==========
 
 Common-centroid current mirror
@@ -322,6 +329,7 @@ guard_ring_n_10x6    80.6          mirror_1to1_u8       1096.9
 tgate_pair_w2        81.3          npn_nx1              47.6
 tgate_pair_w4        99.4          npn_nx2              60.8
 tgate_pair_w8        135.6         npn_nx4              87.1
+cap_array_3x1_u7     1534.2        cap_array_1x1_u2p4   324.7
 ===================  ============  ===================  ============
 
 Checks against hand calculations
