@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from clock_post import BenchError, check_end
+
 COLUMNS = ("time", "v(phi3)", "v(clk)", "i(vvdd)", "i(vclk)")
 PARAMETERS = ("vdd", "freq", "clock_lead", "hold", "stop", "step")
 POSITIVE = ("vdd", "freq", "stop", "step")
@@ -23,12 +25,6 @@ STEP_TIME = 2e-9
 # waveform can linger near its midline for tens of ns
 LOW_FRACTION = 0.25
 
-# Allow for rounding when the last sample is compared with the stop time
-END_TOLERANCE = 1e-9
-
-
-class BenchError(Exception):
-    pass
 
 
 # Input files
@@ -80,16 +76,6 @@ def read_waveforms(path):
     if np.any(np.diff(data[:, 0]) <= 0):
         raise BenchError(f"{path}: time does not increase")
     return {name: data[:, index] for index, name in enumerate(COLUMNS)}
-
-
-def check_end(time, parameters):
-    """Refuse a run whose last sample falls short of the deck's stop time by more than one output step."""
-    stop, step = parameters["stop"], parameters["step"]
-    if time[-1] < stop - step - END_TOLERANCE * stop:
-        raise BenchError(
-            f"the run ends at {time[-1] * 1e6:.6g} us, more than one step of {step * 1e9:.4g} ns before the deck's"
-            f" stop time of {stop * 1e6:.6g} us, so the simulation was cut short"
-        )
 
 
 # Figures

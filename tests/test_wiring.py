@@ -16,19 +16,21 @@ FIGURES = ("wiring_worst_switching_ff", "wiring_worst_pulse_ff", "wiring_total_f
 SUPPLIES = ("vdd", "vss")
 
 
-def variant(folder, values=None, drop=()):
-    """The base case with the named capacitors set to new values and the lines naming the dropped nets left out."""
+def variant(folder, values=None, drop=(), extra=(), base=BASE):
+    """A case with the named capacitors set to new values, the lines naming the dropped nets left out and extra lines added."""
     values = dict(values or {})
     lines = []
-    for line in BASE.read_text().splitlines():
+    for line in base.read_text().splitlines():
         words = line.split()
+        if line.startswith(".ends"):
+            lines += extra
         if not line.startswith(".") and any(word.split("__")[0].lower() in drop for word in words[1:]):
             continue
         if words and words[0] in values:
             words[3] = values.pop(words[0])
             line = " ".join(words)
         lines.append(line)
-    assert not values, f"no capacitors {sorted(values)} in the base case"
+    assert not values, f"no capacitors {sorted(values)} in the case"
     path = folder / "variant.spice"
     path.write_text("\n".join(lines) + "\n")
     return path

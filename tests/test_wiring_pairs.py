@@ -6,6 +6,7 @@ import pytest
 
 from adiabatic.ngspice_output import read_figures
 from adiabatic.wiring import WiringError, judge_pairs, main, rail_pairs, read_wiring, schematic_files
+from test_wiring import variant as wiring_variant
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -16,23 +17,8 @@ CMOS_FIGURES = ("wiring_worst_switching_ff", "wiring_worst_pulse_ff", "wiring_to
 
 
 def variant(folder, values=None, drop=(), extra=(), base=CASE):
-    """The case with the named capacitors set to new values, the lines naming the dropped nets left out and extra lines added."""
-    values = dict(values or {})
-    lines = []
-    for line in base.read_text().splitlines():
-        words = line.split()
-        if line.startswith(".ends"):
-            lines += extra
-        if not line.startswith(".") and any(word.split("__")[0].lower() in drop for word in words[1:]):
-            continue
-        if words and words[0] in values:
-            words[3] = values.pop(words[0])
-            line = " ".join(words)
-        lines.append(line)
-    assert not values, f"no capacitors {sorted(values)} in the case"
-    path = folder / "variant.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    """The pair case, or another, with new capacitor values, dropped nets and extra lines."""
+    return wiring_variant(folder, values, drop, extra, base)
 
 
 def run(capsys, *arguments):

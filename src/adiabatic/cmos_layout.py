@@ -9,6 +9,7 @@ from sg13layout.cell import LayoutCell
 from sg13layout.draw import box, rect
 
 from .stage_layout import devices_of
+from .wiring import PAIRS as RAIL_PAIRS
 
 POWER = ("VDD", "VSS")
 
@@ -32,7 +33,7 @@ PLACEMENT = [
 LEFT_LANDINGS = ("Q", "QB")
 RIGHT_LANDINGS = ("VDD", "R", "RB", "VSS")
 # The two nets of a pair take tracks of one span, so that their wiring matches
-PAIRS = (("Q", "QB"), ("R", "RB"))
+PAIRS = RAIL_PAIRS["cmos_control"]
 
 # Row geometry, in um from the bottom of the VSS rail
 RAIL = 0.5             # Metal1 rails, each over a tap of TAP on its centre line

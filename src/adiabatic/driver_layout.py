@@ -9,6 +9,7 @@ from sg13layout.cell import LayoutCell
 from sg13layout.draw import box, rect
 
 from .cmos_layout import assign_rows
+from .wiring import PAIRS as RAIL_PAIRS
 
 RAILS = ["PHI1", "PHI2", "PHI3", "PHI4", "VDD", "VSS"]
 # The CMOS part sits between stage 1, which takes Q and QB, and stage 3, which takes R and RB,
@@ -17,8 +18,7 @@ ORDER = ["XS1", "XCMOS", "XS3", "XS2"]
 EXIT_OVER = "XS3"
 HEAVY = {"PHI1", "PHI2", "PHI3", "OT1", "OF1", "OT2", "OF2", "OUT", "OUTB"}
 EXITS = ["OUT", "OUTB"]
-PAIRS = {"Q": "QB", "R": "RB", "OT1": "OF1", "OT2": "OF2", "OUT": "OUTB"}
-PAIRS.update({second: first for first, second in list(PAIRS.items())})
+PAIRS = {net: other for pair in RAIL_PAIRS["adiabatic_driver"] for net, other in (pair, pair[::-1])}
 CELL_GAP = 2.0
 RAIL_WIDTH = 2.0
 RAIL_SPACE = 0.6

@@ -13,6 +13,7 @@ from sg13layout.guard_ring import draw_ring
 from sg13layout.mos import Mos
 
 from .spice_reader import value
+from .symmetry import RAIL_PAIRS
 
 COLUMN_WIDTH = 0.2   # Metal2 columns, one over each contact strip
 STRIP_WIDTH = 0.21   # Metal1 of a contact strip widened for its Via1 column
@@ -132,9 +133,8 @@ def merge_implant(cell, pcells, row):
     rect(cell, layers.PSD, box(min(b[0][0] for b in implants), min(b[0][1] for b in implants), max(b[1][0] for b in implants), max(b[1][1] for b in implants)))
 
 
-RAIL_PAIRS = {"OT": "OF", "CT": "CF", "DT": "DF"}
-TRUE_RAILS = tuple(RAIL_PAIRS)
-RAIL_PAIRS.update({second: first for first, second in list(RAIL_PAIRS.items())})
+TRUE_RAILS = tuple(true for true, _ in RAIL_PAIRS)
+PARTNERS = {net: other for pair in RAIL_PAIRS for net, other in (pair, pair[::-1])}
 AXIS_GAP = 1.5        # between the two pMOS rings, which face each other across the axis
 SPLIT_GAP = 0.6       # between the T and F parts of a split track
 CROSS_OFFSET = 0.8    # from the axis to the verticals that carry each rail to its far level
@@ -147,7 +147,7 @@ LANDING_ORDER = ("OT", "PHI", "CT", "VSS", "DT", "VDD")   # from the axis outwar
 
 def partner(net):
     """The net that the mirror image of a T-half net carries; supplies and PHI map to themselves."""
-    return RAIL_PAIRS.get(net, net)
+    return PARTNERS.get(net, net)
 
 
 def mirrored(area, axis):

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .spice_reader import KIT_MODELS, SpiceError, flatten, read, statements, value
+from .symmetry import RAIL_PAIRS as STAGE_PAIRS
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "driver.toml"
@@ -23,7 +24,6 @@ PULSE_CHAIN = ("LATE1", "LATE2", "LATE", "PULSE", "R_MERGE", "RB_MERGE", "R_STAR
 RESETS = ("R", "RB")
 
 # Pairs of rails, net names as in each cell that has them
-STAGE_PAIRS = (("OT", "OF"), ("CT", "CF"), ("DT", "DF"))
 PAIRS = {
     "adiabatic_driver": (("OT1", "OF1"), ("OT2", "OF2"), ("OUT", "OUTB"), ("Q", "QB"), ("R", "RB")),
     "stage1": STAGE_PAIRS,
