@@ -186,6 +186,17 @@ def test_rows_give_two_pairs_over_one_span_their_own_clear_rows():
     assert assigned == {"Q": 1, "QB": 2, "R": 5, "RB": 6, "OT": 1, "OF": 2}
 
 
+@pytest.mark.parametrize("present", ["Q", "QB"])
+def test_rows_refuse_a_pair_with_one_net(present):
+    print(f"packing a pair of which only {present} is among the nets")
+    with pytest.raises(ValueError, match=f"has only {present}"):
+        cmos_layout.assign_rows({present: (0, 4), "A": (5, 6)}, (("Q", "QB"),))
+
+
+def test_rows_pass_over_an_absent_pair():
+    assert cmos_layout.assign_rows({"A": (0, 1)}, (("Q", "QB"),)) == {"A": 0}
+
+
 @pytest.mark.parametrize("longer", ["Q", "QB"])
 def test_rows_refuse_a_pair_of_unequal_spans(longer):
     print(f"packing a pair whose {longer} reaches one grid step further")

@@ -84,8 +84,10 @@ def assign_rows(spans, pairs=()):
 
     assigned = {}
     for first, second in pairs:
-        if first not in spans or second not in spans:
+        if first not in spans and second not in spans:
             continue
+        if first not in spans or second not in spans:
+            raise ValueError(f"the pair {first} and {second} has only {first if first in spans else second} among the nets")
         if spans[first] != spans[second]:
             raise ValueError(f"the pair {first} and {second} must share one span")
         left, right = spans[first]

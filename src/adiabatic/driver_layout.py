@@ -9,6 +9,7 @@ from sg13layout.cell import LayoutCell
 from sg13layout.draw import box, rect
 
 from .cmos_layout import assign_rows
+from .stage_layout import mirrored
 from .wiring import PAIRS as RAIL_PAIRS
 
 RAILS = ["PHI1", "PHI2", "PHI3", "PHI4", "VDD", "VSS"]
@@ -33,11 +34,6 @@ BAND_MARGIN = 1.0      # from the highest cell to the first local track
 TRANSFER_ROW = 1.6     # between the local tracks and the rails, for the Metal4 to Metal2 pads
 EDGE_MARGIN = 1.0
 SEGMENT_REACH = 0.6
-
-
-def mirrored(area, axis):
-    (x0, y0), (x1, y1) = area
-    return box(2 * axis - x1, y0, 2 * axis - x0, y1)
 
 
 def shifted(area, dx, dy):
@@ -258,7 +254,7 @@ STRAP_CLEARANCE = 1.0  # from the driver's edge to a VSS strap
 GROUND_LANDING = 3.0   # of a VSS strap over the end of the rail
 BANK_GAP = 3.0
 JOG_PITCH = 2.5        # from the jog to the top of the banks
-JOG_DROP = 8.0         # from the driver to the jog, to keep the jogs clear of the cells above them
+JOG_DROP = 8.0         # from the driver to the jog; the banks' VSS straps cross half way between
 
 
 def draw_driver_bit(netlist, driver, bank):
