@@ -5,9 +5,9 @@ Power clock locked to CLK and CLKQ from power-up, then running free with both he
 .param period={1/freq}
 .param clock_lead=1n
 .param edge=100p
-.param release={30.9*period}
-.param stop=7u
-.param step=0.1n
+.param release={20.9*period}
+.param stop=5u
+.param step=0.2n
 .param cphi1=122f
 .param cphi2=146f
 .param cphi3=2.203p
@@ -35,6 +35,9 @@ vclkp clkp 0 pulse({vdd} 0 {period/2-clock_lead-edge/2} {edge} {edge} {period/2-
 vclkqp clkqp 0 pulse({vdd} 0 {3*period/4-clock_lead-edge/2} {edge} {edge} {period/2-edge} {period})
 bclk clk 0 v = v(clkp) * (time < release ? 1 : 0)
 bclkq clkq 0 v = v(clkqp) * (time < release ? 1 : 0)
+
+* resolve the switch edges by truncation error, so that the largest step can be coarse
+.options trtol=1
 
 .tran {step} {stop} 0 {step}
 

@@ -30,9 +30,10 @@ XMP PHI PBF VDD VDD sg13_lv_pmos w=80u l=4u ng=20
 
 * npn follower on the Colpitts divider, base held near VDD by XRB and coupled to PHI through XCC
 XQ1 VDD B E VSS npn13G2
-XRB VDD B VSS rhigh w=0.5u l=100u
-XCC1 PHI B cap_cmim w=57u l=57u
-XCC2 PHI B cap_cmim w=57u l=57u
+XRB VDD B VSS rhigh w=0.5u l=30u
+XCC1 PHI BC cap_cmim w=57u l=57u
+XCC2 PHI BC cap_cmim w=57u l=57u
+XRS BC B VSS rppd w=0.5u l=4u
 XC1A PHI E cap_cmim w=64u l=64u
 XC1B PHI E cap_cmim w=64u l=64u
 XC2A E VSS cap_cmim w=64u l=64u
@@ -60,7 +61,8 @@ XMP PHI PBF VDD VDD sg13_lv_pmos w=20u l=4u ng=5
 * npn follower on the Colpitts divider
 XQ1 VDD B E VSS npn13G2
 XRB VDD B VSS rhigh w=0.5u l=200u
-XCC PHI B cap_cmim w=40u l=40u
+XCC PHI BC cap_cmim w=40u l=40u
+XRS BC B VSS rppd w=0.5u l=4u
 XC1 PHI E cap_cmim w=45u l=45u
 XC2 E VSS cap_cmim w=45u l=45u
 
@@ -86,7 +88,8 @@ XMP PHI PBF VDD VDD sg13_lv_pmos w=20u l=4u ng=5
 * npn follower on the Colpitts divider
 XQ1 VDD B E VSS npn13G2
 XRB VDD B VSS rhigh w=0.5u l=200u
-XCC PHI B cap_cmim w=40u l=40u
+XCC PHI BC cap_cmim w=40u l=40u
+XRS BC B VSS rppd w=0.5u l=4u
 XC1 PHI E cap_cmim w=45u l=45u
 XC2 E VSS cap_cmim w=45u l=45u
 
@@ -112,7 +115,8 @@ XMP PHI PBF VDD VDD sg13_lv_pmos w=20u l=4u ng=5
 * npn follower on the Colpitts divider
 XQ1 VDD B E VSS npn13G2
 XRB VDD B VSS rhigh w=0.5u l=200u
-XCC PHI B cap_cmim w=40u l=40u
+XCC PHI BC cap_cmim w=40u l=40u
+XRS BC B VSS rppd w=0.5u l=4u
 XC1 PHI E cap_cmim w=45u l=45u
 XC2 E VSS cap_cmim w=45u l=45u
 
