@@ -1,4 +1,4 @@
-Power clock locked to CLK and CLKQ from power-up, then running free with both held
+Power clock locked to CLK and CLKQ from its operating point, then running free with both held
 * Each phase carries its extracted load from the charge bench at tt.
 
 .param freq=10e6
@@ -8,6 +8,7 @@ Power clock locked to CLK and CLKQ from power-up, then running free with both he
 .param release={20.9*period}
 .param stop=5u
 .param step=0.2n
+.param maxstep=1n
 .param cphi1=122f
 .param cphi2=146f
 .param cphi3=2.203p
@@ -19,6 +20,7 @@ Power clock locked to CLK and CLKQ from power-up, then running free with both he
 .csparam deck_release={release}
 .csparam deck_stop={stop}
 .csparam deck_step={step}
+.csparam deck_maxstep={maxstep}
 
 xdut phi1 phi2 phi3 phi4 clk clkq vdd 0 power_clock
 cphi1 phi1 0 {cphi1}
@@ -26,8 +28,8 @@ cphi2 phi2 0 {cphi2}
 cphi3 phi3 0 {cphi3}
 cphi4 phi4 0 {cphi4}
 
-* the supply rises in 10 ns at t = 0
-vvdd vdd 0 pwl(0 0 10n {vdd})
+* feed the supply, which is on from the start, so that the tanks start from their operating point
+vvdd vdd 0 {vdd}
 
 * CLK falls 1 ns before the PHI3 minimum at T/2 and rises 1 ns before the PHI1 minimum at T, and CLKQ a
 * quarter period later. Both are held low from the release, which falls where both are low already.
@@ -39,10 +41,22 @@ bclkq clkq 0 v = v(clkqp) * (time < release ? 1 : 0)
 * resolve the switch edges by truncation error, so that the largest step can be coarse
 .options trtol=1
 
-.tran {step} {stop} 0 {step}
 
 .control
-run
+
+* print the bias of each npn before the transient
+op
+let npn1_vbe = v(xdut.xt1.b) - v(xdut.xt1.e)
+let npn1_vce = v(vdd) - v(xdut.xt1.e)
+let npn2_vbe = v(xdut.xt2.b) - v(xdut.xt2.e)
+let npn2_vce = v(vdd) - v(xdut.xt2.e)
+let npn3_vbe = v(xdut.xt3.b) - v(xdut.xt3.e)
+let npn3_vce = v(vdd) - v(xdut.xt3.e)
+let npn4_vbe = v(xdut.xt4.b) - v(xdut.xt4.e)
+let npn4_vce = v(vdd) - v(xdut.xt4.e)
+print npn1_vbe npn1_vce npn2_vbe npn2_vce npn3_vbe npn3_vce npn4_vbe npn4_vce
+
+tran $&deck_step $&deck_stop 0 $&deck_maxstep
 linearize
 set wr_singlescale
 set wr_vecnames
