@@ -1,6 +1,6 @@
 # Figures of the driver benches from their waveforms
 #
-#   python3 benches/driver_post.py energy|prbs|charge [FOLDER]
+#   python3 benches/driver_post.py energy|prbs|charge|system [FOLDER]
 #
 # FOLDER defaults to $SIGNOFF_DIR. The deck leaves BENCH.txt (wrdata) and BENCH_parameters.txt there.
 # Any fault in the data ends the script with a message and a non-zero exit, before any figure is printed.
@@ -42,10 +42,12 @@ COLUMNS = (
     "energy",
 )
 SOURCE_COLUMNS = {"energy": ("energy_vdd", "energy_phases")}
+SYSTEM_COLUMNS = ("time", "v(d)", "v(clk)", "v(clkq)", "v(phi1)", "v(phi2)", "v(phi3)", "v(phi4)", "v(out)", "v(outb)", "energy_vdd")
 PARAMETERS = {
     "energy": ("freq", "vdd", "run_length", "clock_lead", "phase_offset"),
     "prbs": ("freq", "vdd", "clock_lead", "phase_offset"),
     "charge": ("freq", "vdd", "clock_lead", "phase_offset"),
+    "system": ("freq", "vdd", "run_length", "clock_lead", "phase_offset"),
 }
 
 
@@ -179,6 +181,18 @@ def check_stimulus(waves, bits, parameters):
         raise BenchError(f"{waves.label}: D differs from the pattern at {len(wrong)} bits ({shown})")
 
 
+def levels(waves, bits, period, offset):
+    """Lowest logic-1 peak and highest logic-0 level over every bit past the warm-up, each with its bit."""
+    lowest_peak, highest_zero = (math.inf, 0), (-math.inf, 0)
+    for number in range(WARM_UP_BITS + 1, len(bits) + 1):
+        carrying, idle = ("v(out)", "v(outb)") if bits[number - 1] else ("v(outb)", "v(out)")
+        window = output_window(number, period, offset)
+        lowest_peak = min(lowest_peak, (waves.maximum(carrying, *window, f"{carrying} of bit {number}"), number))
+        highest_zero = max(highest_zero, (waves.maximum(idle, *window, f"{idle} of bit {number}"), number))
+    print(f"{waves.label}: lowest logic-1 peak at bit {lowest_peak[1]}, highest logic-0 level at bit {highest_zero[1]}")
+    return lowest_peak, highest_zero
+
+
 # Benches
 def energy(waves, parameters):
     run_length = parameters["run_length"]
@@ -221,15 +235,7 @@ def energy(waves, parameters):
     worst = max(windows)
     print(f"energy: ratio from bit {worst[1]} of the {worst[2]} group")
 
-    # Read the rail levels of every bit past the warm-up
-    lowest_peak, highest_zero = (math.inf, 0), (-math.inf, 0)
-    for number in range(WARM_UP_BITS + 1, len(bits) + 1):
-        carrying, idle = ("v(out)", "v(outb)") if bits[number - 1] else ("v(outb)", "v(out)")
-        window = output_window(number, period, offset)
-        lowest_peak = min(lowest_peak, (waves.maximum(carrying, *window, f"{carrying} of bit {number}"), number))
-        highest_zero = max(highest_zero, (waves.maximum(idle, *window, f"{idle} of bit {number}"), number))
-    print(f"energy: lowest logic-1 peak at bit {lowest_peak[1]}, highest logic-0 level at bit {highest_zero[1]}")
-
+    lowest_peak, highest_zero = levels(waves, bits, period, offset)
     return {
         "ratio": worst[0],
         "vdd_share": worst[3],
@@ -313,7 +319,35 @@ def charge(waves, parameters):
     return {"spread_pct": max(spreads), "phi4_fc": sum(phi4) / len(phi4) * 1e15}
 
 
-BENCHES = {"energy": energy, "prbs": prbs, "charge": charge}
+def system(waves, parameters):
+    run_length = parameters["run_length"]
+    if run_length != int(run_length) or run_length <= SETTLING_PERIODS:
+        raise BenchError(f"system: run_length {run_length:g} is not a whole number above {SETTLING_PERIODS}")
+    bits = pattern("energy", int(run_length))
+    check_stimulus(waves, bits, parameters)
+    period, vdd, offset = 1 / parameters["freq"], parameters["vdd"], parameters["phase_offset"]
+
+    # Take the supply's energy over the same whole periods as the energy bench
+    energies = []
+    for name, measured in measured_bits(int(run_length)).items():
+        for number in measured:
+            taken = waves.change("energy_vdd", *energy_window(number, period, offset), f"energy of bit {number}")
+            if taken <= 0:
+                raise BenchError(f"system: bit {number}: the supply gives {taken * 1e12:.6g} pJ, at or below zero")
+            print(f"system: bit {number} ({name}) {taken * 1e12:.6g} pJ, {taken / (LOAD * vdd**2):.6g} C V^2")
+            energies.append(taken)
+
+    lowest_peak, highest_zero = levels(waves, bits, period, offset)
+    mean = sum(energies) / len(energies)
+    return {
+        "energy_pj": mean * 1e12,
+        "energy_ratio": mean / (LOAD * vdd**2),
+        "peak_ratio": lowest_peak[0] / vdd,
+        "zero_mv": highest_zero[0] * 1e3,
+    }
+
+
+BENCHES = {"energy": energy, "prbs": prbs, "charge": charge, "system": system}
 
 
 def main(arguments):
@@ -328,7 +362,8 @@ def main(arguments):
     folder = Path(folder)
     try:
         parameters = read_parameters(folder / f"{bench}_parameters.txt", PARAMETERS[bench])
-        columns = read_waveforms(folder / f"{bench}.txt", COLUMNS + SOURCE_COLUMNS.get(bench, ()))
+        names = SYSTEM_COLUMNS if bench == "system" else COLUMNS + SOURCE_COLUMNS.get(bench, ())
+        columns = read_waveforms(folder / f"{bench}.txt", names)
         print(f"{bench}: read {len(columns['time'])} samples to {columns['time'][-1]:.6g} s at {parameters['freq']:g} Hz")
         waves = Waveforms(columns, 1 / parameters["freq"], bench)
         figures = BENCHES[bench](waves, parameters)
