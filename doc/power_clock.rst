@@ -1,13 +1,86 @@
-Power-clock tank
-================
+Power clock
+===========
 
-The power clock is built as one tank per phase against an AC ground. The first tank drawn is the one for
-PHI3, in ``cells/power_clock_tank.spice``, and it is studied at schematic level only. It oscillates on its own
-at tt, but it does not oscillate at ss, ss_cold or ff, and at tt it swings 0.33 V peak to peak around
-0.6 V rather than 0 to VDD.
+The power clock ``power_clock`` (``cells/power_clock.spice``) drives the four phases of the driver bit. Each phase has
+a tank of its own against VSS, sized for that phase's extracted load, and switches timed from CLK and its quadrature
+CLKQ lock the four tanks to the driver's clock. With CLK and CLKQ held, the switches stay off and the tanks run free.
+The cell is drawn, signed off for DRC, LVS and extraction in ``signoff/driver.toml``, and its benches run there on the
+extracted netlists at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - PHI1 to PHI4
+     - output
+     - the four phases, each a tank node
+   * - CLK
+     - input
+     - driver clock; its rising edge leads the PHI1 minimum and its falling edge the PHI3 minimum by the clock lead
+   * - CLKQ
+     - input
+     - CLK delayed by a quarter period, for PHI2 (rising edge) and PHI4 (falling edge)
+   * - VDD, VSS
+     - supply
+     -
 
 Circuit
 -------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Role
+   * - Hara active inductor
+     - XMH (sg13_lv_pmos, 160/2 um for PHI3 and 40/2 um for the others), XRG (rppd, 0.5 um wide)
+     - source on PHI, drain on VSS, gate to VSS through XRG; the body is PHI in an n-well of its own
+   * - Current source
+     - XMP (sg13_lv_pmos 4/4 um units, 20 for PHI3 and 5 for the others), gate filtered by XRFP and XCFP
+     - feeds the DC current of XMH, so that PHI rests at its V_SG, about 0.6 V
+   * - Sustaining device
+     - XQ1 (npn13G2), XME (sg13_lv_nmos 2/4 um units, 10 for PHI3 and 2 for the others), gate filtered by XRFN and XCFN
+     - emitter follower with the collector on VDD, 100 uA (PHI3) and 20 uA at tt
+   * - Colpitts divider
+     - XC1 from PHI to E and XC2 from E to VSS (cap_cmim, 12 pF each for PHI3 and 3 pF for the others)
+     - feeds the emitter current back into PHI
+   * - Base coupling
+     - XCC (cap_cmim) from PHI, XRS (rppd, 2 kohm) into the base, XRB (rhigh) from VDD
+     - holds the base near VDD and couples PHI's swing into it
+   * - Bias
+     - XRREF (rppd 0.5/126 um), XMB, XMN, XPB
+     - about 10 uA at tt, shared by the four tanks
+   * - Lock windows
+     - five slow inverters, cmos_nor2 and lock_nand2, buffers and drivers; XSN (sg13_lv_nmos) and XSP (sg13_lv_pmos)
+     - pull the phase to VSS for about 2 ns after its minimum's clock edge and to VDD after the opposite edge
+
+The pMOS form of the Hara inductor is used because its body can sit on its source. An nMOS would need an isolated p-well
+for the same tie, and with its body on VSS the body transconductance shunts the tank (a tank Q of 0.75 against 1.9 in
+the first study below). The gate resistors are rppd, whose value moves by about 10% over the corners against 60% for
+rhigh (65, 65, 95 and 39 kohm at tt, ss, ss_cold and ff for 0.5/20 um of rhigh). The base stopper XRS keeps the
+npn's base from following the switched edges of PHI, which at ff stopped the transient with "Timestep too small" in
+the npn.
+
+The tanks are sized at small signal with the AC impedance at PHI at tt. The gate resistors put each resonance at
+10.0 MHz with the phase's load from the charge bench at tt (PHI1 122 fF, PHI2 146 fF, PHI3 2.20 pF, PHI4 52 fF). The
+light phases' tanks differ only in XRG (458, 439 and 521 um). The emitter currents were chosen for the largest negative
+conductance at all four corners: PHI3's tank went from +0.028 of its susceptance at ss with 60 uA to -0.042 with
+100 uA, and the light tanks were negative at every corner with 20 uA but not with 10 or 30 uA.
+
+Earlier tank studies
+--------------------
+
+The studies below led to the tanks of ``power_clock``. They ran on schematics only and stay in
+``signoff/clock_study.toml``.
+
+First tank
+~~~~~~~~~~
+
+The first tank, ``power_clock_tank`` in ``cells/power_clock_tank.spice``, was a schematic for PHI3 with an nMOS Hara inductor. It
+oscillated on its own at tt only, and swung 0.33 V peak to peak around 0.6 V.
 
 The tank node is PHI. It carries the phase's load, which the testbench places as an ideal capacitor.
 
@@ -47,7 +120,7 @@ The drawn tank with the body of XMH on VSS has Re Z = +2.3 kohm at its resonance
 does not oscillate.
 
 Sizing
-------
+~~~~~~
 
 The inductor is sized from an operating point of the kit nMOS with ``src/adiabatic/active_inductor.py``. At
 the tank's operating point you run:
@@ -78,7 +151,7 @@ gate-drain capacitance of XME, and XMS turned it into tank loss. The net conduct
 went from +115 uS with a bare NB to +73 uS with XCN and to -8 uS with the sink gate filtered as well (XRF, XCS).
 
 Measured figures
-----------------
+~~~~~~~~~~~~~~~~
 
 The testbench ``benches/clock.sp`` kicks PHI3 with 0.1 pC at t = 0, runs 20 us and writes the waveform.
 ``benches/clock_post.py`` then prints the figures below. The frequency comes from the rising crossings of
@@ -185,7 +258,7 @@ At ss_cold the npn's emitter sits at 1.08 - 0.946 = 0.134 V, which leaves XME in
 problem of the design review is still there even with the collector on VDD.
 
 Checks of the figures
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 Each kind of figure was compared once with a second method at tt.
 
@@ -220,7 +293,7 @@ step and just over one step before the stop time) and on missing or garbled file
 of a 20 us run is refused, although its figures would otherwise come out.
 
 Top-up from CLK
----------------
+~~~~~~~~~~~~~~~
 
 The cell ``power_clock_topup`` (``cells/power_clock_topup.spice``) keeps the Hara inductor, its sink and
 its bias as drawn in ``power_clock_tank``, drops the npn and its Colpitts divider, and adds two switches on
@@ -416,7 +489,7 @@ opposite signed values. They also place two unequal minima or phase errors of op
 and the larger one must be printed with its sign in either order.
 
 Low-bias inductor
------------------
+~~~~~~~~~~~~~~~~~
 
 The energy of a class-A inductor is about VDD I / f a period, so the cells in
 ``cells/power_clock_lowbias.spice`` lower the bias of the Hara inductor in the topped-up tank to 25, 50, 100
@@ -768,7 +841,7 @@ divider gives the sized R within 2% and 0.6 V + V_GS within 5 mV (from rhigh at 
 that the sink ratios follow the bias, and that the bench places each cell once.
 
 Other phases
-------------
+~~~~~~~~~~~~
 
 No separate tanks are drawn for PHI1, PHI2 and PHI4 yet. The PHI3 tank run with their loads at tt gives:
 
@@ -820,7 +893,7 @@ between the light loads and PHI3. Its own 49 pF divider swamps every load, so th
 small-signal resonance by only 4.6% (10.50 MHz at 52 fF).
 
 Limits of the design
---------------------
+~~~~~~~~~~~~~~~~~~~~
 
 The swing is limited by the loop gain, not by headroom. At tt the net negative conductance is a few percent
 of the tank conductance, and the npn's large-signal gain falls to it at 0.33 V peak to peak. A larger emitter

@@ -1,7 +1,7 @@
 # Husvel adiabatic line driver for IHP SG13G2
 
 Husvel is one bit of a multistage adiabatic line driver on IHP SG13G2, together with the Python layout-primitive library that it is
-drawn with and, later, its on-chip power-clock source. The driver charges a heavily loaded on-chip net (a 2 pF cap_cmim bank) from a
+drawn with and its on-chip power-clock source. The driver charges a heavily loaded on-chip net (a 2 pF cap_cmim bank) from a
 four-phase sinusoidal power clock through transmission gates, and returns most of that charge to the clock when it falls. It follows
 the three-stage driver of "Resonant charging" (Saas and Nossek).
 
@@ -27,19 +27,19 @@ open items in `signoff/pending`, which `make signoff` prints at the end.
 | Path | Contents |
 |---|---|
 | `src/sg13layout/` | layout primitives: kit PCell bridge, drawing helpers, guard ring, transmission-gate pair, capacitor array, common-centroid current mirror, npn13G2 cell |
-| `src/adiabatic/` | SPICE reader, energy model, sizing, switch-resistance sweeps, rail symmetry check, wiring check of the CMOS nets and the rail pairs, and the driver's layout generators (stages, CMOS part, load bank, adiabatic_driver and driver_bit) |
-| `cells/` | golden schematics of the driver, one subcircuit each, with literal device sizes |
+| `src/adiabatic/` | SPICE reader, energy model, sizing, switch-resistance sweeps, rail symmetry check, wiring check of the CMOS nets and the rail pairs, active-inductor sizing, and the layout generators of the driver (stages, CMOS part, load bank, adiabatic_driver and driver_bit) and of the power clock |
+| `cells/` | golden schematics of the driver and the power clock, with literal device sizes |
 | `benches/` | ngspice testbenches, one deck each |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `tests/` | unit tests, with own inputs in `tests/cases/` and outside files in `tests/fixtures/` |
-| `doc/` | design review, reports, the driver layout (`doc/driver_layout.rst`) and the primitive library's user guide (`doc/primitives.rst`) |
+| `doc/` | design review, reports, the driver layout (`doc/driver_layout.rst`), the power clock (`doc/power_clock.rst`) and the primitive library's user guide (`doc/primitives.rst`) |
 
 The layout targets are separate, so that you can rebuild one configuration alone:
 
 | Target | Builds |
 |---|---|
 | `make primitives` | every size of every primitive into `build/primitives/` (GDS and generated netlists) |
-| `make driver` | the driver's cells from `cells/` into `build/driver/`, up to driver_bit |
+| `make driver` | the driver's cells from `cells/` into `build/driver/`, up to driver_bit, and power_clock |
 | `make layouts` | both |
 
 ## Sizing
@@ -58,8 +58,8 @@ again with:
 Four more configurations serve design work and are never run by CI. `signoff/crossings.toml` adds the
 corner crossings of the operating range to the driver's configuration, `signoff/study.toml` holds study decks
 such as the terminal currents of the last stage, and `signoff/cmos_study.toml` holds the timing bench of the
-CMOS part (`cells/cmos.rst`). `signoff/clock_study.toml` holds the power-clock tanks, which have no layout yet,
-and their benches (`doc/power_clock.rst`). You run a bench of any of them with `signoff sim`, for example:
+CMOS part (`cells/cmos.rst`). `signoff/clock_study.toml` holds the earlier power-clock tanks, which have no layout,
+and the study benches of the power clock (`doc/power_clock.rst`). You run a bench of any of them with `signoff sim`, for example:
 
 ```
 signoff sim signoff/crossings.toml stage3 --corner ff_hot_low,ff_cold_high,ss_bcs,ff_wcs --out build/crossings
