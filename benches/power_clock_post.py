@@ -85,9 +85,10 @@ def largest_size(values):
 
 def check_release(waves, parameters):
     for name in ("v(clk)", "v(clkq)"):
-        late = [edge for rising in (True, False) for edge in crossings(waves["time"], waves[name], parameters["vdd"] / 2, rising)]
-        late = [edge for edge in late if edge > parameters["release"]]
-        if late:
+        level = parameters["vdd"] / 2
+        edges = np.concatenate([crossings(waves["time"], waves[name], level, rising) for rising in (True, False)])
+        late = np.sort(edges[edges > parameters["release"]])
+        if len(late):
             raise BenchError(f"{name} still switches at {late[0] * 1e6:.4f} us, after the release")
 
 
@@ -99,7 +100,8 @@ def due_times(waves, parameters, phase):
     gaps = np.diff(due)
     if np.any(np.abs(gaps - period) > EDGE_SPREAD * period):
         odd = gaps[np.abs(gaps - period).argmax()]
-        raise BenchError(f"two {'rising' if rising else 'falling'} edges of {name} lie {odd * 1e9:.4g} ns apart, not one period")
+        direction = "rising" if rising else "falling"
+        raise BenchError(f"two {direction} edges of {name} lie {odd * 1e9:.4g} ns apart, not one period")
     due = due[due + 0.75 * period <= parameters["release"]]
     if len(due) < CYCLES:
         raise BenchError(f"PHI{phase} has {len(due)} locked periods before the release, fewer than {CYCLES}")
@@ -125,7 +127,9 @@ def locked_figures(waves, parameters, phase):
     last_lows, last_highs, last_swings = lows[-CYCLES:], highs[-CYCLES:], swings[-CYCLES:]
     settled = last_swings.mean()
     if settled < MINIMUM_SWING:
-        raise BenchError(f"PHI{phase} swings {settled * 1e3:.2f} mV peak to peak while locked, so no minimum can be timed")
+        raise BenchError(
+            f"PHI{phase} swings {settled * 1e3:.2f} mV peak to peak while locked, so no minimum can be timed"
+        )
     if last_swings.max() - last_swings.min() > SETTLED_SPREAD * settled:
         raise BenchError(
             f"the last {CYCLES} locked periods of PHI{phase} swing {last_swings.min() * 1e3:.2f} to"
@@ -147,7 +151,9 @@ def locked_figures(waves, parameters, phase):
         up = crossings(window_time, window_voltage, level, rising=True)
         down, up = down[down < bottom], up[up > bottom]
         if not len(down) or not len(up):
-            raise BenchError(f"the PHI{phase} minimum due at {reference * 1e6:.4f} us has no low lobe inside its period")
+            raise BenchError(
+                f"the PHI{phase} minimum due at {reference * 1e6:.4f} us has no low lobe inside its period"
+            )
         middle = 0.5 * (down[-1] + up[0])
         errors.append(((middle - reference) / period * 360 + 180) % 360 - 180)
     error, signed = largest_size(np.array(errors))
@@ -175,11 +181,15 @@ def free_figures(waves, parameters, phase):
     rising = crossings(time, voltage, middle, rising=True)
     if len(rising) < CYCLES + 1:
         swing = voltage[tail].max() - voltage[tail].min()
-        return 0.0, swing, f"PHI{phase} does not run free: {max(len(rising) - 1, 0)} cycles after the release, fewer than {CYCLES}"
+        cycles = max(len(rising) - 1, 0)
+        return 0.0, swing, f"PHI{phase} does not run free: {cycles} cycles after the release, fewer than {CYCLES}"
     start, split, end = rising[-CYCLES - 1], rising[-CYCLES // 2 - 1], rising[-1]
     swing = swing_between(time, voltage, start, end)
     if swing < MINIMUM_SWING:
-        return 0.0, swing, f"PHI{phase} does not run free: it swings {swing * 1e3:.2f} mV over the last {CYCLES} cycles, below {MINIMUM_SWING * 1e3:.0f} mV"
+        return 0.0, swing, (
+            f"PHI{phase} does not run free: it swings {swing * 1e3:.2f} mV over the last {CYCLES} cycles,"
+            f" below {MINIMUM_SWING * 1e3:.0f} mV"
+        )
 
     # Compare the last five cycles with the five before
     earlier = swing_between(time, voltage, start, split)

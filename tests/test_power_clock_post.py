@@ -210,7 +210,8 @@ def test_startup_of_a_growing_swing():
 
 
 def test_startup_takes_the_first_period_at_90_percent():
-    # PHI3 swings 95% in its periods of 0.35 and 0.45 us, 50% from 0.55 to 1 us, then its full swing
+    # PHI3's envelope is 95% from 0.31 to 0.49 us, which holds the whole period of its minimum at 0.35 us, and
+    # 50% from 0.51 to 0.99 us. Start-up ends with that period at 0.425 us, not after 1 us.
     def envelope(time):
         return np.interp(time, [0, 0.29e-6, 0.31e-6, 0.49e-6, 0.51e-6, 0.99e-6, 1.01e-6], [0.5, 0.5, 0.95, 0.95, 0.5, 0.5, 1.0])
 
