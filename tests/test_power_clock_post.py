@@ -262,6 +262,12 @@ def test_unequal_phase_errors_in_both_orders(first, second):
     assert found["phi3_min"][0] == pytest.approx(0.0, abs=1e-4)
 
 
+def test_minimum_outside_its_period_fails():
+    # 45 ns late, PHI1 rises back through 25% of its swing 62 ns after the due time, past the end of the window
+    with pytest.raises(BenchError, match="PHI1 minimum due at 1.1000 us has no low lobe"):
+        report(run(locked={1: {"shift": 45e-9}}), PARAMETERS)
+
+
 def test_minimum_before_the_last_ten_is_not_counted():
     found = figures(report(run(locked={3: {"shifts": {9: 8e-9}}}), PARAMETERS))
     print(found["phase_error_deg"])
