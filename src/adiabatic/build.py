@@ -7,7 +7,7 @@ import gdstk
 
 from sg13layout.pcells import PCellLibrary
 
-from . import bank_layout, cmos_layout, driver_layout, spice_reader, stage_layout, symmetry
+from . import bank_layout, clock_layout, cmos_layout, driver_layout, spice_reader, stage_layout, symmetry
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ["stage1", "stage2", "stage3"]
@@ -49,6 +49,8 @@ def build(folder, cells=CELLS, schematics=ROOT / "cells"):
         mos.request(pcells)
     bank = spice_reader.read(schematics / f"{BANK}.spice")[BANK]
     bank_layout.request_load_bank(bank, pcells)
+    clock = spice_reader.flatten(spice_reader.read(*(schematics / f"{name}.spice" for name in clock_layout.SOURCES)), clock_layout.TOP)
+    clock_layout.request(clock, pcells)
     print(f"making {len(pcells.requests)} PCell variants")
     pcells.build()
 
@@ -73,6 +75,11 @@ def build(folder, cells=CELLS, schematics=ROOT / "cells"):
     for made in (driver, loads, bit):
         write_gds(made, folder / "gds" / f"{made.name}.gds")
         print(f"wrote {folder / 'gds' / made.name}.gds, {made.area_um2():.1f} um2")
+
+    # Draw the power clock on its own
+    made = clock_layout.draw_power_clock(clock, pcells)
+    write_gds(made, folder / "gds" / f"{made.name}.gds")
+    print(f"wrote {folder / 'gds' / made.name}.gds, {made.area_um2():.1f} um2")
 
 
 def main(argv):
