@@ -37,8 +37,10 @@ DEVICE_GAP = 0.8
 RING_MARGIN = 0.8
 GROUP_GAP = 2.5       # between rings; two wells of different nets need 1.8 um
 NPN_REACH = 1.0       # of the npn's base and emitter detours past its ring
-SEGMENT = 40.0        # longest segment of a bent resistor
+SEGMENT = 60.0        # longest segment of a bent resistor
 BEND_SPACE = 0.18
+KAPPA = 1.85          # bend factor of the kit's poly resistor models
+RESISTOR_JOG = 0.7    # from a straight resistor's foot contact to its column
 
 # Channels over the bands, and the bus under the strips
 CHANNEL_MARGIN = 0.8
@@ -49,7 +51,8 @@ BAND_GAP = 1.5
 BUS_GAP = 2.0
 
 # Metal4 spines, in the gap left of each capacitor column
-SPINE_SPACE = 0.8
+SPINE_SPACE = 0.5
+SPINE_STEP = 0.1
 GAP_LEFT = 2.5        # from the MIM on the left to the first spine
 GAP_RIGHT = 2.0       # from the last spine to the MIM on the right
 STRIP_MARGIN = 0.5
@@ -68,7 +71,7 @@ TRACK_WIDTH = {"VDD": 1.0, "VSS": 1.0, "PHI1": 1.0, "PHI2": 1.0, "PHI3": 2.0, "P
 SPINE_WIDTH = {"VDD": 1.5, "VSS": 1.5, "PHI1": 2.0, "PHI2": 2.0, "PHI3": 4.0, "PHI4": 2.0}
 BUS_WIDTH = {"VDD": 2.0, "VSS": 2.0, "PHI3": 4.0}
 SIGNAL_TRACK = 0.3
-SIGNAL_SPINE = 0.8
+SIGNAL_SPINE = 0.6
 BUS_TRACK = 0.6
 
 
@@ -143,7 +146,7 @@ def size_of(netlist, device, key):
 
 @dataclass
 class Resistor:
-    """A kit poly resistor, bent into segments no longer than SEGMENT."""
+    """A kit poly resistor, straight or bent into segments no longer than SEGMENT."""
 
     model: str
     w: float
@@ -151,12 +154,12 @@ class Resistor:
 
     @property
     def bends(self):
-        # At least one bend, so that both contacts sit at the foot and their columns stay apart
-        return max(1, math.ceil(self.l / SEGMENT - 1e-9) - 1)
+        return max(0, math.ceil(self.l / SEGMENT - 1e-9) - 1)
 
     def params(self):
-        # Magic extracts each bend as 2 w + ps of length more, which the segments give back
-        turn = 2 * self.w + BEND_SPACE
+        # LVS counts each bend as 2 w + ps of length and the kit's model as 2 w / 1.85 + ps, so the segments are cut
+        # for the mean of the two, which keeps a bent resistor within 0.4% of its schematic length in either
+        turn = (2 * self.w + BEND_SPACE + 2 * self.w / KAPPA + BEND_SPACE) / 2
         segment = draw.snap((self.l - self.bends * turn) / (self.bends + 1))
         return {"w": microns(self.w), "l": microns(segment), "b": str(self.bends), "ps": microns(BEND_SPACE)}
 
@@ -350,13 +353,21 @@ class Drawing:
         if len(pins) != 2:
             raise RuntimeError(f"{variant.name}: the PCell draws {len(pins)} contact pins, not two")
         columns = []
-        for pin, net in zip(pins, self.nets[name][:2]):
+        for index, (pin, net) in enumerate(zip(pins, self.nets[name][:2])):
             (px0, py0), (px1, py1) = pin
             center = (draw.snap((px0 + px1) / 2 + origin[0]), draw.snap((py0 + py1) / 2 + origin[1]))
+
+            # Jog the foot contact of a straight resistor aside on Metal1, clear of the column from its head
+            if index == 0 and abs(pins[1][0][0] - px0) < 1e-6:
+                center = (draw.snap(center[0] + RESISTOR_JOG), center[1])
+                reach = layers.RULES["V1.a"] / 2 + layers.RULES["V1.c1"]
+                rect(self.cell, layers.METAL1, box(px0 + origin[0], py0 + origin[1], center[0] + reach, py1 + origin[1]))
+                area = box(area[0][0], area[0][1], max(area[1][0], center[0] + COLUMN), area[1][1])
             cut = draw.cut(self.cell, "Via1", center)
             columns.append((center[0], cut[0][1] - layers.RULES["V1.c1"], net))
         if abs(columns[0][0] - columns[1][0]) < COLUMN + layers.RULES["Mn.b"] - 1e-9:
             raise RuntimeError(f"{name}: both contacts of {variant.name} lie on one line")
+        self.placed[name] = area
         return area, columns
 
     def bipolar(self, name, x, floor):
@@ -510,13 +521,12 @@ def draw_strip(drawing, strip, groups, x0, bus_nets, risers):
                 nets.add(body_of(kind, nets_of[name]))
         band_nets.append(nets)
 
-    # Give a spine to each net on two bands, on a capacitor or on the bus: in the gap left of its capacitors or else
-    # in the first gap
+    # Give each capacitor net a spine in the gap left of its capacitors; a net on two bands or on the bus gets one
+    # near its columns once its first channel is laid
     cap_nets = [sorted({net for name in column for net in nets_of[name]}) for column in strip.caps]
     spread = {net for nets in band_nets for net in nets if sum(net in other for other in band_nets) > 1}
     needed = spread | {net for nets in band_nets for net in nets if net in bus_nets}
     gaps = [sorted(nets, key=lambda n: (n not in TRACK_WIDTH, n)) for nets in cap_nets] or [[]]
-    gaps[0] += sorted(needed - {net for nets in gaps for net in nets})
     x = draw.snap(x0 + GAP_LEFT)
     spine_x = {}
     cap_x = []
@@ -550,6 +560,11 @@ def draw_strip(drawing, strip, groups, x0, bus_nets, risers):
         for cx, _, net in columns:
             left, end = spans.get(net, (cx, cx))
             spans[net] = (min(left, cx), max(end, cx))
+        for net in sorted(spans):
+            if net in needed and net not in spine_x:
+                places = [cx for cx, _, other in columns if other == net]
+                spine_x[net] = [free_spine(spine_x, sum(places) / len(places), SPINE_WIDTH.get(net, SIGNAL_SPINE), x0)]
+                extent[net] = [math.inf, -math.inf]
         for net, (left, end) in spans.items():
             for sx0, sx1 in spine_x.get(net, []):
                 left, end = min(left, sx0), max(end, sx1)
@@ -590,6 +605,17 @@ def draw_strip(drawing, strip, groups, x0, bus_nets, risers):
             else:
                 rect(cell, layers.METAL4, box(sx0, low, sx1, high))
     return right
+
+
+def free_spine(spine_x, middle, width, floor):
+    """The place nearest middle, right of floor, where a spine of the width keeps its space to every other spine."""
+    taken = [place for places in spine_x.values() for place in places]
+    for step in range(10000):
+        offset = (step + 1) // 2 * SPINE_STEP * (1 if step % 2 else -1)
+        x0 = draw.snap(middle - width / 2 + offset)
+        if x0 >= floor and all(x0 + width + SPINE_SPACE <= a or b + SPINE_SPACE <= x0 for a, b in taken):
+            return (x0, draw.snap(x0 + width))
+    raise ValueError(f"no room for a spine near x = {middle:.3f}")
 
 
 def tab_plates(cell, side, corner, plus, minus):
