@@ -68,7 +68,7 @@ TAB_INTO_PLATE = 2.0
 
 # Widths of the heavy nets; PHI3 carries about 2.2 pF at 10 MHz
 TRACK_WIDTH = {"VDD": 1.0, "VSS": 1.0, "PHI1": 1.0, "PHI2": 1.0, "PHI3": 2.0, "PHI4": 1.0}
-SPINE_WIDTH = {"VDD": 1.5, "VSS": 1.5, "PHI1": 2.0, "PHI2": 2.0, "PHI3": 4.0, "PHI4": 2.0}
+SPINE_WIDTH = {"VDD": 1.5, "VSS": 1.5, "PHI1": 1.0, "PHI2": 1.0, "PHI3": 2.0, "PHI4": 1.0}
 BUS_WIDTH = {"VDD": 2.0, "VSS": 2.0, "PHI3": 4.0}
 SIGNAL_TRACK = 0.3
 SIGNAL_SPINE = 0.6
@@ -96,7 +96,7 @@ class Strip:
 
 
 def tank_strip(index, heavy=False):
-    """The tank and the lock window of one phase."""
+    """The tank and the lock window of one phase, with the capacitors on PHI lowest to keep its spines short."""
     tank, window = f"XT{index}_", f"XW{index}_"
     resistors = [Group("res", [tank + name for name in ("XRG", "XRB", "XRS", "XRFP", "XRFN")])]
     if heavy:
@@ -106,8 +106,8 @@ def tank_strip(index, heavy=False):
             [Group("pmos", [tank + "XMH"]), Group("npn", [tank + "XQ1"])],
             resistors,
         ]
-        caps = [[tank + name for name in ("XCFP", "XCC1", "XC1A", "XC2A")],
-                [tank + name for name in ("XCFN", "XCC2", "XC1B", "XC2B")]]
+        caps = [[tank + name for name in ("XC1A", "XCC1", "XC2A", "XCFP")],
+                [tank + name for name in ("XC1B", "XCC2", "XC2B", "XCFN")]]
     else:
         bands = [
             [Group("nmos", [tank + "XME", f"{window}*:nmos"])],
@@ -115,7 +115,7 @@ def tank_strip(index, heavy=False):
             [Group("pmos", [tank + "XMH"]), Group("pmos", [tank + "XMP"]), Group("npn", [tank + "XQ1"])],
             resistors,
         ]
-        caps = [[tank + name for name in ("XCFN", "XC2", "XC1", "XCC", "XCFP")]]
+        caps = [[tank + name for name in ("XC1", "XCC", "XC2", "XCFN", "XCFP")]]
     return Strip(f"tank{index}", bands, caps)
 
 
