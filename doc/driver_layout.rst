@@ -26,6 +26,7 @@ stage3             6 devices of the last stage in two mirror halves      31 x 14
 load_bank          16 cap_cmim units of 9.03 um in a ring of 20 dummies  70 x 68     4758
 adiabatic_driver   the CMOS part, stages 1 to 3, tracks and rails        146 x 59    8665
 driver_bit         adiabatic_driver with a load bank on OUT and OUTB     172 x 138   23696
+power_clock        179 devices of the four tanks, the bias and locks     366 x 268   98122
 =================  ===================================================  ==========  =========
 
 The areas are those of ``signoff run signoff/driver.toml --only drc,lvs,pex``. The area row of the
@@ -130,6 +131,66 @@ the top dummy row to the RAIL pad, and every bottom plate and both plates of eve
 Metal5. The extracted bank reads 2018.8 fF from RAIL to VSS at tt (an ngspice AC run at 10 MHz on the netlist of
 ``signoff run`` with ``parasitics = "rc"``), 0.94% above 2.00 pF. The wiring adds 38.7 fF, against the 20 fF that
 the generator allows for the strap.
+
+Power clock
+-----------
+
+.. image:: power_clock.png
+
+The picture shows power_clock as ``make driver`` drew it at commit d2e6735, and the figures of this section come
+from ``signoff run signoff/driver.toml --only drc,lvs,pex`` at that commit, which passed DRC, LVS and PEX on all
+eight cells. The simulation benches were not run on the extracted power clock.
+
+The generator (``src/adiabatic/clock_layout.py``) flattens power_clock with the CMOS gates and draws every device
+from the kit's PCells: the MOS devices, rppd, rhigh and cap_cmim, and the npn13G2 inside the ring of the
+primitive library's npn cell. The floorplan is a row of five strips: PHI1, PHI2, the bias with the two clock
+inverters, PHI3 and PHI4. Each tank strip holds its lock window too. From the bottom up a strip stacks four device
+bands:
+
+=====  ==========================================================================
+Band   Devices
+=====  ==========================================================================
+1      the emitter sink XME and the window's nMOS in one p+ ring
+2      the window's pMOS in one n+ ring on VDD, with the current source XMP in the PHI3 strip
+3      the Hara device XMH in an n+ ring of its own on PHI, XMP in an n+ ring on VDD (light tanks), the npn
+4      XRG, XRB, XRS, XRFP and XRFN in one p+ ring
+=====  ==========================================================================
+
+Every terminal rises on a Metal2 column into a channel of Metal3 tracks over its band, one track segment for
+each net, packed into rows. A net that reaches two bands, a capacitor or another strip also has a vertical
+Metal4 spine, which crosses every channel and is tied to each of the net's tracks there. The capacitors sit over
+the devices of their own tank, one column in a light tank and two in the PHI3 tank, with the spines of their nets
+in the gap to the left of each column. The bottom plate reaches its spine on a Metal5 tab and the top plate on a
+TopMetal1 tab and a Metal5 island. The capacitors on PHI sit lowest, so that the PHI spines stay short.
+
+Under the strips lies a bus of Metal3 tracks for the nets that leave their strip, and every port is labelled on
+its bus track at the bottom edge. PHI3 runs on 2 um tracks and spines and a 4 um bus track, the light phases on
+1 um tracks and spines, VDD and VSS on 1 um tracks and 1.5 um spines.
+
+A resistor longer than 60 um is bent into equal segments. LVS counts each bend as 2 w + ps of length and the kit's
+model as 2 w / 1.85 + ps, so the generator cuts the segments for the mean of the two. Every bent resistor then lies
+within 0.4% of its schematic length in LVS and in the model (for example XT4_XRG, 521 um in the schematic, reads
+522.85 um in LVS and 519.23 um in the model). Note that a resistor of 60 um or less is drawn straight, with its foot
+contact jogged aside on Metal1, so that both lengths equal the schematic's.
+
+The extracted wiring of the phases, with coupling counted on both nets, is given below (``signoff extract
+signoff/driver.toml power_clock``, summed over the capacitors of ``build/extracted/power_clock.spice``). Magic
+puts 29.5 fF to VSS on the top-plate node of each of the four capacitors on PHI3, and the figure to VSS holds
+them.
+
+=====  ===============  ===============  ===============
+Net    Wiring, fF       To VSS, fF       To VDD, fF
+=====  ===============  ===============  ===============
+PHI1   113.9            30.3             32.1
+PHI2   113.9            30.0             31.8
+PHI3   348.4            118.0            94.9
+PHI4   114.2            30.2             31.9
+=====  ===============  ===============  ===============
+
+In the extracted netlist the largest resistance from the PHI3 port to any node of PHI3 is 12.1 ohm, and that of
+each light phase 31.3 to 31.6 ohm. Each light tank strip is 60 um wide, and its five capacitors stand 218 um high. The PHI3 strip is
+155 um wide and holds its eight capacitors in two columns of four, 251 um high, which sets the height of the cell.
+The bias strip is 20 um wide.
 
 Wiring of the CMOS nets
 -----------------------
