@@ -244,13 +244,7 @@ def placement(netlist, parts, floorplan):
 
 def terminals(kind, nets):
     """The nets that a device's columns carry, its body left to the ring."""
-    if kind in ("nmos", "pmos"):
-        return nets[:3]
-    if kind == "res":
-        return nets[:2]
-    if kind == "npn":
-        return nets[:3]
-    return nets
+    return nets[:2] if kind == "res" else nets[:3]
 
 
 def body_of(kind, nets):
@@ -346,7 +340,6 @@ class Drawing:
         origin = (draw.snap(x - vx0), draw.snap(floor - vy0))
         self.cell.add(gdstk.Reference(variant, origin))
         area = box(vx0 + origin[0], vy0 + origin[1], vx1 + origin[0], vy1 + origin[1])
-        self.placed[name] = area
 
         # Lift both contact pins, the one nearest the origin first, on Metal2
         pins = sorted({box(*p.bounding_box()[0], *p.bounding_box()[1]) for p in variant.polygons if (p.layer, p.datatype) == PIN})
@@ -372,6 +365,7 @@ class Drawing:
 
     def bipolar(self, name, x, floor):
         """Place the npn cell with its base detour at x; return its ring and its columns."""
+        # Drop the npn cell's port labels, so that the four npns' C, B and E cannot be joined by name
         if self.npn is None:
             self.npn = self.parts[name].draw(self.pcells)
             self.npn.cell.remove(*self.npn.cell.labels)
