@@ -172,7 +172,7 @@ def main(arguments):
     try:
         parameters = read_values(folder / f"{name}_parameters.txt", PARAMETERS, prefix="deck_")
         if parameters["copies"] != names[name]:
-            raise BenchError(f"{name} is the deck of {names[name]} bits, but its parameters give {parameters['copies']:g}")
+            raise BenchError(f"the parameters give copies = {parameters['copies']:g}, but {name} places {names[name]}")
         currents = read_values(folder / f"{name}_op.txt", OPERATING_POINT)
         waves = read_waveforms(folder / f"{name}.txt", columns(names[name]))
         found = figures(waves, parameters, currents)

@@ -77,7 +77,7 @@ def tank(phase, copies):
 
 
 def window(phase, copies):
-    """A lock window with its own supply for each part, named as in power_clock (xw3_xp_nw is XW3.XP.NW)."""
+    """A lock window with its own supply for each part, named as in power_clock (xw3_xp_d1 is XW3.XP.D1)."""
     prefix = f"xw{phase}"
     pulses = f"{prefix}_xp"
     clock = WINDOW_CLOCKS[phase]
@@ -94,17 +94,17 @@ def window(phase, copies):
         output = f"{pulses}_dly" if stage == DELAY_STAGES else f"{pulses}_d{stage}"
         lines.append(f"{pulses}_xd{stage} {previous} {output} {supply['delay']} 0 lock_delay_inv")
         previous = output
-    lines.append(f"{pulses}_xnor {clock} {pulses}_dly {pulses}_nw {supply['gates']} 0 cmos_nor2")
-    lines.append(f"{pulses}_xnand {clock} {pulses}_dly {pulses}_pw {supply['gates']} 0 lock_nand2")
+    lines.append(f"{pulses}_xnor {clock} {pulses}_dly {prefix}_nw {supply['gates']} 0 cmos_nor2")
+    lines.append(f"{pulses}_xnand {clock} {pulses}_dly {prefix}_pw {supply['gates']} 0 lock_nand2")
 
     # drivers and switches, one stage for each copy
     for copy in range(1, copies + 1):
         end = suffix(copy)
         drivers, switches = supply["drivers"], supply["switches"]
         lines += [
-            f"{prefix}_xnb1{end} {pulses}_nw {prefix}_nwb{end} {drivers} 0 cmos_buf_inv",
+            f"{prefix}_xnb1{end} {prefix}_nw {prefix}_nwb{end} {drivers} 0 cmos_buf_inv",
             f"{prefix}_xnb2{end} {prefix}_nwb{end} {prefix}_ng{end} {drivers} 0 {driver}",
-            f"{prefix}_xpb1{end} {pulses}_pw {prefix}_pwb{end} {drivers} 0 cmos_buf_inv",
+            f"{prefix}_xpb1{end} {prefix}_pw {prefix}_pwb{end} {drivers} 0 cmos_buf_inv",
             f"{prefix}_xpb2{end} {prefix}_pwb{end} {prefix}_pg{end} {drivers} 0 {driver}",
             f"{prefix}_xsn{end} phi{phase} {prefix}_ng{end} 0 0 sg13_lv_nmos {nmos}",
             f"{prefix}_xsp{end} phi{phase} {prefix}_pg{end} {switches} {switches} sg13_lv_pmos {pmos}",
