@@ -17,6 +17,7 @@ from make_clock_energy import DECK_NAMES, LOADS, columns, parts, shared
 CYCLES = 10
 SETTLING_CYCLES = 10
 SUM_TOLERANCE = 0.01
+SETTLED_SPREAD = 0.01
 BIT_COUNTS = (1, 2, 4, 8, 16)
 PARAMETERS = ("vdd", "freq", "stop", "step", "maxstep", "copies") + tuple(f"cphi{phase}" for phase in LOADS)
 OPERATING_POINT = tuple(f"dc_tank{phase}" for phase in LOADS)
@@ -123,15 +124,30 @@ def figures(waves, parameters, currents):
     found["per_bit_pj"] = total / copies
     found["clk_pj"] = per_period("energy_clk")
 
-    # Compare the parts with the whole cell
+    # Check that the parts' total has settled over the window
+    bounds = start + period * np.arange(CYCLES + 1)
+    running = sum(np.interp(bounds, time, waves[f"energy_{part}"]) for part in parts())
+    each = np.diff(running)
+    drift = (each[-1] - each[0]) / each.mean()
+    if abs(drift) > SETTLED_SPREAD:
+        raise BenchError(
+            f"the parts draw {each[0] * 1e12:.6g} pJ in the first of the last {CYCLES} periods and"
+            f" {each[-1] * 1e12:.6g} pJ in the last, {drift:+.2%}, so the run stops before the energy settles"
+        )
+    found["drift_pct"] = 100 * drift
+
+    # Compare the parts with the whole cell, or the energy per bit with a clock for one bit
+    whole = per_period("energy_whole")
+    if whole <= 0:
+        raise BenchError(f"the whole cell draws {whole:.6g} pJ a period, so the parts cannot be compared with it")
     if copies == 1:
-        whole = per_period("energy_whole")
-        if whole <= 0:
-            raise BenchError(f"the whole cell draws {whole:.6g} pJ a period, so the parts cannot be compared with it")
         found["whole_pj"] = whole
         found["sum_error_pct"] = 100 * (total - whole) / whole
         for bits in BIT_COUNTS:
             found[f"per_bit_n{bits}_pj"] = shared_energy / bits + scaled_energy
+    else:
+        found["single_pj"] = whole
+        found["per_bit_saving_pct"] = 100 * (whole - total / copies) / whole
 
     # Give C VDD^2 of each load
     for phase in LOADS:

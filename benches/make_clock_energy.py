@@ -54,9 +54,7 @@ def shared(part):
 def columns(copies):
     """The columns of the deck's waveform file, as wrdata heads them."""
     names = ["time"] + [f"v(phi{phase})" for phase in LOADS]
-    names += [f"energy_{part}" for part in parts()] + ["energy_clk"]
-    if copies == 1:
-        names.append("energy_whole")
+    names += [f"energy_{part}" for part in parts()] + ["energy_clk", "energy_whole"]
     return names
 
 
@@ -184,14 +182,16 @@ def deck(copies):
         lines += window(phase, copies)
         lines.append("")
     if copies == 1:
-        lines += [
-            "* the whole cell on its own supply, clock and loads, for the sum of the parts",
-            "vwhole vdd_whole 0 {vdd}",
-        ]
-        lines += clock_sources("_whole")
-        lines.append("xwhole whole_phi1 whole_phi2 whole_phi3 whole_phi4 clk_whole clkq_whole vdd_whole 0 power_clock")
-        lines += [f"cwhole{phase} whole_phi{phase} 0 {{cphi{phase}}}" for phase in LOADS]
-        lines.append("")
+        lines.append("* the whole cell on its own supply, clock and loads, for the sum of the parts")
+    else:
+        lines.append("* the whole cell for one bit on its own supply, clock and loads, for comparison")
+    lines.append("vwhole vdd_whole 0 {vdd}")
+    lines += clock_sources("_whole")
+    lines.append("xwhole whole_phi1 whole_phi2 whole_phi3 whole_phi4 clk_whole clkq_whole vdd_whole 0 power_clock")
+    for phase, load in LOADS.items():
+        value = f"{{cphi{phase}}}" if copies == 1 else capacitance(load)
+        lines.append(f"cwhole{phase} whole_phi{phase} 0 {value}")
+    lines.append("")
     lines += [
         "* resolve the switch edges by truncation error, so that the largest step can be coarse",
         ".options trtol=1",
@@ -213,8 +213,7 @@ def deck(copies):
     for part in parts():
         lines.append(f"let energy_{part} = integ(-v(vdd_{part})*i(v{part}))")
     lines.append("let energy_clk = integ(-v(clk)*i(vclk)-v(clkq)*i(vclkq))")
-    if copies == 1:
-        lines.append("let energy_whole = integ(-v(vdd_whole)*i(vwhole))")
+    lines.append("let energy_whole = integ(-v(vdd_whole)*i(vwhole))")
     lines += [
         "",
         "* resample on the output step",

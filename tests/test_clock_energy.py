@@ -115,7 +115,7 @@ def test_each_part_sits_on_its_own_supply(copies):
     for part in parts():
         assert len(re.findall(rf"^v{part} vdd_{part} 0 \{{vdd\}}$", text, re.M)) == 1
         assert f"let energy_{part} = integ(-v(vdd_{part})*i(v{part}))" in text
-    assert ("xwhole " in text) == (copies == 1)
+    assert len(re.findall(r"^xwhole .* vdd_whole 0 power_clock$", text, re.M)) == 1
 
 
 @pytest.mark.parametrize("copies", sorted(DECK_NAMES))
@@ -126,6 +126,12 @@ def test_loads_follow_the_bits(copies):
         assert spice_reader.value(written) == pytest.approx(copies * load, rel=1e-9)
         assert len(re.findall(rf"^xt{phase}(_\d)? phi{phase} ", text, re.M)) == copies
         assert len(re.findall(rf"^xw{phase}_xsn(_\d)? phi{phase} ", text, re.M)) == copies
+
+        # Check that the whole cell carries the load of one bit
+        whole = re.search(rf"^cwhole{phase} whole_phi{phase} 0 (\S+)$", text, re.M).group(1)
+        if whole == f"{{cphi{phase}}}":
+            whole = written
+        assert spice_reader.value(whole) == pytest.approx(load, rel=1e-9)
 
 
 def test_shared_parts():
@@ -159,8 +165,7 @@ def synthetic_run(copies=1, stop=STOP, parts_error=0.0, dips=None, peaks=None):
         waves[f"energy_{part}"] = power_of(part) * time
         total += power_of(part)
     waves["energy_clk"] = 1e-8 * time
-    if copies == 1:
-        waves["energy_whole"] = total / (1 + parts_error) * time
+    waves["energy_whole"] = total / (1 + parts_error) * time
     return waves
 
 
@@ -217,6 +222,7 @@ def test_figures_of_a_steady_run():
     assert found["parts_pj"] == pytest.approx(total, rel=1e-9)
     assert found["whole_pj"] == pytest.approx(total, rel=1e-9)
     assert found["sum_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert found["drift_pct"] == pytest.approx(0.0, abs=1e-6)
     assert found["per_bit_n1_pj"] == pytest.approx(total, rel=1e-9)
     assert found["per_bit_n4_pj"] == pytest.approx(shared_sum / 4 + total - shared_sum, rel=1e-9)
     assert found["per_bit_n16_pj"] == pytest.approx(shared_sum / 16 + total - shared_sum, rel=1e-9)
@@ -232,7 +238,9 @@ def test_pair_gives_the_energy_per_bit():
     total = sum(power_of(part) for part in parts()) * PERIOD * 1e12
     assert found["per_bit_pj"] == pytest.approx(total / 2, rel=1e-9)
     assert found["cv2_phi3_pj"] == pytest.approx(2 * 2.203 * 1.44, rel=1e-9)
-    assert "whole_pj" not in found and "per_bit_n2_pj" not in found
+    assert found["single_pj"] == pytest.approx(total, rel=1e-9)
+    assert found["per_bit_saving_pct"] == pytest.approx(50.0, rel=1e-9)
+    assert "whole_pj" not in found and "sum_error_pct" not in found and "per_bit_n2_pj" not in found
 
 
 @pytest.mark.parametrize("order", ["deeper first", "deeper last"])
@@ -255,6 +263,24 @@ def test_parts_must_match_the_whole(tmp_path, error, passes):
     assert (result.returncode == 0) == passes
     if not passes:
         assert "beyond 1%" in result.stderr
+
+
+@pytest.mark.parametrize("drift, passes", [(0.0099, True), (0.0101, False), (-0.0099, True), (-0.0101, False)])
+def test_energy_must_settle(drift, passes):
+    # Ramp the bias power over the window, so that the last period draws drift times the mean more than the first
+    waves = synthetic_run()
+    time = waves["time"]
+    start = STOP - 10 * PERIOD
+    total = sum(power_of(part) for part in parts()) * PERIOD
+    slope = drift * total / (PERIOD**2 * (9 - 5 * drift))
+    waves["energy_bias"] = waves["energy_bias"] + slope * np.clip(time - start, 0, None) ** 2 / 2
+    waves["energy_whole"] = sum(waves[f"energy_{part}"] for part in parts())
+    if passes:
+        found = figures(waves, parameters_of(), CURRENTS)
+        assert found["drift_pct"] == pytest.approx(100 * drift, rel=1e-4)
+    else:
+        with pytest.raises(BenchError, match="before the energy settles"):
+            figures(waves, parameters_of(), CURRENTS)
 
 
 def test_whole_that_draws_nothing_fails():
@@ -340,7 +366,7 @@ def test_parameters_of_the_other_deck_fail(tmp_path):
 
 
 def test_columns_follow_the_deck():
-    assert columns(1)[-1] == "energy_whole" and "energy_whole" not in columns(2)
+    assert columns(1) == columns(2) and columns(1)[-1] == "energy_whole"
     for copies in DECK_NAMES:
         written = re.search(r"^wrdata \S+ (.*)$", deck_text(copies), re.M).group(1).split()
         assert written == columns(copies)[1:]
