@@ -5,10 +5,10 @@ Power clock locked to CLK and CLKQ from its operating point, then running free w
 .param period={1/freq}
 .param clock_lead=1n
 .param edge=100p
-.param release={20.9*period}
-.param stop=5u
+.param release={15.9*period}
+.param stop=4u
 .param step=0.2n
-.param maxstep=1n
+.param maxstep=2n
 .param cphi1=122f
 .param cphi2=146f
 .param cphi3=2.203p
