@@ -70,6 +70,264 @@ light phases' tanks differ only in XRG (458, 439 and 521 um). The emitter curren
 conductance at all four corners: PHI3's tank went from +0.028 of its susceptance at ss with 60 uA to -0.042 with
 100 uA, and the light tanks were negative at every corner with 20 uA but not with 10 or 30 uA.
 
+Measured figures
+----------------
+
+The clock bench ``benches/power_clock.sp`` loads each phase with its load from the charge bench, prints the bias of
+each npn from the operating point, and starts the transient from that operating point with CLK and CLKQ running.
+After 15.9 periods it holds both low, so that the tanks run free until 4 us. ``benches/power_clock_post.py`` reads the
+last 10 locked periods for the swing, the phase error and the energy, and the last 10 cycles before the stop for the
+free-running frequency. A phase runs free only if it swings 20 mV or more over those cycles and its last 5 cycles
+swing within 5% of the 5 before; otherwise it prints 0 MHz with the reason. Start-up is the time from t = 0 to the end
+of the first period whose swing reaches 90% of the locked swing. Each minimum is timed at the middle of its low lobe at
+25% of the swing, as in the top-up study below, and the phase error is its delay from the clock edge plus the lead.
+
+The system bench ``benches/system.sp`` places the driver bit on the power clock, with the pattern and the windows of
+the energy bench, and takes the supply energy of each counted period (``driver_post.py system``). Both run in the
+driver's sign-off on the extracted cells. The figures below are from ``signoff run signoff/driver.toml`` at commit
+1d76562, which ended in SIGNOFF PASS with all five rows of the power clock as stretch rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - Limit
+   * - freq_mhz, free-running (every phase)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 9 to 11
+   * - free swing of PHI3 over the last 10 cycles (mV)
+     - 45.5
+     - 105.7
+     - 168.4
+     - 29.0
+     -
+   * - startup_us, locked (PHI1, PHI2, PHI3, PHI4)
+     - 0.175, 0.2, 0.125, 0.15
+     - same
+     - same
+     - same
+     - 2
+   * - phase_error_deg (PHI1, PHI2, PHI3, PHI4), all late
+     - 62.2, 62.0, 66.2, 60.6
+     - 80.4, 80.5, 87.0, 78.6
+     - 56.9, 57.0, 63.3, 54.6
+     - 73.8, 73.3, 68.1, 73.3
+     - 14
+   * - locked swing of PHI3 (V)
+     - 0.0014 to 1.2248
+     - 0.0017 to 1.0925
+     - 0.0023 to 1.0961
+     - 0.0025 to 1.3356
+     -
+   * - locked swing of PHI1, PHI2, PHI4 over that of PHI3
+     - 1.020, 1.020, 1.021
+     - 1.004, 1.004, 1.005
+     - 1.012, 1.012, 1.013
+     - 1.022, 1.021, 1.021
+     - hand ratio 1
+   * - clock energy_pj, locked
+     - 67.64
+     - 46.71
+     - 45.69
+     - 92.76
+     -
+   * - system energy_pj per driven bit
+     - 67.26
+     - 46.62
+     - 46.04
+     - 93.46
+     - none
+   * - system zero_mv
+     - 699.5
+     - 773.6
+     - 857.1
+     - 239.4
+     - 60
+   * - system peak_ratio
+     - 0.782
+     - 0.609
+     - 0.516
+     - 1.003
+     -
+   * - npn3 VBE, VCE (V)
+     - 0.790, 0.802
+     - 0.687, 0.712
+     - 0.852, 0.864
+     - 0.689, 0.697
+     -
+
+At ss, -40 C and 1.08 V (ss_cold) the PHI3 npn's emitter sits at 1.08 - 0.864 = 0.216 V, which leaves its
+emitter sink in saturation, and the light tanks' npns have a little more. The base is held near VDD by XRB, so that
+the npn has the whole supply less its VBE, and the collector on VDD never sees the 0 V end of a phase.
+
+Locked, every phase comes within 2.5 mV of 0 V and reaches VDD, overshooting it by up to 50 mV, at every corner, so the
+swings meet the hand ratio of 1 within 2.2%. The locked phase is not a sine. The switches pull it to a rail within about a nanosecond
+of its clock edge, and between the windows the tank carries it back toward its midline along a ramp. The minimum
+itself lies at the due time, but the ramp leaves 25% of the swing about 37 ns later (tt, schematic), so the low lobe's
+middle is 55 to 87 degrees late. The driver bit does not work on these phases: its output rails rise to 0.24 to 0.86 V while
+they carry logic 0, and the logic-1 peak falls to 0.52 VDD at ss_cold. The power clock's rows are therefore measured
+and missed, apart from the locked start-up.
+
+Released, no tank of the extracted cell keeps ringing at any corner. On the schematic of the same cell
+(``signoff sim signoff/driver.toml clock --schematic --corner tt`` at commit 1d76562) PHI1, PHI2 and PHI4 ran free at
+9.05 to 9.09 MHz at tt, and PHI3 was still shrinking by more than 5% in 5 cycles. The deck's earlier form at commit
+06b6430, with a longer free run (release after 20.9 periods, stop at 5 us), gave on the same schematic 9.06 to 9.54 MHz
+at tt, 7.9 to 8.3 MHz at ss_cold and 6.2 to 6.3 MHz for the light phases at ss, and no free run for PHI3 at ss or for
+any phase at ff. The AC impedance at PHI with CLK held shows where the extraction costs. At tt the net conductance at
+resonance, as a part of the susceptance, went from -0.057 (PHI1) and -0.006 (PHI3) on the schematic to +0.234 and
++0.081 on the extracted netlist. Without the extracted capacitors to VSS and VDD it was -0.047 and -0.004, and
+without those on the Hara gate nodes alone +0.083 and +0.039. The light tanks are hit hardest because their gate
+resistors are about 120 kohm, so a few fF on the gate node turn a large part of the inductance into loss. The start-up
+figure is met only because CLK runs from t = 0. A tank that does not run free cannot start without CLK, so the
+start-up of the free tanks is not measured.
+
+Energy
+------
+
+Most of the power clock's energy is the bias of its class-A tanks. The deck ``benches/clock_energy.sp``
+places the parts of ``power_clock`` each on a supply of its own, beside a whole cell on its own supply, locks them at
+10 MHz with the phases' loads and averages the last 10 of 20 periods. You run it with:
+
+.. code-block:: none
+
+   signoff sim signoff/clock_study.toml clock_energy --schematic --corner tt,ss,ss_cold,ff --samples 0 -j 2 --out build/sim_clock_energy
+
+The decks are written by ``benches/make_clock_energy.py``. The parts add up to the whole cell within 3e-8 % at every
+corner, and a run at a quarter of the largest step moved the totals by 0.08% (tt) and 0.15% (ss). The figures below
+are from that run at commit ec84da2, on the schematic, in pJ per period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - bias
+     - 2.37
+     - 1.48
+     - 1.61
+     - 3.20
+   * - PHI3 tank
+     - 31.01
+     - 18.27
+     - 19.30
+     - 44.08
+   * - each light tank (PHI1, PHI2, PHI4)
+     - 7.52 to 7.55
+     - 4.37 to 4.39
+     - 4.77 to 4.81
+     - 10.40 to 10.43
+   * - PHI3 window (delay line, gates, drivers, switches)
+     - 5.88
+     - 7.25
+     - 5.73
+     - 6.49
+   * - each light window
+     - 1.02 to 1.09
+     - 1.45 to 1.53
+     - 1.00 to 1.07
+     - 1.39 to 1.47
+   * - whole cell
+     - 65.09
+     - 44.64
+     - 44.17
+     - 89.42
+   * - C VDD^2 of the four loads
+     - 3.63
+     - 2.94
+     - 2.94
+     - 4.40
+
+The whole cell takes 17.9, 15.2, 15.0 and 20.3 times the C VDD^2 of its four loads at tt, ss, ss_cold and ff. At their
+operating points the light tanks draw 68.0 uA each and the PHI3 tank 290.9 uA at tt. Locked, each tank draws 8 to 11%
+less than at its operating point, because the switches hold its phase at a rail for part of each period, where the
+current source or the Hara device runs out of drain voltage. The switches themselves take 0.7 to 1.3 pJ on a light
+phase and 5.3 to 6.8 pJ on PHI3, 1.5 to 2.6 times the C VDD^2 of PHI3's load, because they also step the tank's own
+capacitance.
+
+Scaling with the number of bits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A power clock for N bits keeps one bias and one delay line and gate pair in each window. Its tanks, switches and
+drivers grow with the load, as N copies in parallel. The shared part is 3.15 pJ at tt (2.09, 2.19 and 4.38 pJ at
+ss, ss_cold and ff), and the rest is 61.9 pJ a bit at tt. The energy per driven bit is the shared part over N plus
+the rest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - tt (pJ)
+     - ss (pJ)
+     - ss_cold (pJ)
+     - ff (pJ)
+   * - 1
+     - 65.09
+     - 44.64
+     - 44.17
+     - 89.42
+   * - 2
+     - 63.52
+     - 43.60
+     - 43.07
+     - 87.23
+   * - 4
+     - 62.73
+     - 43.08
+     - 42.53
+     - 86.13
+   * - 8
+     - 62.33
+     - 42.82
+     - 42.25
+     - 85.59
+   * - 16
+     - 62.14
+     - 42.69
+     - 42.12
+     - 85.31
+
+The deck ``benches/clock_energy_pair.sp`` simulates N = 2 with two copies of each tank and switch stage on doubled loads
+and one bias. It gave 63.42, 43.55, 43.02 and 87.05 pJ a bit, 0.13 to 0.20% below the estimate. N = 4 to 16 are
+estimates only, and they leave out the longer phase wiring of a wider bus. The energy per bit hardly falls with N,
+because the tanks, which grow with their load, take 54 of the 65 pJ at tt.
+
+Bound and measurement
+~~~~~~~~~~~~~~~~~~~~~
+
+The architecture's estimate puts the bias energy of a Hara tank at about pi Q C VDD V_ov a period, against a tank loss
+of about pi C (VDD/2)^2 / Q. The sum is least at Q = (VDD / 4 V_ov)^0.5, where it is pi C VDD^2 (V_ov / VDD)^0.5,
+0.91 C VDD^2 for V_ov = 0.1 V at 1.2 V. For the four loads at tt that is 3.3 pJ, against 65.1 pJ measured.
+
+Three things make up the factor of 20. First, each tank's capacitance is mostly its own. The PHI3 tank has 4.4 pF
+at its resonance for a 2.2 pF load, and a light tank about 0.8 pF for 52 to 146 fF, so the light phases cost 7.5 pJ
+each for loads of 0.07 to 0.21 pJ of C VDD^2. Second, the Hara device needs far more g_m than Q omega C. Its loss is
+not only 1/(Q omega L): the output conductance of the device and of its current source and the pull of PHI on the
+filtered gates take most of the Colpitts' negative conductance, and below 200 uA the PHI3 tank did not keep a
+negative conductance at every corner. Third, the npn's emitter current (100 uA for PHI3, 20 uA for each light phase)
+is bias that the estimate leaves out.
+
+Rotated bit pairs
+~~~~~~~~~~~~~~~~~
+
+In a bus whose every second bit is rotated by two phases (stages on PHI3, PHI4 and PHI1, with CLK inverted), PHI1 and
+PHI3 each carry one output bank and one first stage, 2.33 pF at tt, and PHI2 and PHI4 each carry one second stage
+and wiring, about 0.2 pF. From the parts above, a pair then costs two PHI3-sized tanks with their windows (2 x 36.9 pJ),
+two light tanks with theirs (2 x 8.6 pJ) and one shared part (3.2 pJ), about 94 pJ, or 47 pJ a bit at tt. One tank per
+phase for the same two bits costs 63.5 pJ a bit (the N = 2 row). The rotation saves about a quarter, because the
+light tanks, whose cost is set by their own capacitance, serve two bits. Equal loads on PHI1 and PHI3 would also allow
+one floating inductor between them, as in "On Chip LC Resonator Circuit Using an Active Inductor for Adiabatic Logic",
+which R6 rules out for one bit. That was not built or simulated, and neither was the rotated bus.
+
 Earlier tank studies
 --------------------
 
