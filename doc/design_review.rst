@@ -77,18 +77,20 @@ Findings of the first review
      - serious (stretch rows)
      - One tank per phase against an AC ground, each sized for its own extracted load.
      - A unit test of the inductor sizing (254 uH for 2.05 pF on each end of a floating inductor); the clock bench.
-     - in part: tests/test_active_inductor.py holds 123.6 uH grounded and 247.1 uH floating for 2.05 pF on each end (the
-       review's 254 uH is 2.8% high, and belongs to 2.0 pF on each end); the PHI3 tank alone runs at schematic level in
-       signoff/clock_study.toml (doc/power_clock.rst), the other tanks are not built
+     - yes: tests/test_active_inductor.py holds 123.6 uH grounded and 247.1 uH floating for 2.05 pF on each end (the
+       review's 254 uH is 2.8% high, and belongs to 2.0 pF on each end). power_clock has one tank per phase, each sized
+       for its load from the charge bench, and the clock bench prints each phase's swing against PHI3's. Locked, the
+       ratios were 1.004 to 1.022 against the hand ratio of 1 on the extracted cell; free, no extracted tank rings
+       (doc/power_clock.rst)
    * - R7
      - The npn13G2 needs 0.84 V of VBE at 0.5 mA (0.91 V at -40 C), which leaves no headroom at 1.08 V for a mirror and a collector on
        a phase.
      - serious (stretch rows)
      - The npn is coupled to its tank through the Colpitts divider, and its bias is set at ss, -40 C and 1.08 V.
      - An operating-point run at ss, -40 C and 1.08 V; the clock rows at every corner.
-     - in part: the clock bench of the PHI3 tank's schematic prints the npn's VBE and VCE (0.875 and 0.946 V at ss, -40 C and
-       1.08 V), where its emitter sits at 0.134 V and leaves the mirror sink in triode, and the tank does not oscillate there
-       (doc/power_clock.rst)
+     - yes: the clock bench prints every npn's VBE and VCE from its operating point at every corner. At ss, -40 C and
+       1.08 V the PHI3 npn had 0.852 and 0.864 V on the extracted power_clock, so its emitter sink has 0.216 V. The clock
+       rows are measured at every corner and missed (doc/power_clock.rst)
    * - m1
      - The minimum_clamp fault with ng left at 10 gives 15 nm fingers, which the kit PCell draws without contacts and without an
        error, so DRC or LVS would fail before the peak row.
@@ -158,7 +160,8 @@ A second review of the plan found four more cases. Each was run on the shortest 
        clock bench measures the free-running frequency with the locking input removed and prints each phase's error against CLK; the
        system bench prints zero_mv.
      - The clock and system benches (open items of the power clock).
-     - no
+     - yes: both run on the extracted cells in the driver's sign-off. The phase error was 54.6 to 87.0 degrees and
+       zero_mv 239 to 857 mV, both missed (doc/power_clock.rst)
 
 Cases of the later reviews
 --------------------------
@@ -188,7 +191,8 @@ already show, with the runs of the project that cover them.
      - serious (stretch rows)
      - Each tank is tuned to CLK by a trim of the active inductor's R or bias, and the phase error is measured after tuning.
      - The clock_phase_error row at every corner.
-     - no
+     - no: power_clock has no trim. Its tanks are switched to the rails by windows timed from CLK and CLKQ, and the
+       phase error is measured without tuning
    * - T3
      - The 14 degree rule and the 1 ns lead disagree above 40 MHz: 14 degrees early is 0.78 ns at 50 MHz and gave 76 mV at ss.
      - serious

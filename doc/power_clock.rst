@@ -1101,7 +1101,7 @@ that the sink ratios follow the bias, and that the bench places each cell once.
 Other phases
 ~~~~~~~~~~~~
 
-No separate tanks are drawn for PHI1, PHI2 and PHI4 yet. The PHI3 tank run with their loads at tt gives:
+The first study had no tanks for PHI1, PHI2 and PHI4. The PHI3 tank run with their loads at tt gave:
 
 .. code-block:: none
 
@@ -1166,13 +1166,12 @@ therefore not reach either rail, and the sink limits the minimum to about its sa
 The energy per period is 128.7 pJ at tt, against C VDD^2 = 2.95 pJ for the 2.05 pF load. The supply current
 is set by the Q of the inductor, not by the load.
 
-What does not work yet:
+The first tank left these open. ``power_clock`` gives its npn 0.216 V of emitter headroom at ss_cold, uses 12 pF
+dividers, needs no isolbox and locks all four phases, but its locked swing is switched and its tanks do not run free
+after extraction (Measured figures):
 
-- No oscillation at ss, ss_cold or ff, so the clock_frequency and clock_startup rows are met only at tt.
-- The swing is 0.43 to 0.76 V at tt, and the driver needs PHI3 within 20 mV of 0 V.
-- The npn emitter at ss_cold is 0.134 V, so XME is in triode.
-- The Colpitts divider needs about 100 pF of cap_cmim per tank, and the isolbox of XMH is not modelled.
-- No tanks are drawn for PHI1, PHI2 and PHI4. The locked tank with top-up from CLK (above) gives
-  phase_error_deg for PHI3 only, and its energy is 32 times C VDD^2 at tt.
-- The low-bias tanks reach 2.02 C VDD^2 at tt at best (25 uA), with half of each edge switched and a
-  phase error of 44 degrees. A class-A inductor cannot come below C VDD^2.
+- It oscillated only at tt, with a swing of 0.43 to 0.76 V, where the driver needs PHI3 within 20 mV of 0 V.
+- Its npn emitter sat at 0.134 V at ss_cold, so XME was in triode.
+- Its Colpitts divider needed about 100 pF of cap_cmim per tank, and the isolbox of its nMOS XMH was not modelled.
+- Topped up from CLK it locked PHI3 alone, at 32 times C VDD^2 at tt, and the low-bias tanks came to 2.02 C VDD^2 at
+  best (25 uA at tt), with half of each edge switched and a phase error of 44 degrees.

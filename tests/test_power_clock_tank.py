@@ -56,7 +56,8 @@ def test_tank_stays_out_of_the_driver_signoff():
     print(configuration["library"]["cells"])
     assert "power_clock_tank" not in configuration["library"]["cells"]
     assert all(cell["name"] != "power_clock_tank" for cell in configuration["cell"])
-    assert all(not bench["name"].startswith("clock") for bench in configuration["bench"])
+    study_decks = {"benches/clock.sp", "benches/clock_ac.sp", "benches/clock_topup.sp", "benches/clock_topup_npn.sp", "benches/clock_lowbias.sp"}
+    assert all(bench.get("deck") not in study_decks for bench in configuration["bench"])
 
 
 def test_reader_takes_the_tank():
