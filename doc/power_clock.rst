@@ -188,6 +188,41 @@ resistors are about 120 kohm, so a few fF on the gate node turn a large part of 
 figure is met only because CLK runs from t = 0. A tank that does not run free cannot start without CLK, so the
 start-up of the free tanks is not measured.
 
+Each kind of figure of the two benches was compared once with a second method at tt. The clock bench's figures were
+read on the schematic (the deck's earlier form at commit 06b6430), and the system bench's on the extracted cells at
+commit 1d76562, with the phases' run at a 1 ns largest step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Second method
+   * - phase_error_deg, PHI3
+     - 65.875
+     - 65.896 from the samples of the waveform file
+   * - phi3_max, phi3_min (V)
+     - 1.28875, 0.00232
+     - 1.28889, 0.00017 from ngspice ``meas`` on the simulator's own steps
+   * - freq_mhz, PHI1 and PHI3 (rising crossings)
+     - 9.0568, 9.5412
+     - 9.0567, 9.5405 from the falling crossings
+   * - startup_us, PHI3
+     - 0.125
+     - the first period swings 1.240 V against 90% of the settled 1.288 V, 1.158 V
+   * - clock energy_pj
+     - 66.385
+     - 66.380 from a sum over the samples; 65.10 from ngspice ``meas`` on the simulator's own steps
+   * - system energy of bit 5 (pJ)
+     - 67.116
+     - 67.110 from ngspice ``meas`` of the integral of the VDD current over the same window, times VDD
+   * - system energy_pj per bit
+     - 64.70 (schematic)
+     - 65.09 for the clock alone on its capacitor loads in ``benches/clock_energy.sp``
+
+The clock bench reads resampled waveforms, so its energy is 2% above the simulator's own average and its minima about
+2 mV high.
+
 Energy
 ------
 
