@@ -139,7 +139,8 @@ Power clock
 
 The picture shows power_clock as ``make driver`` drew it at commit d2e6735, and the figures of this section come
 from ``signoff run signoff/driver.toml --only drc,lvs,pex`` at that commit, which passed DRC, LVS and PEX on all
-eight cells. The simulation benches were not run on the extracted power clock.
+eight cells, with the power clock's wiring extracted with resistance. The sign-off now extracts its wiring as
+capacitance only, and the benches that run on the extracted power clock are described in ``doc/power_clock.rst``.
 
 The generator (``src/adiabatic/clock_layout.py``) flattens power_clock with the CMOS gates and draws every device
 from the kit's PCells: the MOS devices, rppd, rhigh and cap_cmim, and the npn13G2 inside the ring of the
