@@ -5,8 +5,8 @@ Power clock locked to CLK and CLKQ from its operating point, then running free w
 .param period={1/freq}
 .param clock_lead=1n
 .param edge=100p
-.param release={15.9*period}
-.param stop=4u
+.param release={12.9*period}
+.param stop=3.2u
 .param step=0.2n
 .param maxstep=2n
 .param cphi1=122f

@@ -1,8 +1,8 @@
 Energy per driven bit and logic-0 level of the driver bit on its own power clock
 
 .param freq=10e6
-* run_length is 4 in CI, as in the energy bench
-.param run_length=4
+* run_length is 3 in CI, one counted bit of ones and four alternating bits
+.param run_length=3
 .param clock_lead=1n
 .param phase_offset=0
 .param edge=100p
@@ -39,11 +39,13 @@ vd d 0 pwl(0 0
 + {(2*run_length+6.25)*period-clock_lead-edge/2} 0 {(2*run_length+6.25)*period-clock_lead+edge/2} {vdd}
 + {(2*run_length+7.25)*period-clock_lead-edge/2} {vdd} {(2*run_length+7.25)*period-clock_lead+edge/2} 0)
 
-* resolve the CMOS edges by truncation error, so that the largest step can be coarse
+* resolve the CMOS and switch edges by truncation error, so that the largest step can be coarse
+* At tt on the extracted cells, period/50 against period/100 moved energy_pj by 0.01% and zero_mv by 4 mV (0.6%)
+* and took 81 s against 104 s.
 .options trtol=1
 
 * stop 0.1 period past the energy window of the last bit
-.tran {period/500} {(bits+1.85)*period} 0 {period/100}
+.tran {period/500} {(bits+1.85)*period} 0 {period/50}
 
 .control
 run

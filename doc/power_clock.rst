@@ -75,7 +75,7 @@ Measured figures
 
 The clock bench ``benches/power_clock.sp`` loads each phase with its load from the charge bench, prints the bias of
 each npn from the operating point, and starts the transient from that operating point with CLK and CLKQ running.
-After 15.9 periods it holds both low, so that the tanks run free until 4 us. ``benches/power_clock_post.py`` reads the
+After 12.9 periods it holds both low, so that the tanks run free until 3.2 us. ``benches/power_clock_post.py`` reads the
 last 10 locked periods for the swing, the phase error and the energy, and the last 10 cycles before the stop for the
 free-running frequency. A phase runs free only if it swings 20 mV or more over those cycles and its last 5 cycles
 swing within 5% of the 5 before; otherwise it prints 0 MHz with the reason. Start-up is the time from t = 0 to the end
@@ -85,7 +85,11 @@ of the first period whose swing reaches 90% of the locked swing. Each minimum is
 The system bench ``benches/system.sp`` places the driver bit on the power clock, with the pattern and the windows of
 the energy bench, and takes the supply energy of each counted period (``driver_post.py system``). Both run in the
 driver's sign-off on the extracted cells. The figures below are from ``signoff run signoff/driver.toml`` at commit
-1d76562, which ended in SIGNOFF PASS with all five rows of the power clock as stretch rows.
+1d76562, which ended in SIGNOFF PASS with all five rows of the power clock as stretch rows. In that run the clock
+deck released after 15.9 periods and stopped at 4 us, and the system deck counted run_length 4 at a largest step of
+period/100. Both were shortened afterwards to keep CI within its time. At tt the shortened decks gave phase errors of
+62.5, 62.9, 66.7 and 61.0 degrees, no free run, 67.55 pJ from the clock bench, and 67.25 pJ and 698.7 mV from the
+system bench (``signoff sim signoff/driver.toml clock`` and ``system --corner tt`` on the extracted cells).
 
 .. list-table::
    :header-rows: 1
