@@ -288,8 +288,8 @@ are from that run at commit ec84da2, on the schematic, in pJ per period.
 
 The whole cell takes 17.9, 15.2, 15.0 and 20.3 times the C VDD^2 of its four loads at tt, ss, ss_cold and ff. At their
 operating points the light tanks draw 68.0 uA each and the PHI3 tank 290.9 uA at tt. Locked, each tank draws 8 to 11%
-less than at its operating point, because the switches hold its phase at a rail for part of each period, where the
-current source or the Hara device runs out of drain voltage. The switches themselves take 0.7 to 1.3 pJ on a light
+less than at its operating point. The switches hold each phase at a rail for part of the period, where the current
+source or the Hara device runs out of drain voltage, which would explain it, but no run separated the two. The switches themselves take 0.7 to 1.3 pJ on a light
 phase and 5.3 to 6.8 pJ on PHI3, 1.5 to 2.6 times the C VDD^2 of PHI3's load, because they also step the tank's own
 capacitance.
 
