@@ -67,7 +67,8 @@ the npn.
 The tanks are sized at small signal with the AC impedance at PHI at tt. The gate resistors put each resonance at
 10.0 MHz with the phase's load from the charge bench at tt (PHI1 122 fF, PHI2 146 fF, PHI3 2.20 pF, PHI4 52 fF). The
 light phases' tanks differ only in XRG (458, 439 and 521 um). The emitter currents were chosen for the largest negative
-conductance at all four corners: PHI3's tank went from +0.028 of its susceptance at ss with 60 uA to -0.042 with
+conductance at all four corners, in AC runs made before XRB of the PHI3 tank was shortened from 100 to 30 um and
+the base stoppers were added: PHI3's tank went from +0.028 of its susceptance at ss with 60 uA to -0.042 with
 100 uA, and the light tanks were negative at every corner with 20 uA but not with 10 or 30 uA.
 
 Measured figures
