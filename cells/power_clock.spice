@@ -1,10 +1,4 @@
-* Power clock: four tanks, one for each phase against VSS, locked to CLK and its quadrature CLKQ
-*
-* Each tank is a Hara active inductor (a pMOS whose gate is held by a resistor) on a Colpitts divider that an
-* npn13G2 follower keeps ringing. The gate resistor of each tank sets its resonance to 10 MHz at tt with its
-* phase's extracted load (charge bench, tt: PHI1 122 fF, PHI2 146 fF, PHI3 2.20 pF, PHI4 52 fF). Switches
-* timed from CLK and CLKQ pull each phase to VSS at its minimum and to VDD at its maximum, which locks the
-* tanks and sets the swing. With CLK and CLKQ held, the switches stay off and the tanks run free.
+* Power clock
 
 * about 10 uA at tt from a rppd reference, mirrored to a pMOS diode for the current sources
 .subckt clock_bias NB PB VDD VSS
@@ -14,7 +8,7 @@ XMN PB NB VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 XPB PB PB VDD VDD sg13_lv_pmos w=4u l=4u ng=1
 .ends clock_bias
 
-* PHI3 tank, sized for 2.20 pF
+* PHI3 tank, its gate resistor set for 10 MHz at tt with 2.20 pF
 .subckt clock_tank3 PHI NB PB VDD VSS
 
 * Hara active inductor: a pMOS in its own n-well with the body on its source PHI, the gate resistor to VSS.
@@ -46,7 +40,7 @@ XME E NBF VSS VSS sg13_lv_nmos w=20u l=4u ng=10
 
 .ends clock_tank3
 
-* PHI1 tank, sized for 122 fF
+* PHI1 tank, its gate resistor set for 10 MHz at tt with 122 fF
 .subckt clock_tank1 PHI NB PB VDD VSS
 
 * Hara active inductor, as in clock_tank3 at a quarter of its width and current
@@ -73,7 +67,7 @@ XME E NBF VSS VSS sg13_lv_nmos w=4u l=4u ng=2
 
 .ends clock_tank1
 
-* PHI2 tank, sized for 146 fF
+* PHI2 tank, its gate resistor set for 10 MHz at tt with 146 fF
 .subckt clock_tank2 PHI NB PB VDD VSS
 
 * Hara active inductor, as in clock_tank3 at a quarter of its width and current
@@ -100,7 +94,7 @@ XME E NBF VSS VSS sg13_lv_nmos w=4u l=4u ng=2
 
 .ends clock_tank2
 
-* PHI4 tank, sized for 52 fF
+* PHI4 tank, its gate resistor set for 10 MHz at tt with 52 fF
 .subckt clock_tank4 PHI NB PB VDD VSS
 
 * Hara active inductor, as in clock_tank3 at a quarter of its width and current
@@ -180,8 +174,8 @@ XSN PHI NG VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XSP PHI PG VDD VDD sg13_lv_pmos w=25u l=0.13u ng=5
 .ends lock_window_light
 
-* The PHI1 minimum is due at the rising edge of CLK plus the lead, PHI2 at the rising edge of CLKQ, PHI3 at
-* the falling edge of CLK and PHI4 at the falling edge of CLKQ, so PHI1 and PHI2 are locked to the inverses.
+* Lock PHI1 and PHI2 to the inverses of CLK and CLKQ, because their minima follow the rising edges. With CLK and
+* CLKQ held, the switches stay off and the tanks run free.
 .subckt power_clock PHI1 PHI2 PHI3 PHI4 CLK CLKQ VDD VSS
 XBIAS NB PB VDD VSS clock_bias
 XT1 PHI1 NB PB VDD VSS clock_tank1
