@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from clock_post import BenchError, check_end
+from clock_post import BenchError, check_end, read_columns
 from make_clock_energy import DECK_NAMES, LOADS, columns, parts, shared
 
 CYCLES = 10
@@ -57,26 +57,7 @@ def read_values(path, names, prefix=""):
 
 
 def read_waveforms(path, names):
-    if not path.is_file():
-        raise BenchError(f"{path} is missing; the deck writes it after its run")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != list(names):
-        raise BenchError(f"{path}: header is {lines[0].split() if lines else 'empty'}, not {list(names)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise BenchError(f"{path}:{number}: {len(fields)} fields, not {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BenchError(f"{path}:{number}: unparsed line {line!r}") from None
-    data = np.array(rows)
-    if len(data) < 2 or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: too few rows or a number that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"{path}: time does not increase")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    return read_columns(path, names)
 
 
 # Figures

@@ -56,17 +56,18 @@ def read_parameters(path):
     return values
 
 
-def read_waveforms(path):
+def read_columns(path, names):
+    """The wrdata columns of the named header, by name, with time rising."""
     if not path.is_file():
         raise BenchError(f"{path} is missing; the deck writes it after its run")
     lines = path.read_text().splitlines()
-    if not lines or tuple(lines[0].split()) != COLUMNS:
-        raise BenchError(f"{path}: header is {lines[0].split() if lines else 'empty'}, not {list(COLUMNS)}")
+    if not lines or tuple(lines[0].split()) != tuple(names):
+        raise BenchError(f"{path}: header is {lines[0].split() if lines else 'empty'}, not {list(names)}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise BenchError(f"{path}:{number}: {len(fields)} fields, not {len(COLUMNS)}")
+        if len(fields) != len(names):
+            raise BenchError(f"{path}:{number}: {len(fields)} fields, not {len(names)}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
@@ -76,7 +77,12 @@ def read_waveforms(path):
         raise BenchError(f"{path}: too few rows or a number that is not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise BenchError(f"{path}: time does not increase")
-    return data[:, 0], data[:, 1], -data[:, 2]
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_waveforms(path):
+    columns = read_columns(path, COLUMNS)
+    return columns["time"], columns["v(phi3)"], -columns["i(vvdd)"]
 
 
 def check_end(time, parameters):
@@ -90,13 +96,24 @@ def check_end(time, parameters):
 
 
 # Figures
-def rising_crossings(time, voltage, level):
-    """Times where the voltage rises through the level, interpolated between samples."""
-    below = voltage[:-1] < level
-    above = voltage[1:] >= level
-    index = np.nonzero(below & above)[0]
+def crossings(time, voltage, level, rising):
+    """Times where the voltage passes the level in one direction, interpolated between samples."""
+    if rising:
+        index = np.nonzero((voltage[:-1] < level) & (voltage[1:] >= level))[0]
+    else:
+        index = np.nonzero((voltage[:-1] > level) & (voltage[1:] <= level))[0]
     fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def rising_crossings(time, voltage, level):
+    return crossings(time, voltage, level, rising=True)
+
+
+def largest_size(values):
+    """The largest magnitude among the values and the signed value that has it."""
+    signed = values[np.abs(values).argmax()]
+    return abs(signed), signed
 
 
 def figures(time, voltage, current, vdd):

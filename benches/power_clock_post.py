@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from clock_post import BenchError, check_end
+from clock_post import BenchError, check_end, crossings, largest_size, read_columns
 from clock_post import read_parameters as read_deck_parameters
 
 PHASES = (1, 2, 3, 4)
@@ -39,48 +39,13 @@ def read_parameters(path):
 
 
 def read_waveforms(path):
-    if not path.is_file():
-        raise BenchError(f"{path} is missing; the deck writes it after its run")
-    lines = path.read_text().splitlines()
-    if not lines or tuple(lines[0].split()) != COLUMNS:
-        raise BenchError(f"{path}: header is {lines[0].split() if lines else 'empty'}, not {list(COLUMNS)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise BenchError(f"{path}:{number}: {len(fields)} fields, not {len(COLUMNS)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BenchError(f"{path}:{number}: unparsed line {line!r}") from None
-    data = np.array(rows)
-    if len(data) < 2 or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: too few rows or a number that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"{path}: time does not increase")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    return read_columns(path, COLUMNS)
 
 
 # Waveform helpers
-def crossings(time, voltage, level, rising):
-    """Times where the voltage passes the level in one direction, interpolated between samples."""
-    if rising:
-        index = np.nonzero((voltage[:-1] < level) & (voltage[1:] >= level))[0]
-    else:
-        index = np.nonzero((voltage[:-1] > level) & (voltage[1:] <= level))[0]
-    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def swing_between(time, voltage, start, end):
     inside = voltage[(time >= start) & (time <= end)]
     return inside.max() - inside.min()
-
-
-def largest_size(values):
-    """The largest magnitude among the values and the signed value that has it."""
-    signed = values[np.abs(values).argmax()]
-    return abs(signed), signed
 
 
 def check_release(waves, parameters):
