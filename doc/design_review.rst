@@ -326,6 +326,13 @@ The figures in the last column come from
      - yes: each wrong run is refused or read as a magnitude; the top-up clock at tt (``signoff sim signoff/clock_study.toml
        clock_topup --schematic --corner tt`` at commit e7fdd34) reads the figures of the power-clock study unchanged, 12.47 mV
        and 4.59 degrees
+   * - E6
+     - Runs of the extracted bit outside the project read the charge spread over 5% at ff and 1 MHz and at ss_cold and
+       50 MHz.
+     - minor
+     - The driver bit's results name 10 MHz, where the row holds.
+     - None.
+     - no
    * - F1
      - The CMOS energy budget did not add up at ss_cold, where the phases take 0.14 C V^2 after extraction.
      - serious

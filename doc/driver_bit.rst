@@ -236,7 +236,7 @@ logic0_level, 10 MHz (mV)           8.0           6.7           6.1           12
 logic0_level_1mhz (mV)              7.7           6.7           6.3           43.5          60
 logic0_level_50mhz (mV)             9.4           20.3          8.4           13.4          60
 prbs_errors, 1 to 50 MHz            0             0             0             0             0
-phase_charge_spread (%)             2.57          2.16          2.57          4.14          5
+phase_charge_spread, 10 MHz (%)     2.57          2.16          2.57          4.14          5
 energy_ratio at 1 / 50 MHz          0.090/0.234   0.099/0.366   0.101/0.419   0.287/0.172   stretch
 ==================================  ============  ============  ============  ============  ==========
 
@@ -263,9 +263,12 @@ logic0_level, 10 MHz (mV)           22.5          18.2          18.2          29
 logic0_level_1mhz (mV)              22.3          18.8          18.1          51.2          60
 logic0_level_50mhz (mV)             28.9          22.3          22.7          35.5          60
 prbs_errors, 1 to 50 MHz            0             0             0             0             0
-phase_charge_spread (%)             1.40          1.65          3.27          2.38          5
+phase_charge_spread, 10 MHz (%)     1.40          1.65          3.27          2.38          5
 energy_ratio at 1 / 50 MHz          0.137/0.316   0.148/0.453   0.154/0.519   0.324/0.240   stretch
 ==================================  ============  ============  ============  ============  ==========
+
+The charge spread is held at 10 MHz, the power clock's nominal frequency. It exceeds 5% at ff and 1 MHz and at
+ss_cold and 50 MHz.
 
 Over 30 mismatch samples at tt the energy ratio reads 0.1709 to 0.1741 (standard deviation 0.0008, worst
 sample 5) and the logic-0 level 22.47 to 22.62 mV (worst sample 17). At ff and 1 MHz the logic-0 level reads

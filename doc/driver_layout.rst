@@ -17,17 +17,17 @@ cmos_control alone.
 Cells
 -----
 
-=================  ===================================================  ==========  =========
-Cell               Contents                                             Size (um)   Area (um2)
-=================  ===================================================  ==========  =========
-cmos_control       76 devices of the CMOS part in one row of gates       47 x 8      375
-stage1, stage2     8 devices of a held stage in two mirror halves        30 x 14     426
-stage3             6 devices of the last stage in two mirror halves      31 x 14     438
-load_bank          16 cap_cmim units of 9.03 um in a ring of 20 dummies  70 x 68     4758
-adiabatic_driver   the CMOS part, stages 1 to 3, tracks and rails        146 x 59    8665
-driver_bit         adiabatic_driver with a load bank on OUT and OUTB     172 x 138   23696
-power_clock        179 devices of the four tanks, the bias and locks     366 x 268   98122
-=================  ===================================================  ==========  =========
+=================  ====================================================  ==========  =========
+Cell               Contents                                              Size (um)   Area (um2)
+=================  ====================================================  ==========  =========
+cmos_control       76 devices of the CMOS part in one row of gates        47 x 8      375
+stage1, stage2     8 devices of a held stage in two mirror halves         30 x 14     426
+stage3             6 devices of the last stage in two mirror halves       31 x 14     438
+load_bank          16 cap_cmim units of 9.03 um in a ring of 20 dummies   70 x 68     4758
+adiabatic_driver   the CMOS part, stages 1 to 3, tracks and rails         146 x 59    8665
+driver_bit         adiabatic_driver with a load bank on OUT and OUTB      172 x 138   23696
+power_clock        179 devices of the four tanks, the bias and locks      366 x 268   98122
+=================  ====================================================  ==========  =========
 
 The areas are those of ``signoff run signoff/driver.toml --only drc,lvs,pex``. The area row of the
 specification counts adiabatic_driver alone.
@@ -248,7 +248,7 @@ Cell              Pairs
 stage1 to stage3  OT/OF, CT/CF, DT/DF
 cmos_control      Q/QB, R/RB
 adiabatic_driver  OT1/OF1, OT2/OF2, OUT/OUTB, Q/QB, R/RB
-driver_bit        those of adiabatic_driver, with the prefix XDRIVER_ on every net but OUT and OUTB
+driver_bit        those of adiabatic_driver, with the prefix ``XDRIVER_`` on every net but OUT and OUTB
 ================  ==============================================================================
 
 The command prints each pair with the first rail minus the second, the verdict and ``pair_worst_diff_ff``. A rail
@@ -303,6 +303,5 @@ ss_cold, before the shield between the two rails of each pair was added (sign-of
 run of the extracted bit at commit 655b497, outside the sign-off, showed the idle rail of stage 2 at -0.16 V when
 the phase began to rise in a run of equal bits, and at -0.07 V after a change. The two local tracks of a pair, 1 um
 apart over most of the cell's width, had given the pair about 5 fF of mutual coupling. With the shield the sign-off
-run of commit fb8fac4
-reads a spread of 1.41, 1.65, 3.27 and 2.38% at tt, ss, ss_cold and ff, against 6.57, 6.03, 6.67 and 5.50% at commit
-83db12b.
+run of commit fb8fac4 reads a spread at 10 MHz of 1.41, 1.65, 3.27 and 2.38% at tt, ss, ss_cold and ff, against 6.57,
+6.03, 6.67 and 5.50% at commit 83db12b.
